@@ -1,0 +1,9 @@
+namespace eval ::asqual {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {template table network schematic layout magic cells} {
+    source [file join $::asqual::home $part.tcl]
+}
+
+package provide asqual 0.1

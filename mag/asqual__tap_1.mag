@@ -1,0 +1,52 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 460 134 704
+<< pwell >>
+rect 0 0 96 460
+<< psubdiff >>
+rect 31 128 65 153
+rect 31 69 65 94
+<< nsubdiff >>
+rect 31 572 65 597
+rect 31 513 65 538
+<< psubdiffcont >>
+rect 31 94 65 128
+<< nsubdiffcont >>
+rect 31 538 65 572
+<< locali >>
+rect 0 649 31 683
+rect 65 649 96 683
+rect 31 572 65 649
+rect 31 522 65 538
+rect 31 128 65 144
+rect 31 17 65 94
+rect 0 -17 31 17
+rect 65 -17 96 17
+<< viali >>
+rect 31 649 65 683
+rect 31 -17 65 17
+<< metal1 >>
+rect 0 683 96 714
+rect 0 649 31 683
+rect 65 649 96 683
+rect 0 618 96 649
+rect 0 17 96 48
+rect 0 -17 31 17
+rect 65 -17 96 17
+rect 0 -48 96 -17
+<< labels >>
+flabel metal1 0 -48 96 48 0 FreeSans 160 0 0 0 VGND
+port 1 nsew ground bidirectional
+flabel metal1 0 618 96 714 0 FreeSans 160 0 0 0 VPWR
+port 2 nsew power bidirectional
+<< properties >>
+string MASKHINTS_PSDM 0 38 96 178
+string MASKHINTS_NSDM 0 488 96 628
+string FIXED_BBOX 0 0 96 666
+string LEFclass CORE
+string LEFsite asqual_unit
+string LEFsymmetry X Y
+<< end >>
