@@ -1,0 +1,88 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require asqual
+
+proc count_devices {function {style equal}} {
+    llength [::asqual::network::build $function $style 0.42 0.42 0.15]
+}
+
+test network-count-buf "buffer has 8 devices" -body { count_devices {A} } -result 8
+test network-count-and2 "and2 has 12 devices" -body { count_devices {A & B} } -result 12
+test network-count-or2 "or2 has 12 devices" -body { count_devices {A | B} } -result 12
+test network-count-xor2 "xor2 has 20 devices" -body { count_devices {A ^ B} } -result 20
+test network-count-oa3 "oa3 has 16 devices" -body { count_devices {(A1 | A2) & B1} } -result 16
+test network-count-wcsand2 "WCS-QuAL and2 has 20 devices" -body { count_devices {A & B} wcs } -result 20
+
+# Sizes of one kind of device, as {w l} pairs without repeats.
+proc sizes_of {devices model} {
+    set found {}
+    foreach device $devices {
+        if {[dict get $device model] eq $model} {
+            lappend found [list [dict get $device w] [dict get $device l]]
+        }
+    }
+    lsort -unique $found
+}
+
+test network-sizes-nfet "every nfet of a cell has one size" -body {
+    sizes_of [::asqual::network::build {(A1 | A2) & B1} equal 0.42 0.55 0.15] nfet_01v8
+} -result {{0.42 0.15}}
+
+test network-sizes-pfet "both pfets have one size" -body {
+    set devices [::asqual::network::build {A & B} equal 0.42 0.55 0.15]
+    list [sizes_of $devices pfet_01v8] [llength [lsearch -all -index 3 $devices pfet_01v8]]
+} -result {{{0.55 0.15}} 2}
+
+test network-sizes-table "cells of the table have equal sizes within each kind" -body {
+    set odd {}
+    foreach row [::asqual::table::read [file join [file dirname [info script]] .. cells.tcl]] {
+        set devices [::asqual::cells::devices $row]
+        foreach model {nfet_01v8 pfet_01v8} {
+            if {[llength [sizes_of $devices $model]] > 1} {
+                lappend odd [dict get $row name]/$model
+            }
+        }
+    }
+    set odd
+} -result {}
+
+# The gate next to a network's output node and next to its supply node, in every series path.
+proc ends_of {devices network supply output} {
+    set near_output {}
+    set near_supply {}
+    foreach device $devices {
+        if {[dict get $device network] ne $network} {
+            continue
+        }
+        set nodes [list [dict get $device drain] [dict get $device source]]
+        if {$output in $nodes} {
+            lappend near_output [dict get $device gate]
+        }
+        if {$supply in $nodes} {
+            lappend near_supply [dict get $device gate]
+        }
+    }
+    list [lsort $near_supply] [lsort $near_output]
+}
+
+foreach {name function} {and2 {A & B} oa3 {(A1 | A2) & B1} xor2 {A ^ B} or2 {A | B}} {
+    test network-order-$name-e3 "E3 is E1 turned upside down in $name" -body {
+        set devices [::asqual::network::build $function equal 0.42 0.42 0.15]
+        expr {[ends_of $devices E1 PC Y] eq [ends_of $devices E3 VGND Y_N]}
+    } -result 1
+    test network-order-$name-e4 "E4 is E2 turned upside down in $name" -body {
+        set devices [::asqual::network::build $function equal 0.42 0.42 0.15]
+        expr {[ends_of $devices E2 PC Y_N] eq [ends_of $devices E4 VGND Y]}
+    } -result 1
+}
+
+test network-order-copied "the copied order puts E1's output-side device next to VGND" -body {
+    set devices [::asqual::network::build {A & B} equal 0.42 0.42 0.15 copied]
+    list [ends_of $devices E1 PC Y] [ends_of $devices E3 VGND Y_N]
+} -result {{A B} {B A}}
+
+test network-function-garbled "a function that does not parse is refused" -body {
+    ::asqual::network::build {A & (B |} equal 0.42 0.42 0.15
+} -returnCodes error -match glob -result "*ends too early*"
+
+cleanupTests

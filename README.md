@@ -1,0 +1,32 @@
+# asqual
+
+asqual is a standard-cell library of EQUAL quasi-adiabatic gates for the SkyWater SKY130 process,
+together with the Tcl generator that draws every view of every cell from one table. Each gate is
+dual-rail and is powered by a sinusoidal power-clock (PC) instead of a DC supply. Four power-clocks
+90 degrees apart make a four-phase pipeline in which every gate is one stage, and the energy each
+gate takes per cycle hardly depends on its data.
+
+The cells sit in rows of 3.33 um with their own 0.48 um site. The table `cells.tcl` gives each
+cell's function, drive and device sizes; `asqual/` turns a row into an xschem schematic and symbol,
+a Magic layout and a LEF abstract. doc/spec.md holds the row template and the figures measured so
+far, and doc/design_review.rst the review of the plan.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | builds every view under build/views, copies the ones that changed into xschem/, mag/ and lef/, and writes the schematic netlists under build/netlist |
+| `make test` | runs the unit tests (`tclsh tests/all.tcl`), rebuilds the views and runs `signoff run signoff/asqual.toml` |
+
+`make test` is the project's test command, and .ci/run calls it in CI. It needs `PDK_ROOT` pointing
+at an open_pdks install with sky130A, and Magic, xschem, Netgen, ngspice and KLayout on the path.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the build machine and judges the
+library: design rules in Magic and KLayout, abutment, LVS, parasitic extraction, LEF, originality,
+Liberty and Verilog against fresh ngspice runs, the specification's rows and the committed views
+against a rebuild. signoff/asqual.toml configures it and includes the locked specification
+signoff/asqual.limits.toml, which the project never edits. The last line of `signoff run` decides:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its
+reason, in signoff/pending, which CI prints and which must be empty before a release.
