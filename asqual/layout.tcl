@@ -627,7 +627,7 @@ proc ::asqual::layout::levels {} {
         lower [grid_row [::asqual::template::get lower_row_y]] \
         upper $upper \
         pfet [grid_row [::asqual::template::get pfet_row_y]] \
-        pin [expr {$upper + 4}] \
+        pin [grid_row [::asqual::template::get pin_y]] \
         latch $upper]
 }
 

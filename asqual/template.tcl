@@ -17,8 +17,7 @@ namespace eval ::asqual::template {
         rail_li1_width  170 \
         well_edge       2300 \
         nwell_top       3520 \
-        pin_bottom      1950 \
-        pin_top         2490 \
+        pin_y           2405 \
         pc_met2_width   260 \
         pc_met2_length  480 \
         finger_width    420 \

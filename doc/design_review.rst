@@ -1,0 +1,106 @@
+Design review
+=============
+
+Before any design work, concrete cases were worked through the plan with schematic-level ngspice
+runs (sky130 models, minimum devices, one thread), and the plan was fixed wherever a case failed.
+The table keeps each finding, the fix and what covers it. A cover that comes with a later
+part names that part, and its row stays in signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 26 22 19
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - 1
+     - With E1's output-side device next to VGND in E3, and2 gave NED 0.58 to 0.62 and NSD 0.32 at
+       tt, twice the 0.30 limit; the other order gave 0.14 to 0.22.
+     - high
+     - E3 is E1 turned upside down and E4 is E2 turned upside down, so each has the same order
+       seen from its output node.
+     - tests/network.test (network-order-*: the order rule for and2, oa3, xor2 and or2, and the
+       copied order shown to break it); the bench case running both orders comes with the
+       four-phase bench.
+     - unit tests run in CI; bench case pending (project:bench:series_order)
+   * - 2
+     - The rail that was high keeps 0.6 to 0.9 V through the whole PC-low window, so a spacer
+       level read while PC is low can't meet any limit.
+     - high
+     - spacer_v is read as PC rises through 10 % of its amplitude.
+     - The specification's spacer rows at every corner, with the four-phase bench.
+     - pending (asqual:spec:*_spacer)
+   * - 3
+     - Windows from one PC minimum to the next hold the start of the next symbol's discharge and
+       move NED by up to a factor of two.
+     - medium
+     - Each transition's energy is integrated from one PC peak to the next.
+     - A bench test that a rotated symbol sequence gives the same NED, with the four-phase bench.
+     - pending (project:bench:rotation)
+   * - 4
+     - Cutting a device of E4 raised and2's NED only to 0.22 at ss 125 C, under the limit.
+     - high
+     - The planted fault cuts the VGND-side device of E3, shown failing on the extracted netlist at
+       both CI corners before its entry lands.
+     - The [[fault]] and2_discharge_cut, which must fail spec and2_1_ned.
+     - pending (project:fault:and2_discharge_cut)
+   * - 5
+     - buf_1 used 1.6 to 1.95 fJ at ss -40 C against a 1.5 fJ cap, and2 2.5 to 2.7 fJ against 3.0.
+     - medium
+     - Energy caps set to about 1.5 times the worst schematic figure with wiring, in the locked
+       limits.
+     - The specification's energy rows at the five corners of make corners.
+     - pending (asqual:spec:*_energy, project:corners:config)
+   * - 6
+     - The phase formula with k pi / 2 put phase 1's minimum at 18.44 ns.
+     - medium
+     - PC of phase k is 0.9 - 0.9 cos(2 pi f t - (k - 1) pi / 2).
+     - A bench test that PC1's minimum is at t = 0, with the four-phase bench.
+     - pending (project:bench:phase)
+   * - 7
+     - After a valid 1, three spacer cycles still gave Y = 1.8 V at each PC peak, while a model
+       giving 0/0 disagreed; at power-up the state is decided by mismatch.
+     - medium
+     - The Verilog model gives X for an evaluation that starts with spacer inputs and at power-up,
+       and the counter has a synchronous clear.
+     - The bench's spacer case and a gate-level simulation of the counter from X with clear.
+     - pending (project:bench:spacer, project:block:gatesim)
+   * - 8
+     - With PC high the gate re-evaluates a swapped legal input in 48 to 81 ps, so signoff's legal
+       swaps can't exercise setup or hold.
+     - medium
+     - Setup and hold are measured by the project's own sweep on the spacer protocol and declared
+       in [models] differs once a signoff run has shown the failure.
+     - The own setup and hold sweep, with the Liberty models.
+     - pending (project:models:setup_hold)
+   * - 9
+     - VPWR feeds only the n-well, so signoff reads about 0 from the supplies while the cell takes
+       0.8 to 1.4 fJ per cycle from PC.
+     - medium
+     - Energy and leakage are declared in [models] differs once a run has shown it; the own bench
+       and the RC hand calculation stand in.
+     - The energy hand-calculation test and the four-phase bench.
+     - pending (project:bench:energy_hand)
+   * - 10
+     - A follower with 3 fF gave PC-to-Y delays of 62 to 80 ps for maximum steps of 27 to 1 ns.
+     - medium
+     - The load index starts near 200 ps of delay unless a buf_1 arcs run shows that smaller
+       loads agree.
+     - signoff's arcs check on buf_1, with the Liberty models.
+     - pending (project:models:step)
+   * - 11
+     - Q0's new value had no phase-2 gate and Q1 no phase-1 gate, so the counter's loop did not
+       close in four stages.
+     - low
+     - Every signal passes exactly one gate in each phase.
+     - A gate-level simulation of the counter.
+     - pending (project:block:gatesim)
+
+Also worked through and found sound: the 73.75 ns period, the 18.44 ns phase step and the 21.8 ns
+power-clock transition; the device counts 8, 12, 12, 20, 16 and 20 (now checked by
+tests/network.test); the de Bruijn counts 4, 16 and 64; Y = PC & F for legal inputs with PC high;
+the RC hand formula; two nfet rows and a pfet row within 3.33 um (now drawn, see doc/spec.md); and
+a tap every 62 sites or fewer within 15 um (the template takes 58).
