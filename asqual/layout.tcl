@@ -11,7 +11,7 @@
 namespace eval ::asqual::layout {
     variable rules [dict create \
         column 240 row 185 \
-        licon 170 li_width 170 met1_width 230 mcon_extension 30 \
+        licon 170 li_width 170 met1_width 230 met1_mcon_end 60 \
         diff_end 145 poly_endcap 130 poly_pad_width 270 poly_pad_height 330 \
         via1 260 nwell_overhang 190 \
         tap_width 170 tap_height 420 implant_enclosure 125 implant_spacing 380 li_enclosure 80]
@@ -564,7 +564,7 @@ proc ::asqual::layout::wiring {} {
     set shapes {}
     set half_li [expr {[rule li_width] / 2}]
     set half_metal [expr {[rule met1_width] / 2}]
-    set long_metal [expr {[rule licon] / 2 + [rule mcon_extension] * 2}]
+    set long_metal [expr {[rule licon] / 2 + [rule met1_mcon_end]}]
     set cut [expr {[rule licon] / 2}]
     foreach key [lsort [array names drawn]] {
         lassign [split $key ,] layer column row
@@ -683,27 +683,6 @@ proc ::asqual::layout::stack {net column row} {
         lappend group li,$column,$j
     }
     return $group
-}
-
-# Whether every li1 node within reach of (column, row) is free or the net's.
-proc ::asqual::layout::all_free_or {net column row reach} {
-    variable owner
-    for {set i [expr {$column - $reach}]} {$i <= $column + $reach} {incr i} {
-        for {set j [expr {$row - $reach}]} {$j <= $row + $reach} {incr j} {
-            if {[info exists owner(li,$i,$j)] && $owner(li,$i,$j) ne $net} {
-                return 0
-            }
-        }
-    }
-    return 1
-}
-
-proc ::asqual::layout::range {from to} {
-    set values {}
-    for {set value $from} {$value <= $to} {incr value} {
-        lappend values $value
-    }
-    return $values
 }
 
 # Nodes where PC's via to its met2 pin may sit: met1 on a met2 track, clear two rows up and down.
@@ -898,7 +877,7 @@ proc ::asqual::layout::equal_shapes {placement via} {
     lappend shapes [box via1 $cx $cy $half_via $half_via] [box metal1 $cx $cy $half_via $reach]
     set pin [box metal2 $cx $cy [expr {[::asqual::template::get pc_met2_width] / 2}] [expr {[::asqual::template::get pc_met2_length] / 2}]]
     lappend shapes $pin
-    lappend labels [concat PC [lrange $pin 0 end]]
+    lappend labels [concat PC $pin]
 
     foreach net {Y Y_N} {
         set key [lindex [nodes_of $net] 0]
