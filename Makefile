@@ -2,29 +2,46 @@ PDK ?= sky130A
 VIEWS := build/views
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 GENERATOR := cells.tcl $(wildcard asqual/*.tcl)
+CHARACTERISER := cells.tcl $(wildcard char/*.tcl) asqual/network.tcl asqual/table.tcl
 CELLS := $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names)
+EQUAL := $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names equal)
+CORNERS := tt ss_hot
+LIBRARIES := tt_027C_1v80 ss_125C_1v80
+KINDS := clock data power spacer
 SITE := asqual_unit
+JOBS ?= $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS)
 
-COMMITTED := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym mag/$(cell).mag lef/$(cell).lef) lef/$(SITE).lef
-BUILT := $(addprefix $(VIEWS)/,$(COMMITTED))
+DRAWN := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym mag/$(cell).mag lef/$(cell).lef) lef/$(SITE).lef
+MODELS := $(foreach library,$(LIBRARIES),lib/asqual__$(library).lib) $(foreach cell,$(CELLS),verilog/$(cell).v)
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
+RESULTS := $(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/results.tcl))
 
-.PHONY: all views install netlists test unit signoff clean
+.PHONY: all views drawn models install netlists extracted characterised test unit signoff clean
 .SECONDARY:
 
 # Views are built under build/ and then copied to the committed folders, so that signoff's
 # rebuilt check compares a fresh build with what is committed.
 all:
-	$(MAKE) views
-	$(MAKE) install
-	$(MAKE) netlists
+	$(MAKE) drawn
+	$(MAKE) install FILES="$(DRAWN)"
+	$(MAKE) models
+	$(MAKE) install FILES="$(MODELS)"
 
-views: $(BUILT)
+views: drawn models
 
-install: views
-	@for file in $(COMMITTED); do cmp -s $(VIEWS)/$$file $$file || cp $(VIEWS)/$$file $$file; done
+drawn: $(addprefix $(VIEWS)/,$(DRAWN)) netlists
+
+models: $(addprefix $(VIEWS)/,$(MODELS))
+
+install:
+	@for file in $(FILES); do mkdir -p $$(dirname $$file); cmp -s $(VIEWS)/$$file $$file || cp $(VIEWS)/$$file $$file; done
 
 netlists: $(NETLISTS)
+
+extracted: $(foreach cell,$(EQUAL),build/extracted/$(cell).spice)
+
+characterised: $(RESULTS)
 
 $(VIEWS)/xschem/%.sch $(VIEWS)/xschem/%.sym: $(GENERATOR)
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) schematic $*
@@ -42,12 +59,36 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}" -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# The netlist that signoff simulates is the one its own extraction writes.
+build/extracted/%.spice: mag/%.mag lef/%.lef build/netlist/%.spice
+	signoff extract signoff/asqual.toml $*
+
+define characterise
+build/char/$(1)/$(2)/$(3)/values.tcl: build/extracted/$(1).spice $(CHARACTERISER)
+	tclsh char/run.tcl $(1) $(2) $(3)
+endef
+$(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(eval $(call characterise,$(cell),$(corner),$(kind))))))
+
+build/char/%/results.tcl: $(CHARACTERISER)
+	tclsh char/run.tcl $(subst /, ,$*) reduce
+$(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),$(eval build/char/$(cell)/$(corner)/results.tcl: $(foreach kind,$(KINDS),build/char/$(cell)/$(corner)/$(kind)/values.tcl))))
+
+$(VIEWS)/lib/asqual__tt_027C_1v80.lib: $(foreach cell,$(EQUAL),build/char/$(cell)/tt/results.tcl) $(GENERATOR) $(foreach cell,$(CELLS),lef/$(cell).lef)
+	tclsh asqual/generate.tcl $(PDK) $(VIEWS) liberty tt
+
+$(VIEWS)/lib/asqual__ss_125C_1v80.lib: $(foreach cell,$(EQUAL),build/char/$(cell)/ss_hot/results.tcl) $(GENERATOR) $(foreach cell,$(CELLS),lef/$(cell).lef)
+	tclsh asqual/generate.tcl $(PDK) $(VIEWS) liberty ss_hot
+
+$(VIEWS)/verilog/%.v: $(VIEWS)/lib/asqual__tt_027C_1v80.lib $(GENERATOR)
+	tclsh asqual/generate.tcl $(PDK) $(VIEWS) verilog $*
+
 test: unit signoff
 
-unit:
+# The model tests read the extracted buffer and the committed Liberty file.
+unit: build/extracted/asqual__buf_1.spice
 	tclsh tests/all.tcl
 
-signoff: views netlists
+signoff: views
 	signoff run signoff/asqual.toml
 
 clean:

@@ -1,4 +1,5 @@
-# tclsh asqual/generate.tcl KIT OUT VIEW [CELL...]: VIEW is schematic, layout, site or names.
+# tclsh asqual/generate.tcl KIT OUT VIEW [NAME...]: VIEW is schematic, layout, verilog, liberty
+# (NAME a corner), site or names.
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require asqual
@@ -51,6 +52,44 @@ proc layout {row} {
     ::asqual::magic::finish_lef $lef/$name.lef $clocks
 }
 
+proc liberty {corner} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] char corners.tcl]
+    set settings [::asqual::char::corner $corner]
+    set library [dict get $settings library]
+    set cells {}
+    set grid ""
+    foreach row $::rows {
+        set name [dict get $row name]
+        set area [::asqual::liberty::lef_area lef/$name.lef]
+        set results {}
+        if {[dict get $row kind] in {equal wcs}} {
+            set results [::asqual::liberty::read_results build/char/$name/$corner/results.tcl]
+            if {$grid eq ""} {
+                set grid [dict get $results grid]
+            } elseif {[dict get $results grid] ne $grid} {
+                error "$name was characterised on another grid than the cells before it"
+            }
+        }
+        lappend cells [list $name $area [dict get $row kind] [dict get $row function] [dict get $row kind] $results]
+    }
+    write_file $::out/lib/asqual__$library.lib [::asqual::liberty::library $library $settings $grid $cells]
+}
+
+proc verilog {row} {
+    set name [dict get $row name]
+    if {[dict get $row kind] in {equal wcs}} {
+        set liberty [::asqual::verilog::read_liberty $::out/lib/asqual__tt_027C_1v80.lib]
+        set text [::asqual::verilog::module $name [dict get $row function] [dict get $row kind] $liberty]
+    } else {
+        set supplies {}
+        foreach {port direction use} [::asqual::cells::ports $row] {
+            lappend supplies $port
+        }
+        set text [::asqual::verilog::plain_module $name $supplies]
+    }
+    write_file $::out/verilog/$name.v $text
+}
+
 proc site {} {
     set width [format %.3f [expr {[::asqual::template::get site_width] / 1000.0}]]
     set height [format %.3f [expr {[::asqual::template::get height] / 1000.0}]]
@@ -75,14 +114,25 @@ lassign $argv kit out view
 set names [lrange $argv 3 end]
 if {[catch {
     ::asqual::table::check_kit $kit $::env(PDK_ROOT)
-    set rows [::asqual::table::read cells.tcl]
+    set ::rows [::asqual::table::read cells.tcl]
+    set rows $::rows
     if {$view eq "site"} {
         site
+    } elseif {$view eq "liberty"} {
+        foreach corner $names {
+            liberty $corner
+        }
     } elseif {$view eq "names"} {
-        puts [lmap row $rows {dict get $row name}]
+        set found {}
+        foreach row $rows {
+            if {![llength $names] || [dict get $row kind] in {equal wcs} && "equal" in $names} {
+                lappend found [dict get $row name]
+            }
+        }
+        puts $found
     } else {
-        if {$view ni {schematic layout}} {
-            error "unknown view '$view' (schematic, layout, site or names)"
+        if {$view ni {schematic layout verilog}} {
+            error "unknown view '$view' (schematic, layout, verilog, liberty, site or names)"
         }
         foreach name $names {
             $view [::asqual::table::find $rows $name]

@@ -223,3 +223,54 @@ proc ::asqual::network::ports {function} {
     }
     return [concat $ports {PC VGND VNB VPB VPWR Y Y_N}]
 }
+
+# Evaluation
+# values is a dict of pin levels (0 or 1) for the true and complement rails.
+
+proc ::asqual::network::conducts {network values} {
+    switch -- [lindex $network 0] {
+        lit { return [dict get $values [lindex $network 1]] }
+        series { return [expr {[conducts [lindex $network 1] $values] && [conducts [lindex $network 2] $values]}] }
+        parallel { return [expr {[conducts [lindex $network 1] $values] || [conducts [lindex $network 2] $values]}] }
+    }
+}
+
+# The networks that raise each output: {Y network Y_N network}.
+proc ::asqual::network::outputs {function style} {
+    set evaluate [switches [expression $function]]
+    if {$style eq "wcs"} {
+        set evaluate [list parallel $evaluate [reversed $evaluate]]
+    }
+    return [list Y $evaluate Y_N [dual $evaluate]]
+}
+
+# Every legal input state, as a dict of rail levels, in counting order of the true inputs.
+proc ::asqual::network::states {function} {
+    set names [inputs [expression $function]]
+    set found {}
+    for {set code 0} {$code < (1 << [llength $names])} {incr code} {
+        set values {}
+        set index [llength $names]
+        foreach name $names {
+            incr index -1
+            set level [expr {($code >> $index) & 1}]
+            dict set values $name $level
+            dict set values ${name}_N [expr {!$level}]
+        }
+        lappend found $values
+    }
+    return $found
+}
+
+# A network as a Liberty function of its rails, with PC in front.
+proc ::asqual::network::liberty_function {network} {
+    return "(PC&[liberty_term $network])"
+}
+
+proc ::asqual::network::liberty_term {network} {
+    switch -- [lindex $network 0] {
+        lit { return [lindex $network 1] }
+        series { return "([liberty_term [lindex $network 1]]&[liberty_term [lindex $network 2]])" }
+        parallel { return "([liberty_term [lindex $network 1]]|[liberty_term [lindex $network 2]])" }
+    }
+}

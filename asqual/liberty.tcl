@@ -1,0 +1,282 @@
+namespace eval ::asqual::liberty {
+    # Units of the file: ns, pF, V, mA, nW; energies in pJ.
+    variable thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 10 slew_lower_threshold_pct_fall 10
+        slew_upper_threshold_pct_rise 90 slew_upper_threshold_pct_fall 90}
+    # The power-clock's own transition and the load of two buffers: the table point that the
+    # Verilog model's delays are read at.
+    variable nominal [dict create transition 21.8 load 0.003]
+}
+
+proc ::asqual::liberty::number {value} {
+    if {![string is double -strict $value]} {
+        error "'$value' is not a number"
+    }
+    set text [format %.6g $value]
+    if {[string match *e* $text]} {
+        set text [format %.9f $value]
+    }
+    return $text
+}
+
+proc ::asqual::liberty::joined {values scale} {
+    return [join [lmap value $values {number [expr {$value * $scale}]}] ", "]
+}
+
+# Index checks: strictly increasing positive values, at most eight, and a power-clock index that
+# holds the real power-clock's transition between its ends.
+proc ::asqual::liberty::check_index {name values {within ""}} {
+    if {[llength $values] < 2 || [llength $values] > 8} {
+        error "index $name has [llength $values] points, expected 2 to 8"
+    }
+    set previous 0
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= $previous} {
+            error "index $name is not a rising list of positive numbers: $values"
+        }
+        set previous $value
+    }
+    if {$within ne "" && ($within < [lindex $values 0] || $within > [lindex $values end])} {
+        error "index $name ([lindex $values 0] to [lindex $values end]) does not hold $within"
+    }
+    return $values
+}
+
+proc ::asqual::liberty::table {group template first second rows scale} {
+    if {[llength $rows] != [llength $first]} {
+        error "$group has [llength $rows] rows for [llength $first] index points"
+    }
+    set lines [list "$group (\"$template\") {" \
+        "  index_1 (\"[joined $first 1]\");"]
+    if {$second ne ""} {
+        lappend lines "  index_2 (\"[joined $second 1]\");"
+        set values {}
+        foreach row $rows {
+            if {[llength $row] != [llength $second]} {
+                error "$group has a row of [llength $row] values for [llength $second] index points"
+            }
+            lappend values "\"[joined $row $scale]\""
+        }
+        lappend lines "  values ([join $values ", \\\n    "]);"
+    } else {
+        lappend lines "  values (\"[joined $rows $scale]\");"
+    }
+    lappend lines "}"
+    return $lines
+}
+
+proc ::asqual::liberty::indent {lines {depth 1}} {
+    set pad [string repeat "  " $depth]
+    return [lmap line $lines {expr {$line eq "" ? "" : "$pad$line"}}]
+}
+
+proc ::asqual::liberty::pg_pins {} {
+    return [list \
+        "pg_pin (\"VGND\") { pg_type : \"primary_ground\"; voltage_name : \"VGND\"; related_bias_pin : \"VNB\"; }" \
+        "pg_pin (\"VNB\") { pg_type : \"pwell\"; physical_connection : \"device_layer\"; voltage_name : \"VNB\"; }" \
+        "pg_pin (\"VPB\") { pg_type : \"nwell\"; physical_connection : \"device_layer\"; voltage_name : \"VPB\"; }" \
+        "pg_pin (\"VPWR\") { pg_type : \"primary_power\"; voltage_name : \"VPWR\"; related_bias_pin : \"VPB\"; }"]
+}
+
+# A cell with no logic: a tap or a filler.
+proc ::asqual::liberty::plain_cell {name area} {
+    return [concat [list "cell (\"$name\") {" \
+        "  area : [number $area];" \
+        "  dont_touch : true;" \
+        "  dont_use : true;"] [indent [pg_pins]] [list "}"]]
+}
+
+# An EQUAL cell from its characterised results (seconds, farads, joules, watts).
+proc ::asqual::liberty::equal_cell {name area function style results} {
+    set grid [dict get $results grid]
+    set pc_index [check_index pc_transitions [dict get $grid pc_transitions] [dict get $::asqual::liberty::nominal transition]]
+    set data_index [check_index data_transitions [dict get $grid data_transitions]]
+    set loads [check_index loads [dict get $grid loads]]
+    set networks [::asqual::network::outputs $function $style]
+    set names [::asqual::network::inputs [::asqual::network::expression $function]]
+
+    set body [list "area : [number $area];"]
+    set leakage [dict get $results leakage]
+    set powers {}
+    foreach {state power} $leakage {
+        set terms {PC}
+        dict for {pin level} $state {
+            lappend terms [expr {$level ? $pin : "!$pin"}]
+        }
+        lappend body "leakage_power () { when : \"[join $terms &]\"; value : [number [expr {$power * 1e9}]]; }"
+        lappend powers $power
+    }
+    lappend body "cell_leakage_power : [number [expr {[tcl::mathop::+ {*}$powers] / [llength $powers] * 1e9}]];"
+    lappend body {*}[pg_pins]
+
+    set capacitance [dict get $results capacitance]
+    set constraints [dict get $results constraints]
+    foreach input $names {
+        foreach pin [list $input ${input}_N] {
+            set rise [dict get $capacitance $pin rise]
+            set fall [dict get $capacitance $pin fall]
+            set setup [dict get $constraints setup $input]
+            set hold [dict get $constraints hold $input]
+            lappend body {*}[concat [list "pin (\"$pin\") {" \
+                "  direction : \"input\";" \
+                "  related_power_pin : \"VPWR\";" \
+                "  related_ground_pin : \"VGND\";" \
+                "  capacitance : [number [expr {($rise + $fall) / 2 * 1e12}]];" \
+                "  rise_capacitance : [number [expr {$rise * 1e12}]];" \
+                "  fall_capacitance : [number [expr {$fall * 1e12}]];" \
+                "  max_transition : [number [lindex $data_index end]];" \
+                "  timing () {" \
+                "    related_pin : \"PC\";" \
+                "    timing_type : \"setup_rising\";" \
+                "    rise_constraint (\"scalar\") { values (\"[number [expr {$setup * 1e9}]]\"); }" \
+                "  }" \
+                "  timing () {" \
+                "    related_pin : \"PC\";" \
+                "    timing_type : \"hold_rising\";" \
+                "    fall_constraint (\"scalar\") { values (\"[number [expr {$hold * 1e9}]]\"); }" \
+                "  }" \
+                "}"]]
+        }
+    }
+
+    set rise [dict get $capacitance PC rise]
+    set fall [dict get $capacitance PC fall]
+    set energy [dict get $results energy]
+    lappend body {*}[concat [list "pin (\"PC\") {" \
+        "  direction : \"input\";" \
+        "  clock : true;" \
+        "  related_power_pin : \"VPWR\";" \
+        "  related_ground_pin : \"VGND\";" \
+        "  capacitance : [number [expr {($rise + $fall) / 2 * 1e12}]];" \
+        "  rise_capacitance : [number [expr {$rise * 1e12}]];" \
+        "  fall_capacitance : [number [expr {$fall * 1e12}]];" \
+        "  max_transition : [number [lindex $pc_index end]];" \
+        "  internal_power () {"] \
+        [indent [table rise_power pc_energy $pc_index "" [dict get $energy rise] 1e12] 2] \
+        [indent [table fall_power pc_energy $pc_index "" [dict get $energy fall] 1e12] 2] \
+        [list "  }" "}"]]
+
+    foreach output {Y Y_N} {
+        set timing {}
+        set clock [dict get $results clock $output]
+        lappend timing "timing () {" "  related_pin : \"PC\";" "  timing_sense : \"positive_unate\";" "  timing_type : \"combinational\";"
+        foreach {group quantity} {cell_rise rise_delay rise_transition rise_slew cell_fall fall_delay fall_transition fall_slew} {
+            lappend timing {*}[indent [table $group pc_delay $pc_index $loads [dict get $clock $quantity] 1e9]]
+        }
+        lappend timing "}"
+        dict for {arc tables} [dict get $results data] {
+            lassign $arc arc_output pin
+            if {$arc_output ne $output} {
+                continue
+            }
+            lappend timing "timing () {" "  related_pin : \"$pin\";" "  timing_sense : \"positive_unate\";" "  timing_type : \"combinational\";"
+            foreach {group quantity} {cell_rise rise_delay rise_transition rise_slew cell_fall fall_delay fall_transition fall_slew} {
+                lappend timing {*}[indent [table $group data_delay $data_index $loads [dict get $tables $quantity] 1e9]]
+            }
+            lappend timing "}"
+        }
+        lappend body {*}[concat [list "pin (\"$output\") {" \
+            "  direction : \"output\";" \
+            "  function : \"[::asqual::network::liberty_function [dict get $networks $output]]\";" \
+            "  related_power_pin : \"VPWR\";" \
+            "  related_ground_pin : \"VGND\";" \
+            "  max_capacitance : [number [lindex $loads end]];"] [indent $timing] [list "}"]]
+    }
+    return [concat [list "cell (\"$name\") {"] [indent $body] [list "}"]]
+}
+
+# The library text. cells is a list of {name area kind function style results}.
+proc ::asqual::liberty::library {library corner_settings grid cells} {
+    variable thresholds
+    set process [dict get {tt 1 ss 1 ff 1} [dict get $corner_settings process]]
+    set header [list \
+        "library (\"asqual__$library\") {" \
+        "  technology (cmos);" \
+        "  delay_model : table_lookup;" \
+        "  time_unit : \"1ns\";" \
+        "  voltage_unit : \"1V\";" \
+        "  current_unit : \"1mA\";" \
+        "  leakage_power_unit : \"1nW\";" \
+        "  pulling_resistance_unit : \"1kohm\";" \
+        "  capacitive_load_unit (1, pf);" \
+        "  nom_process : $process;" \
+        "  nom_temperature : [number [dict get $corner_settings temperature]];" \
+        "  nom_voltage : [number [dict get $corner_settings vdd]];" \
+        "  default_operating_conditions : \"$library\";" \
+        "  operating_conditions (\"$library\") {" \
+        "    process : $process;" \
+        "    temperature : [number [dict get $corner_settings temperature]];" \
+        "    voltage : [number [dict get $corner_settings vdd]];" \
+        "  }" \
+        "  voltage_map (\"VPWR\", [number [dict get $corner_settings vdd]]);" \
+        "  voltage_map (\"VPB\", [number [dict get $corner_settings vdd]]);" \
+        "  voltage_map (\"VGND\", 0);" \
+        "  voltage_map (\"VNB\", 0);" \
+        "  slew_derate_from_library : 1;"]
+    foreach {key value} $thresholds {
+        lappend header "  $key : $value;"
+    }
+    foreach {template first_variable index} [list \
+            pc_delay input_net_transition pc_transitions \
+            data_delay input_net_transition data_transitions] {
+        lappend header "  lu_table_template (\"$template\") {" \
+            "    variable_1 : $first_variable;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 (\"[joined [dict get $grid $index] 1]\");" \
+            "    index_2 (\"[joined [dict get $grid loads] 1]\");" \
+            "  }"
+    }
+    lappend header "  power_lut_template (\"pc_energy\") {" \
+        "    variable_1 : input_transition_time;" \
+        "    index_1 (\"[joined [dict get $grid pc_transitions] 1]\");" \
+        "  }"
+    set body {}
+    foreach cell $cells {
+        lassign $cell name area kind function style results
+        if {$kind in {equal wcs}} {
+            lappend body "" {*}[indent [equal_cell $name $area $function $style $results]]
+        } else {
+            lappend body "" {*}[indent [plain_cell $name $area]]
+        }
+    }
+    return [join [concat [list "/* Generated by asqual/generate.tcl from the characterisation in build/char; do not edit. */"] \
+        $header $body [list "}"]] \n]\n
+}
+
+# Results of char/run.tcl: a dict written as one key and value a line.
+proc ::asqual::liberty::read_results {path} {
+    if {![file exists $path]} {
+        error "no characterisation results $path (char/run.tcl writes them)"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set value {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "$path: a line is not a key and a value: [string range $line 0 80]"
+        }
+        dict set value {*}$line
+    }
+    foreach key {grid vdd clock data energy capacitance leakage constraints} {
+        if {![dict exists $value $key]} {
+            error "$path has no $key"
+        }
+    }
+    return $value
+}
+
+# A LEF macro's area from its SIZE line.
+proc ::asqual::liberty::lef_area {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\n\s*SIZE ([0-9.]+) BY ([0-9.]+) ;} $text -> width height]} {
+        error "$path has no SIZE"
+    }
+    return [expr {$width * $height}]
+}

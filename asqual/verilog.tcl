@@ -1,0 +1,262 @@
+namespace eval ::asqual::verilog {}
+
+# Reading our own Liberty files
+# A group is {kind name attributes groups}: attributes a dict of simple and complex attributes
+# (values as written, quotes removed), groups a list of groups.
+
+proc ::asqual::verilog::liberty_tokens {text} {
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    set tokens {}
+    set position 0
+    set length [string length $text]
+    while {$position < $length} {
+        set rest [string range $text $position end]
+        if {[regexp {^\s+} $rest space]} {
+            incr position [string length $space]
+        } elseif {[regexp {^"([^"]*)"} $rest whole inside]} {
+            lappend tokens [list string $inside]
+            incr position [string length $whole]
+        } elseif {[regexp {^[-+A-Za-z0-9_.!&|^]+} $rest word]} {
+            lappend tokens [list word $word]
+            incr position [string length $word]
+        } elseif {[regexp {^[(){}:;,]} $rest mark]} {
+            lappend tokens [list $mark $mark]
+            incr position
+        } else {
+            error "unexpected character '[string index $rest 0]' in Liberty at offset $position"
+        }
+    }
+    return $tokens
+}
+
+proc ::asqual::verilog::read_liberty {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    variable tokens [liberty_tokens $text]
+    variable at 0
+    set group [parse_statement]
+    if {$at != [llength $tokens]} {
+        error "$path: text after the library group"
+    }
+    if {[lindex $group 0] ne "library"} {
+        error "$path holds no library group"
+    }
+    return $group
+}
+
+proc ::asqual::verilog::expect {kind} {
+    variable tokens
+    variable at
+    if {$at >= [llength $tokens]} {
+        error "Liberty ends where '$kind' was expected"
+    }
+    set token [lindex $tokens $at]
+    if {[lindex $token 0] ne $kind} {
+        error "Liberty has '[lindex $token 1]' where '$kind' was expected (token $at)"
+    }
+    incr at
+    return [lindex $token 1]
+}
+
+proc ::asqual::verilog::peek {} {
+    variable tokens
+    variable at
+    return [lindex $tokens $at 0]
+}
+
+# One statement: a simple attribute (name : value ;), a complex one (name (values) ;) or a
+# group (name (values) { ... }). Returns {attribute name value} or a group.
+proc ::asqual::verilog::parse_statement {} {
+    set name [expect word]
+    if {[peek] eq ":"} {
+        expect :
+        set kind [peek]
+        set value [expect [expr {$kind eq "string" ? "string" : "word"}]]
+        expect ";"
+        return [list attribute $name $value]
+    }
+    expect (
+    set values {}
+    while {[peek] ne ")"} {
+        set kind [peek]
+        lappend values [expect [expr {$kind eq "string" ? "string" : "word"}]]
+        if {[peek] eq ","} {
+            expect ,
+        }
+    }
+    expect )
+    if {[peek] eq ";"} {
+        expect ";"
+        return [list attribute $name $values]
+    }
+    expect "\{"
+    set attributes {}
+    set groups {}
+    while {[peek] ne "\}"} {
+        set statement [parse_statement]
+        if {[lindex $statement 0] eq "attribute"} {
+            dict set attributes [lindex $statement 1] [lindex $statement 2]
+        } else {
+            lappend groups $statement
+        }
+    }
+    expect "\}"
+    return [list $name [lindex $values 0] $attributes $groups]
+}
+
+proc ::asqual::verilog::child {group kind {name ""} {related ""}} {
+    foreach one [lindex $group 3] {
+        if {[lindex $one 0] ne $kind} {
+            continue
+        }
+        if {$name ne "" && [lindex $one 1] ne $name} {
+            continue
+        }
+        if {$related ne "" && (![dict exists [lindex $one 2] related_pin] || [dict get [lindex $one 2] related_pin] ne $related)} {
+            continue
+        }
+        return $one
+    }
+    error "no $kind [string trim "$name $related"] in [lindex $group 0] [lindex $group 1]"
+}
+
+# The timing group of an arc, or of a constraint, of a pin.
+proc ::asqual::verilog::timing {cell pin related {type ""}} {
+    foreach one [lindex [child $cell pin $pin] 3] {
+        if {[lindex $one 0] ne "timing"} {
+            continue
+        }
+        set attributes [lindex $one 2]
+        if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $related
+                && ($type eq "" || ([dict exists $attributes timing_type] && [dict get $attributes timing_type] eq $type))} {
+            return $one
+        }
+    }
+    error "no timing of $pin from $related[expr {$type eq "" ? "" : " ($type)"}] in cell [lindex $cell 1]"
+}
+
+# A table's value at the index point nearest to the nominal one, in the file's units.
+proc ::asqual::verilog::table_value {group kind first second} {
+    set table [child $group $kind]
+    set attributes [lindex $table 2]
+    set rows [lmap row [dict get $attributes values] {split [string map {" " ""} $row] ,}]
+    if {[lindex $table 1] eq "scalar"} {
+        return [lindex $rows 0 0]
+    }
+    set index_1 [split [string map {" " ""} [lindex [dict get $attributes index_1] 0]] ,]
+    if {[dict exists $attributes index_2]} {
+        set index_2 [split [string map {" " ""} [lindex [dict get $attributes index_2] 0]] ,]
+        set value [lindex $rows [nearest $index_1 $first] [nearest $index_2 $second]]
+    } else {
+        set value [lindex $rows 0 [nearest $index_1 $first]]
+    }
+    if {![string is double -strict $value]} {
+        error "table $kind of [lindex $group 1] has no number at the nominal point"
+    }
+    return $value
+}
+
+proc ::asqual::verilog::nearest {index value} {
+    set best 0
+    set distance inf
+    set position 0
+    foreach point $index {
+        if {abs($point - $value) < $distance} {
+            set distance [expr {abs($point - $value)}]
+            set best $position
+        }
+        incr position
+    }
+    return $best
+}
+
+# The model
+# Outputs are low while PC is low. With PC high they follow the function while every pair is
+# legal and hold while the inputs return to the spacer. An evaluation that starts from spacer or
+# illegal inputs gives x, and so does the latch at power-up.
+
+proc ::asqual::verilog::module {name function style liberty} {
+    set cell [child $liberty cell $name]
+    set nominal $::asqual::liberty::nominal
+    set transition [dict get $nominal transition]
+    set load [dict get $nominal load]
+    set names [::asqual::network::inputs [::asqual::network::expression $function]]
+    set networks [::asqual::network::outputs $function $style]
+    set pins {}
+    foreach input $names {
+        lappend pins $input ${input}_N
+    }
+    set legal [join [lmap input $names {expr {"($input ^ ${input}_N)"}}] " & "]
+    set value [string map {& " & " | " | "} [::asqual::network::liberty_term [dict get $networks Y]]]
+
+    set lines [list \
+        "// Generated by asqual/generate.tcl from cells.tcl and the tt Liberty file; do not edit." \
+        "`timescale 1ns / 1ps" \
+        "`celldefine" \
+        "module $name ([join [concat $pins PC] {, }]," \
+        "`ifdef USE_POWER_PINS" \
+        "    VGND, VNB, VPB, VPWR," \
+        "`endif" \
+        "    Y, Y_N);" \
+        "  input [join [concat $pins PC] {, }];" \
+        "  output Y, Y_N;" \
+        "`ifdef USE_POWER_PINS" \
+        "  inout VGND, VNB, VPB, VPWR;" \
+        "  wire powered = (VPWR === 1'b1) && (VPB === 1'b1) && (VGND === 1'b0) && (VNB === 1'b0);" \
+        "`else" \
+        "  wire powered = 1'b1;" \
+        "`endif" \
+        "" \
+        "  wire legal = $legal;" \
+        "  wire value = $value;" \
+        "  reg held;" \
+        "" \
+        "  initial held = 1'bx;" \
+        "  always @(posedge PC) held = (legal === 1'b1) ? value : 1'bx;" \
+        "  always @(legal or value) if (PC === 1'b1 && legal === 1'b1) held = value;" \
+        "" \
+        "  wire on = powered ? PC : 1'bx;" \
+        "  assign Y = (on === 1'b0) ? 1'b0 : (on === 1'b1) ? held : 1'bx;" \
+        "  assign Y_N = (on === 1'b0) ? 1'b0 : (on === 1'b1) ? !held : 1'bx;" \
+        "" \
+        "  specify"]
+    foreach output {Y Y_N} {
+        set group [timing $cell $output PC]
+        lappend lines "    (PC => $output) = ([table_value $group cell_rise $transition $load], [table_value $group cell_fall $transition $load]);"
+    }
+    foreach output {Y Y_N} {
+        foreach pin $pins {
+            if {[catch {timing $cell $output $pin} group]} {
+                continue
+            }
+            lappend lines "    ($pin => $output) = ([table_value $group cell_rise $transition $load], [table_value $group cell_fall $transition $load]);"
+        }
+    }
+    foreach pin $pins {
+        set setup [table_value [timing $cell $pin PC setup_rising] rise_constraint $transition $transition]
+        set hold [table_value [timing $cell $pin PC hold_rising] fall_constraint $transition $transition]
+        lappend lines "    \$setuphold(posedge PC, $pin, $setup, $hold);"
+    }
+    lappend lines "  endspecify" "endmodule" "`endcelldefine"
+    return [join $lines \n]\n
+}
+
+# A cell with no logic: its supplies only, under USE_POWER_PINS.
+proc ::asqual::verilog::plain_module {name ports} {
+    return [join [list \
+        "// Generated by asqual/generate.tcl from cells.tcl; do not edit." \
+        "`timescale 1ns / 1ps" \
+        "`celldefine" \
+        "module $name (" \
+        "`ifdef USE_POWER_PINS" \
+        "    [join $ports {, }]" \
+        "`endif" \
+        ");" \
+        "`ifdef USE_POWER_PINS" \
+        "  inout [join $ports {, }];" \
+        "`endif" \
+        "endmodule" \
+        "`endcelldefine"] \n]\n
+}
