@@ -74,23 +74,29 @@ part names that part, and its row stays in signoff/pending until it exists.
      - medium
      - Setup and hold are measured by the project's own sweep on the spacer protocol and declared
        in [models] differs once a signoff run has shown the failure.
-     - The own setup and hold sweep, with the Liberty models.
-     - pending (project:models:setup_hold)
+     - The spacer sweep of char/ and its tests in tests/char.test. signoff's arcs check on buf_1
+       and and2_1 (commit e69ed0c) noted setup and hold as "not simulated, since no allowed
+       input sequence shows them" and failed no item, so nothing is declared in differs.
+     - own sweep in the Liberty files; signoff does not judge it
    * - 9
      - VPWR feeds only the n-well, so signoff reads about 0 from the supplies while the cell takes
        0.8 to 1.4 fJ per cycle from PC.
      - medium
      - Energy and leakage are declared in [models] differs once a run has shown it; the own bench
        and the RC hand calculation stand in.
-     - The energy hand-calculation test and the four-phase bench.
-     - pending (project:bench:energy_hand)
+     - tests/char.test (char-energy-hand) and the four-phase bench. In the same arcs run, leakage
+       was compared with all sources, PC included, and agreed (45.76 pW for buf_1 at tt); the
+       energy of PC was noted as not simulated, and no item failed.
+     - hand-calculation test runs in CI; the bench is pending
    * - 10
      - A follower with 3 fF gave PC-to-Y delays of 62 to 80 ps for maximum steps of 27 to 1 ns.
      - medium
      - The load index starts near 200 ps of delay unless a buf_1 arcs run shows that smaller
        loads agree.
-     - signoff's arcs check on buf_1, with the Liberty models.
-     - pending (project:models:step)
+     - signoff's arcs check on buf_1 (commit e69ed0c): PC to Y falling at 21.8 ns and 1 fF gave
+       156.7 ps in the table and 156.5 ps in its own ngspice run; the characterisation steps at
+       most 0.05 ns.
+     - the load index starts at 1 fF
    * - 11
      - Q0's new value had no phase-2 gate and Q1 no phase-1 gate, so the counter's loop did not
        close in four stages.

@@ -1,0 +1,7 @@
+library ("probe") {
+  cell ("asqual__buf_1") {
+    pin ("A") {
+      capacitance : 0.0016
+    }
+  }
+}

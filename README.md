@@ -8,15 +8,18 @@ gate takes per cycle hardly depends on its data.
 
 The cells sit in rows of 3.33 um with their own 0.48 um site. The table `cells.tcl` gives each
 cell's function, drive and device sizes; `asqual/` turns a row into an xschem schematic and symbol,
-a Magic layout and a LEF abstract. doc/spec.md holds the row template and the figures measured so
-far, and doc/design_review.rst the review of the plan.
+a Magic layout and a LEF abstract, and `char/` characterises the extracted cell in ngspice for the
+Liberty files in lib/ and the Verilog models in verilog/. doc/spec.md holds the row template, the
+models and the figures measured so far, and doc/design_review.rst the review of the plan.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | builds every view under build/views, copies the ones that changed into xschem/, mag/ and lef/, and writes the schematic netlists under build/netlist |
+| `make` | builds every view under build/views (schematics, layouts, LEF, the extraction that signoff writes, the characterisation, Liberty and Verilog) and copies the ones that changed into xschem/, mag/, lef/, lib/ and verilog/ |
 | `make test` | runs the unit tests (`tclsh tests/all.tcl`), rebuilds the views and runs `signoff run signoff/asqual.toml` |
+
+Make runs as many jobs as `nproc` reports; set `JOBS` to change that.
 
 `make test` is the project's test command, and .ci/run calls it in CI. It needs `PDK_ROOT` pointing
 at an open_pdks install with sky130A, and Magic, xschem, Netgen, ngspice and KLayout on the path.

@@ -63,6 +63,81 @@ the input's pin sits at the top of that line. Each end of the cell is a latch co
 latch nfet and the pfet with the same gate share one poly. A small router then wires the contacts
 on li1 and met1 on a grid of 0.24 by 0.185, keeping every two nets two grid steps apart.
 
+## Timing and power models
+
+Each EQUAL cell is characterised on the netlist that `signoff extract` writes
+(build/extracted/CELL.spice), at tt 27 C and ss 125 C, all at 1.8 V. char/run.tcl writes four
+decks per cell and corner, each run as one ngspice session on one thread in its own folder under
+build/char/CELL/CORNER/. A session loads the kit's models once and runs every table point as its
+own transient. A measure that fails or prints no number stops the run.
+
+| deck | what it measures |
+|---|---|
+| clock | PC to Y and Y_N, rise and fall, in every legal input state; the slowest state sets the table |
+| data | each data pin to Y and Y_N with PC held high, its complement swapping with it |
+| power | energy and charge taken from PC over its rising and its falling edge, unloaded, averaged over the states; each data pin's charge with PC low; static current from PC and VPWR with PC high |
+| spacer | setup and hold on the spacer protocol, below |
+
+Every edge in the decks is a raised cosine, the shape of a sinusoid from its minimum to its
+maximum, and `[models] waveform` gives signoff the same shape. Transitions are 10 to 90 % times,
+so the real power-clock at 13.56 MHz is the index point 21.8 ns. The tables are indexed by 8, 14,
+21.8 and 30 ns and by loads of 1, 3, 10 and 30 fF. Delays are taken at 50 %.
+
+In the Liberty files PC is the clock pin, and Y = PC & F and Y_N = PC & !F are written in the rail
+that drives each (for and2 `(PC&(A&B))` and `(PC&(A_N|B_N))`). Each data pin has a setup on the
+rising edge of its rail and a hold on the falling edge, against PC rising. The energy the cell
+takes from PC is internal power of the PC pin: rise_power is the energy drawn while PC rises,
+fall_power the energy handed back while it falls, so their sum is the dissipation per cycle.
+
+Setup and hold are measured over two periods of PC. In the first, the pair under test carries the
+opposite value, whose stranded charge favours the wrong answer. In the second, one rail arrives
+with a 5 ns edge at an offset from PC's rising 50 % point (setup), or arrives early and returns to
+the spacer at an offset (hold), in steps of 1 ns, and the latch is judged at PC's peak (the high
+output above 90 % and the low one below 10 % of the supply). Where the cell's own asymmetry gets
+one rail right with no input at all, that rail's sweep never fails, and the pair's limit comes from
+its other rail. A negative setup means that the input may arrive after PC's 50 % point.
+
+The Verilog model gives 0 on both outputs while PC is low, follows the function with PC high and
+legal inputs, holds while the inputs return to the spacer, and gives x for an evaluation that
+starts from spacer or illegal inputs and at power-up. Its specify delays are the tt tables at
+21.8 ns and 3 fF.
+
+### Characterised figures
+
+From `make models` at commit e69ed0c (lib/asqual__tt_027C_1v80.lib and
+lib/asqual__ss_125C_1v80.lib). Delays are at a PC transition of 21.8 ns and a load of 3 fF;
+capacitances are Liberty's pin capacitance; energy per cycle is rise_power plus fall_power at
+21.8 ns with no load; setup and hold are those of pin A.
+
+| cell | corner | PC to Y rise / fall (ps) | PC to Y_N rise / fall (ps) | A (fF) | PC (fF) | energy per cycle (fJ) | setup / hold of A (ns) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|
+| asqual__buf_1 | tt | 199 / 222 | 193 / 213 | 1.586 | 5.585 | 0.187 | -17 / -15 | 45.8 |
+| asqual__buf_1 | ss_hot | 230 / 244 | 223 / 235 | 1.569 | 5.804 | 0.213 | -17 / -15 | 935.7 |
+| asqual__and2_1 | tt | 329 / 348 | 222 / 252 | 1.595 | 6.805 | 0.232 | -17 / -17 | 56.0 |
+| asqual__and2_1 | ss_hot | 337 / 339 | 257 / 279 | 1.579 | 7.088 | 0.266 | -16 / -17 | 964.9 |
+
+In the four-phase pipeline a gate's inputs become valid a quarter period (18.4 ns) before its
+PC's rising 50 % point and leave a quarter period after it, so both constraints hold with more
+than 30 ns to spare.
+
+### Models against signoff
+
+`signoff run signoff/asqual.toml --only logic,liberty,arcs` at commit e69ed0c passed every item of
+buf_1 and and2_1 at both corners: logic (Liberty and Verilog, 10 and 25 steps), liberty (pins,
+area, tables, senses, completeness, specify) and arcs. At the smallest load the arcs check
+agreed closely, for example PC to Y of buf_1 falling at 21.8 ns and 1 fF, table 156.7 ps against
+ngspice 156.5 ps, so the load index starts at 1 fF. Leakage was compared with all sources, PC
+included (45.76 pW at tt). The arcs check noted the setup and hold of every data pin and the
+energy of PC as "not simulated, since no allowed input sequence shows them": with legal inputs
+it never reaches the spacer and never sees PC's energy. No item failed, so nothing is declared in
+`[models] differs`; the spacer sweep and the tests below stand in for them.
+
+| figure that signoff does not simulate | own check |
+|---|---|
+| setup and hold | the spacer sweep; tests/char.test checks the limit search just past each end, in both orders and on failed sweeps |
+| energy | tests/char.test runs the energy integrator on 20 kohm and 50 fF driven by the power-clock and compares one period with pi omega R C^2 Va^2 / (1 + (omega R C)^2) within 1 % |
+| pin capacitance (also simulated by signoff) | tests/models.test charges A of the extracted buf_1 from a step through 10 kohm: 1.59 fF, as in the Liberty file |
+
 ## CI wall time
 
 Measured on a clean clone of commit 2008d1c on this machine (8 cores, `nproc`), each step run on
