@@ -18,27 +18,27 @@ set keys {{clock Y 1 21.8 0.001 rise_delay} m1 {clock Y 1 21.8 0.001 rise_slew} 
 # Reading ngspice's output
 
 test char-parse-good "a complete log gives every value by key" -body {
-    ::asqual::char::parse [case_text ngspice_good.log] $keys
+    ::asqual::char::parse [case_text ngspice_good.out] $keys
 } -result {{clock Y 1 21.8 0.001 rise_delay} 1.4351E-10 {clock Y 1 21.8 0.001 rise_slew} 2.18059E-08}
 
 test char-parse-missing "a log without one measure fails" -body {
-    ::asqual::char::parse [case_text ngspice_missing.log] $keys
+    ::asqual::char::parse [case_text ngspice_missing.out] $keys
 } -returnCodes error -match glob -result "measure m2 (*) is missing from the log"
 
 test char-parse-garbled "a garbled number fails" -body {
-    ::asqual::char::parse [case_text ngspice_garbled.log] $keys
+    ::asqual::char::parse [case_text ngspice_garbled.out] $keys
 } -returnCodes error -result "measure m2 gave '2.18O59E-08', not a number"
 
 test char-parse-failed "a failed measure fails the run" -body {
-    ::asqual::char::parse [case_text ngspice_failed.log] $keys
+    ::asqual::char::parse [case_text ngspice_failed.out] $keys
 } -returnCodes error -match glob -result "ngspice reported 2 errors, the first: Error: measure*"
 
 test char-parse-timestep "a transient that gave up fails the run" -body {
-    ::asqual::char::parse [case_text ngspice_timestep.log] $keys
+    ::asqual::char::parse [case_text ngspice_timestep.out] $keys
 } -returnCodes error -match glob -result "*Timestep too small*"
 
 test char-parse-twice "a measure printed twice fails" -body {
-    ::asqual::char::parse [case_text ngspice_twice.log] $keys
+    ::asqual::char::parse [case_text ngspice_twice.out] $keys
 } -returnCodes error -result "measure m2 was printed twice"
 
 test char-parse-empty "an empty log fails" -body {
