@@ -140,13 +140,14 @@ it never reaches the spacer and never sees PC's energy. No item failed, so nothi
 
 ## CI wall time
 
-Measured on a clean clone of commit 2008d1c on this machine (8 cores, `nproc`), each step run on
-its own.
+Measured on a clean clone of commit fa747f0 on this machine (8 cores, `nproc`), each step run on
+its own with make's default of one job a core. The characterisation takes about 8 minutes of
+processor time, most of it in the spacer sweeps, so on two cores it takes about 4 minutes.
 
 | step | seconds |
 |---|---|
-| unit tests (`make unit`) | 4.0 |
-| views of five cells (`make views`) | 4.8 |
-| schematic netlists (`make netlists`) | 0.5 |
-| `signoff run signoff/asqual.toml` | 12.1 |
-| whole .ci/run | 19.6 |
+| schematics, layouts, LEF and netlists (`make drawn`) | 1.4 |
+| extraction, characterisation, Liberty and Verilog (`make models`) | 112.4 |
+| unit tests (`make unit`) | 16.1 |
+| `signoff run signoff/asqual.toml` | 15.7 |
+| whole .ci/run | 109.6 |
