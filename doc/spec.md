@@ -141,8 +141,9 @@ it never reaches the spacer and never sees PC's energy. No item failed, so nothi
 ## CI wall time
 
 Measured on a clean clone of commit fa747f0 on this machine (8 cores, `nproc`), each step run on
-its own with make's default of one job a core. The characterisation takes about 8 minutes of
-processor time, most of it in the spacer sweeps, so on two cores it takes about 4 minutes.
+its own with make's default of one job a core. A clean `make` of the same tree took 8 min 15 s of
+processor time, most of it in the spacer sweeps, which puts two cores at about 4 minutes (an
+estimate, not a run).
 
 | step | seconds |
 |---|---|
