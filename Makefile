@@ -17,18 +17,23 @@ MODELS := $(foreach library,$(LIBRARIES),lib/asqual__$(library).lib) $(foreach c
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 RESULTS := $(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/results.tcl))
 
-.PHONY: all views drawn models install netlists extracted characterised test unit signoff clean
+.PHONY: all views drawn layouts models install netlists extracted characterised test unit signoff clean
 .SECONDARY:
 
 # Views are built under build/ and then copied to the committed folders, so that signoff's
 # rebuilt check compares a fresh build with what is committed.
 all:
-	$(MAKE) drawn
-	$(MAKE) install FILES="$(DRAWN)"
+	$(MAKE) layouts
 	$(MAKE) models
 	$(MAKE) install FILES="$(MODELS)"
 
 views: drawn models
+
+# The drawn views alone, built and copied: what a planted fault in the generator rebuilds.
+layouts:
+	$(MAKE) drawn
+	$(MAKE) install FILES="$(DRAWN)"
+	$(MAKE) netlists
 
 drawn: $(addprefix $(VIEWS)/,$(DRAWN)) netlists
 
@@ -46,7 +51,8 @@ characterised: $(RESULTS)
 $(VIEWS)/xschem/%.sch $(VIEWS)/xschem/%.sym: $(GENERATOR)
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) schematic $*
 
-$(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef: $(GENERATOR)
+# Layouts of EQUAL cells are balanced against signoff's extraction, which reads the schematic.
+$(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef: $(GENERATOR) build/netlist/%.spice
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) layout $*
 
 $(VIEWS)/lef/$(SITE).lef: asqual/template.tcl asqual/generate.tcl
@@ -85,7 +91,7 @@ $(VIEWS)/verilog/%.v: $(VIEWS)/lib/asqual__tt_027C_1v80.lib $(GENERATOR)
 test: unit signoff
 
 # The model tests read the extracted buffer and the committed Liberty file.
-unit: build/extracted/asqual__buf_1.spice
+unit: build/extracted/asqual__buf_1.spice netlists
 	tclsh tests/all.tcl
 
 signoff: views

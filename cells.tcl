@@ -1,7 +1,9 @@
 # Cell table. Sizes are in um; every nfet of a cell has nfet_w, every pfet pfet_w, all have length.
-#    name  kind   function   drive  nfet_w  pfet_w  length
-row  buf   equal  {A}        1      0.42    0.42    0.15
-row  and2  equal  {A & B}    1      0.42    0.42    0.15
-row  tap   tap    {}         1      -       -       -
-row  fill  fill   {}         1      -       -       -
-row  fill  fill   {}         2      -       -       -
+# trim is met1, in grid nodes of 0.24 um, added beside the rails to Y_N (positive) or Y (negative)
+# so that the outputs draw the same energy in every transition (doc/studies/balance.md).
+#    name  kind   function   drive  nfet_w  pfet_w  length  trim
+row  buf   equal  {A}        1      0.42    0.42    0.15    0
+row  and2  equal  {A & B}    1      0.42    0.42    0.15    5
+row  tap   tap    {}         1      -       -       -       -
+row  fill  fill   {}         1      -       -       -       -
+row  fill  fill   {}         2      -       -       -       -

@@ -33,10 +33,53 @@ proc ::asqual::cells::devices {row {order rule}} {
     }
 }
 
+# The trim of a row is met1 grown on Y_N where positive and on Y where negative.
 proc ::asqual::cells::geometry {row} {
     switch -- [dict get $row kind] {
-        equal - wcs { return [::asqual::layout::equal_cell [devices $row]] }
+        equal - wcs {
+            set trim [dict get $row trim]
+            set extra [expr {$trim > 0 ? [list Y_N $trim] : $trim < 0 ? [list Y [expr {-$trim}]] : {}}]
+            set geometry [::asqual::layout::equal_cell [devices $row] $extra]
+            dict for {net count} [dict get $geometry grown] {
+                if {$count != abs($trim)} {
+                    error "[dict get $row name]: $net took only $count of its trim of [expr {abs($trim)}] met1 nodes"
+                }
+            }
+            return $geometry
+        }
         tap { return [::asqual::layout::tap_cell] }
         fill { return [::asqual::layout::fill_cell [dict get $row drive]] }
     }
+}
+
+# Paint a cell in Magic and write its .mag under out/mag and its LEF under out/lef; Magic works in
+# out/work/CELL.
+proc ::asqual::cells::draw {row out} {
+    set name [dict get $row name]
+    set ports {}
+    set clocks {}
+    foreach {port direction use} [ports $row] {
+        lappend ports $port $use [dict get {input input output output inout bidirectional} $direction]
+        if {$use eq "clock"} {
+            lappend clocks $port
+        }
+    }
+    set folder [file normalize [file join $out work $name]]
+    set mag [file normalize [file join $out mag]]
+    set lef [file normalize [file join $out lef]]
+    file mkdir $folder $mag $lef
+    set geometry [geometry $row]
+    set handle [open $folder/paint.tcl w]
+    puts -nonewline $handle [::asqual::magic::script $name $geometry $ports $mag/$name $lef/$name.lef]
+    close $handle
+    set here [pwd]
+    cd $folder
+    try {
+        ::asqual::magic::run $folder/paint.tcl $folder/magic.log
+    } finally {
+        cd $here
+    }
+    ::asqual::magic::finish_mag $mag/$name.mag [expr {[dict exists $geometry hints] ? [dict get $geometry hints] : {}}]
+    ::asqual::magic::finish_lef $lef/$name.lef $clocks
+    return $geometry
 }

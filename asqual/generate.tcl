@@ -23,33 +23,7 @@ proc schematic {row} {
 }
 
 proc layout {row} {
-    set name [dict get $row name]
-    set geometry [::asqual::cells::geometry $row]
-    set ports {}
-    foreach {port direction use} [::asqual::cells::ports $row] {
-        lappend ports $port $use [dict get {input input output output inout bidirectional} $direction]
-    }
-    set folder [file normalize build/magic/$name]
-    set mag [file normalize $::out/mag]
-    set lef [file normalize $::out/lef]
-    file mkdir $folder $mag $lef
-    set script [::asqual::magic::script $name $geometry $ports $mag/$name $lef/$name.lef]
-    write_file $folder/paint.tcl $script
-    set here [pwd]
-    cd $folder
-    try {
-        ::asqual::magic::run $folder/paint.tcl $folder/magic.log
-    } finally {
-        cd $here
-    }
-    ::asqual::magic::finish_mag $mag/$name.mag [expr {[dict exists $geometry hints] ? [dict get $geometry hints] : {}}]
-    set clocks {}
-    foreach {port direction use} [::asqual::cells::ports $row] {
-        if {$use eq "clock"} {
-            lappend clocks $port
-        }
-    }
-    ::asqual::magic::finish_lef $lef/$name.lef $clocks
+    ::asqual::cells::draw $row $::out
 }
 
 proc liberty {corner} {

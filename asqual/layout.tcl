@@ -800,7 +800,50 @@ proc ::asqual::layout::sizes {devices} {
     return $found
 }
 
-proc ::asqual::layout::equal_cell {devices} {
+# Add capacitance to a net: met1 runs along free tracks, up to count nodes long in all, each
+# reached from the net by the router; returns the nodes added. The tracks next to the VGND and VPWR rails (rows 3 and 15) come
+# first, where a run of met1 couples most to a supply.
+proc ::asqual::layout::grow {net count} {
+    variable owner
+    variable span
+    set added 0
+    foreach row {3 15 5 13 7 11 9 4 14 6 12 8 10} {
+        if {$added >= $count} {
+            break
+        }
+        set targets {}
+        for {set i 1} {$i < $span} {incr i} {
+            if {![info exists owner(m1,$i,$row)] && [open_for $net m1 $i $row]} {
+                lappend targets m1,$i,$row
+            }
+        }
+        if {![llength $targets]} {
+            continue
+        }
+        set path [connect $net [nodes_of $net] $targets]
+        if {![llength $path]} {
+            continue
+        }
+        lassign [split [lindex $path 0] ,] - start
+        incr added
+        foreach direction {1 -1} {
+            for {set i [expr {$start + $direction}]} {$added < $count} {incr i $direction} {
+                if {[info exists owner(m1,$i,$row)] && $owner(m1,$i,$row) eq $net} {
+                    continue
+                }
+                if {[info exists owner(m1,$i,$row)] || ![open_for $net m1 $i $row]} {
+                    break
+                }
+                hold m1 $i $row $net
+                incr added
+            }
+        }
+    }
+    return $added
+}
+
+# extra: met1 nodes to add to each net, as {net count ...}.
+proc ::asqual::layout::equal_cell {devices {extra {}}} {
     set nets {}
     foreach device $devices {
         foreach key {drain source gate} {
@@ -816,7 +859,14 @@ proc ::asqual::layout::equal_cell {devices} {
         set placement [dict merge $placement $sizes]
         set via [route_placement $placement $nets]
         if {$via ne ""} {
-            return [equal_shapes $placement $via]
+            set grown {}
+            dict for {net count} $extra {
+                dict set grown $net [grow $net $count]
+            }
+            if {![close_nets]} {
+                error "the grown nets crowd one another"
+            }
+            return [dict merge [equal_shapes $placement $via] [dict create grown $grown]]
         }
     }
     error "no placement of the devices could be routed"

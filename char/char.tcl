@@ -109,16 +109,18 @@ proc ::asqual::char::average_current {name source from to} {
 
 # Decks
 
-proc ::asqual::char::header {title corner netlist} {
+# The kit's models, temperature and supply of a corner, as signoff's header gives them.
+proc ::asqual::char::models {corner} {
     set settings [corner $corner]
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    return [list "* $title" \
-        ".lib $library [dict get $settings process]" \
-        ".include [file normalize $netlist]" \
+    return [list ".lib $library [dict get $settings process]" \
         ".temp [dict get $settings temperature]" \
-        ".param vdd=[dict get $settings vdd]" \
-        "Vvpwr vpwr 0 {vdd}" \
-        "Vhi hi 0 {vdd}"]
+        ".param vdd=[dict get $settings vdd]"]
+}
+
+proc ::asqual::char::header {title corner netlist} {
+    return [concat [list "* $title"] [models $corner] [list ".include [file normalize $netlist]" \
+        "Vvpwr vpwr 0 {vdd}" "Vhi hi 0 {vdd}"]]
 }
 
 # A deck's text and its measures: {text {key name ...}}. runs is a list of {parameters stop

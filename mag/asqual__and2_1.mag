@@ -241,12 +241,14 @@ rect 607 649 641 683
 rect 703 649 737 683
 rect 799 649 833 683
 rect 895 649 929 683
+rect 79 538 113 572
 rect 175 427 209 461
 rect 751 501 785 535
 rect 271 279 305 313
 rect 463 353 497 387
 rect 463 279 497 313
 rect 655 279 689 313
+rect 175 94 209 128
 rect 559 94 593 128
 rect 847 94 881 128
 rect 31 -17 65 17
@@ -275,6 +277,10 @@ rect 833 649 895 683
 rect 929 649 983 683
 rect -23 643 983 649
 rect 0 618 960 643
+rect 67 572 125 578
+rect 67 538 79 572
+rect 113 538 125 572
+rect 67 532 125 538
 rect 739 535 797 541
 rect 739 501 751 535
 rect 785 501 797 535
@@ -305,6 +311,10 @@ rect 689 279 701 313
 rect 554 273 701 279
 rect 502 236 554 270
 rect 745 134 791 495
+rect 25 128 221 134
+rect 25 94 175 128
+rect 209 94 221 128
+rect 25 88 221 94
 rect 265 128 893 134
 rect 265 94 559 128
 rect 593 94 847 128

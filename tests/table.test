@@ -14,7 +14,7 @@ test table-good "a good table gives its rows" -body {
 
 test table-short-row "a row without its length is refused by name" -body {
     read_case table_short_row
-} -returnCodes error -result "table_short_row.tcl:3: row 'and2' has 6 fields, expected 7 (name kind function drive nfet_w pfet_w length)"
+} -returnCodes error -result "table_short_row.tcl:3: row 'and2' has 7 fields, expected 8 (name kind function drive nfet_w pfet_w length trim)"
 
 test table-unknown-kind "a row of unknown kind is refused by name" -body {
     read_case table_unknown_kind

@@ -28,16 +28,16 @@ module asqual__and2_1 (A, A_N, B, B_N, PC,
   assign Y_N = (on === 1'b0) ? 1'b0 : (on === 1'b1) ? !held : 1'bx;
 
   specify
-    (PC => Y) = (0.329387, 0.348467);
-    (PC => Y_N) = (0.222352, 0.2522);
-    (A => Y) = (4.39354, 3.41092);
-    (B => Y) = (5.46291, 3.39372);
-    (A_N => Y_N) = (3.71467, 4.12803);
-    (B_N => Y_N) = (3.66532, 5.20821);
+    (PC => Y) = (0.330056, 0.349163);
+    (PC => Y_N) = (0.227904, 0.259043);
+    (A => Y) = (4.40511, 3.41318);
+    (B => Y) = (5.47671, 3.39585);
+    (A_N => Y_N) = (3.72266, 4.13731);
+    (B_N => Y_N) = (3.67334, 5.21863);
     $setuphold(posedge PC, A, -17, -17);
     $setuphold(posedge PC, A_N, -17, -17);
-    $setuphold(posedge PC, B, -16, -17);
-    $setuphold(posedge PC, B_N, -16, -17);
+    $setuphold(posedge PC, B, -16, -16);
+    $setuphold(posedge PC, B_N, -16, -16);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,210 @@
+# The four-phase bench: four sinusoidal power-clocks 90 degrees apart, ideal phase-3 sources
+# feeding EQUAL buffers on phase 4, the cell under test on phase 1, and buffers on phases 2 and 3
+# loading it. Each cycle's energy is integrated from one PC1 peak to the next.
+
+namespace eval ::asqual::bench {
+    variable frequency 13.56e6
+    variable max_step_ns 0.1
+    # Cycles before the sequence: one to start the pipeline, one warm-up whose energy has no
+    # defined predecessor.
+    variable lead_cycles 2
+    # PC rises through 10 % of its amplitude this share of a period after its minimum.
+    variable spacer_share [expr {acos(0.8) / (2 * acos(-1.0))}]
+}
+
+# A de Bruijn sequence of order two over symbols 0 .. count-1: each ordered pair of symbols
+# follows one another exactly once around the cycle.
+proc ::asqual::bench::de_bruijn {count} {
+    if {$count < 1} {
+        error "a de Bruijn sequence needs at least one symbol"
+    }
+    variable sequence {}
+    variable word [lrepeat 3 0]
+    lyndon $count 2 1 1
+    return $sequence
+}
+
+proc ::asqual::bench::lyndon {count order t p} {
+    variable sequence
+    variable word
+    if {$t > $order} {
+        if {$order % $p == 0} {
+            lappend sequence {*}[lrange $word 1 $p]
+        }
+        return
+    }
+    lset word $t [lindex $word [expr {$t - $p}]]
+    lyndon $count $order [expr {$t + 1}] $p
+    for {set symbol [expr {[lindex $word [expr {$t - $p}]] + 1}]} {$symbol < $count} {incr symbol} {
+        lset word $t $symbol
+        lyndon $count $order [expr {$t + 1}] $t
+    }
+}
+
+# The symbols of a cell with these inputs: the true rails' levels, first input most significant.
+proc ::asqual::bench::symbol_levels {inputs symbol} {
+    set levels {}
+    set index [llength $inputs]
+    foreach name $inputs {
+        incr index -1
+        dict set levels $name [expr {($symbol >> $index) & 1}]
+    }
+    return $levels
+}
+
+# The symbols the cell evaluates, one a cycle: a start-up symbol, the warm-up symbol (the last
+# of the sequence, so that every pair appears), then the sequence rotated by rotation.
+proc ::asqual::bench::schedule {count rotation} {
+    set sequence [de_bruijn $count]
+    set length [llength $sequence]
+    set rotation [expr {$rotation % $length}]
+    set sequence [concat [lrange $sequence $rotation end] [lrange $sequence 0 [expr {$rotation - 1}]]]
+    return [concat [list [lindex $sequence end] [lindex $sequence end]] $sequence]
+}
+
+# Power-clock of phase k: vdd/2 - vdd/2 cos(2 pi f t - (k - 1) pi / 2), so PC1 has its minimum at t = 0.
+proc ::asqual::bench::clock_source {phase} {
+    variable frequency
+    set phase_degrees [expr {-90 - 90 * ($phase - 1)}]
+    return "Vpc$phase pc$phase 0 SIN({vdd/2} {vdd/2} $frequency 0 0 $phase_degrees)"
+}
+
+proc ::asqual::bench::period_ns {} {
+    variable frequency
+    return [expr {1e9 / $frequency}]
+}
+
+# A step source holding a bit through each cycle: it changes at PC3's minima, half a period
+# before each PC3 peak at n periods.
+proc ::asqual::bench::bit_source {name bits} {
+    set period [period_ns]
+    set points [list 0 [lindex $bits 0]]
+    set index 0
+    foreach bit $bits {
+        if {$index > 0} {
+            set at [expr {($index - 0.5) * $period}]
+            lappend points [format %.6gn [expr {$at - 0.01}]] [lindex $bits [expr {$index - 1}]] [format %.6gn [expr {$at + 0.01}]] $bit
+        }
+        incr index
+    }
+    return "V$name $name 0 PWL([join $points { }])"
+}
+
+proc ::asqual::bench::instance {name cell ports nodes} {
+    set bound {}
+    foreach port $ports {
+        if {![dict exists $nodes $port]} {
+            error "instance $name leaves port $port of $cell unbound"
+        }
+        lappend bound [dict get $nodes $port]
+    }
+    return "X$name [join $bound { }] $cell"
+}
+
+# The deck's lines and measures for a cell with a function, its ports and the buffer's ports.
+# The returned dict holds lines, measures ({key command ...}) and the expected symbol of each
+# measured cycle.
+proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotation 0}} {
+    variable lead_cycles
+    variable spacer_share
+    set inputs [::asqual::network::inputs [::asqual::network::expression $function]]
+    set networks [::asqual::network::outputs $function $style]
+    set symbols [schedule [expr {1 << [llength $inputs]}] $rotation]
+    set period [period_ns]
+    set supplies {VGND 0 VNB 0 VPWR vpwr VPB vpwr}
+
+    set lines [list "Vvpwr vpwr 0 {vdd}"]
+    foreach phase {1 2 3 4} {
+        lappend lines [clock_source $phase]
+    }
+    set nodes [dict merge $supplies {PC pc1 Y y Y_N yn}]
+    foreach name $inputs {
+        set bits [lmap symbol $symbols {dict get [symbol_levels $inputs $symbol] $name}]
+        lappend lines [bit_source bit$name $bits] \
+            "Bsource$name s$name 0 V=v(bit$name)*v(pc3)" \
+            "Bsourcen$name sn$name 0 V=(1-v(bit$name))*v(pc3)" \
+            [instance drive$name $buffer $buffer_ports [dict merge $supplies [list A s$name A_N sn$name PC pc4 Y d$name Y_N dn$name]]]
+        dict set nodes $name d$name
+        dict set nodes ${name}_N dn$name
+    }
+    lappend lines [instance test $cell $ports $nodes] \
+        [instance load2 $buffer $buffer_ports [dict merge $supplies {A y A_N yn PC pc2 Y l2 Y_N l2n}]] \
+        [instance load3 $buffer $buffer_ports [dict merge $supplies {A l2 A_N l2n PC pc3 Y l3 Y_N l3n}]]
+
+    set measures {}
+    set expected {}
+    for {set cycle $lead_cycles} {$cycle < [llength $symbols]} {incr cycle} {
+        set symbol [lindex $symbols $cycle]
+        set levels [symbol_levels $inputs $symbol]
+        foreach name $inputs {
+            dict set levels ${name}_N [expr {![dict get $levels $name]}]
+        }
+        set high [expr {[::asqual::network::conducts [dict get $networks Y] $levels] ? "y" : "yn"}]
+        set low [expr {$high eq "y" ? "yn" : "y"}]
+        set peak [expr {($cycle + 0.5) * $period}]
+        set spacer [expr {($cycle + $spacer_share) * $period}]
+        lappend expected $cycle $symbol
+        lappend measures \
+            [list energy $cycle] [::asqual::char::energy @ vpc1 pc1 [format %.6gn [expr {$peak - $period}]] [format %.6gn $peak]] \
+            [list high $cycle] "meas tran @ FIND v($high) AT=[format %.6gn $peak]" \
+            [list low $cycle] "meas tran @ FIND v($low) AT=[format %.6gn $peak]" \
+            [list spacer y $cycle] "meas tran @ FIND v(y) AT=[format %.6gn $spacer]" \
+            [list spacer yn $cycle] "meas tran @ FIND v(yn) AT=[format %.6gn $spacer]"
+    }
+    set stop [expr {([llength $symbols] + 0.5) * $period + 1}]
+    return [dict create lines $lines measures $measures expected $expected stop $stop]
+}
+
+# Figures of a bench run from its measured values.
+proc ::asqual::bench::figures {values vdd} {
+    set energies {}
+    set highest_spacer -inf
+    set lowest_high inf
+    set errors 0
+    set cycles {}
+    dict for {key value} $values {
+        lassign $key kind
+        switch -- $kind {
+            energy { lappend energies $value; dict set cycles [lindex $key 1] 1 }
+            spacer { set highest_spacer [expr {max($highest_spacer, $value)}] }
+        }
+    }
+    dict for {cycle -} $cycles {
+        set high [dict get $values [list high $cycle]]
+        set low [dict get $values [list low $cycle]]
+        set lowest_high [expr {min($lowest_high, $high)}]
+        if {!($high > $vdd / 2 && $low < $vdd / 2)} {
+            incr errors
+        }
+    }
+    if {![llength $energies]} {
+        error "the run measured no energy"
+    }
+    lassign [spread $energies] mean greatest least deviation
+    # Over whole cycles a cell can only dissipate; a mean at or below zero is a broken measure.
+    if {$mean <= 0} {
+        error "the mean energy per cycle is [format %.4g [expr {$mean * 1e15}]] fJ, and a cell cannot give back more than it draws"
+    }
+    return [dict create \
+        energy_fj [expr {$mean * 1e15}] \
+        ned [expr {($greatest - $least) / $greatest}] \
+        nsd [expr {$deviation / $mean}] \
+        high_v $lowest_high \
+        spacer_v $highest_spacer \
+        errors $errors]
+}
+
+# Mean, greatest, least and population standard deviation of a list.
+proc ::asqual::bench::spread {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set greatest [lindex $values 0]
+    set least [lindex $values 0]
+    set squares 0.0
+    foreach value $values {
+        if {$value > $greatest} { set greatest $value }
+        if {$value < $least} { set least $value }
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean $greatest $least [expr {sqrt($squares / $count)}]]
+}
