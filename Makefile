@@ -88,6 +88,33 @@ $(VIEWS)/lib/asqual__ss_125C_1v80.lib: $(foreach cell,$(EQUAL),build/char/$(cell
 $(VIEWS)/verilog/%.v: $(VIEWS)/lib/asqual__tt_027C_1v80.lib $(GENERATOR)
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) verilog $*
 
+# Studies outside sign-off. The bench runs on any netlists that define CELL and asqual__buf_1.
+CELL ?= asqual__and2_1
+CORNER ?= tt
+BENCH_NETLISTS ?= build/extracted/$(CELL).spice build/extracted/asqual__buf_1.spice
+STUDY := build/study
+
+.PHONY: bench spacer-cycles kit-nand2 series-order balance
+
+bench: $(BENCH_NETLISTS)
+	tclsh bench/run.tcl study $(CELL) $(CORNER) $(STUDY)/bench/$(CELL)/$(CORNER) $(BENCH_NETLISTS)
+
+spacer-cycles: $(BENCH_NETLISTS)
+	tclsh bench/spacer.tcl $(CELL) $(CORNER) $(STUDY)/spacer/$(CELL)/$(CORNER) $(BENCH_NETLISTS)
+
+build/extracted/sky130_fd_sc_hd__nand2_1.spice:
+	signoff extract signoff/asqual.toml sky130_fd_sc_hd__nand2_1
+
+kit-nand2: build/extracted/sky130_fd_sc_hd__nand2_1.spice build/extracted/asqual__buf_1.spice
+	tclsh bench/kit.tcl $(CORNER) $(STUDY)/kit/$(CORNER) $^
+
+series-order: netlists build/extracted/asqual__buf_1.spice
+	tclsh bench/order.tcl
+
+TRIMS ?= -2 0 2 4 6
+balance: netlists build/extracted/asqual__buf_1.spice
+	tclsh bench/balance.tcl $(CELL) $(TRIMS)
+
 test: unit signoff
 
 # The model tests read the extracted buffer and the committed Liberty file.

@@ -23,7 +23,9 @@ proc ::asqual::cells::ports {row} {
     return $found
 }
 
-proc ::asqual::cells::devices {row {order rule}} {
+# A row may carry order (rule or copied) for the series-order study; the table never sets it.
+proc ::asqual::cells::devices {row} {
+    set order [expr {[dict exists $row order] ? [dict get $row order] : "rule"}]
     switch -- [dict get $row kind] {
         equal - wcs {
             return [::asqual::network::build [dict get $row function] [dict get $row kind] \
@@ -82,4 +84,19 @@ proc ::asqual::cells::draw {row out} {
     ::asqual::magic::finish_mag $mag/$name.mag [expr {[dict exists $geometry hints] ? [dict get $geometry hints] : {}}]
     ::asqual::magic::finish_lef $lef/$name.lef $clocks
     return $geometry
+}
+
+# Write a cell's xschem schematic and symbol under out/xschem.
+proc ::asqual::cells::draw_schematic {row out} {
+    set name [dict get $row name]
+    set pairs {}
+    foreach {port direction use} [ports $row] {
+        lappend pairs $port $direction
+    }
+    file mkdir [file join $out xschem]
+    foreach {suffix text} [list sch [::asqual::schematic::sch [devices $row] $pairs] sym [::asqual::schematic::sym $name $pairs]] {
+        set handle [open [file join $out xschem $name.$suffix] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
 }

@@ -12,14 +12,7 @@ proc write_file {path text} {
 }
 
 proc schematic {row} {
-    set name [dict get $row name]
-    set ports [::asqual::cells::ports $row]
-    set pairs {}
-    foreach {port direction use} $ports {
-        lappend pairs $port $direction
-    }
-    write_file $::out/xschem/$name.sch [::asqual::schematic::sch [::asqual::cells::devices $row] $pairs]
-    write_file $::out/xschem/$name.sym [::asqual::schematic::sym $name $pairs]
+    ::asqual::cells::draw_schematic $row $::out
 }
 
 proc layout {row} {

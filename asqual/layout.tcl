@@ -109,13 +109,19 @@ proc ::asqual::layout::columns {left segments right} {
     set parts [concat [list [list bridge [list $left]]] [lmap segment $segments {list share $segment}] \
         [list [list bridge [list $right]]]]
     set previous_mode ""
+    set forced 0
     foreach part $parts {
         lassign $part mode segment
+        if {$segment eq "break"} {
+            set forced 1
+            continue
+        }
         set start [lindex $segment 0 2]
         set joint [expr {$mode eq "bridge" || $previous_mode eq "bridge" ? "bridge" : "share"}]
         if {$last_net eq ""} {
             dict set contacts $column $start
-        } elseif {$start ne $last_net} {
+        } elseif {$start ne $last_net || $forced} {
+            set forced 0
             lappend strips [list $first $column]
             incr column 4
             set first $column
@@ -192,8 +198,13 @@ proc ::asqual::layout::placements {devices} {
                         set right_device [dict get $latch $right]
                         if {$left_flip} { set left_device [flip $left_device] }
                         if {$right_flip} { set right_device [flip $right_device] }
-                        set lower [columns $left_device [join_segments [concat $first_chain $second_chain]] $right_device]
-                        lappend found [list [dict get $lower last] $lower $left $right]
+                        # The two networks either share their meeting contact or stand apart,
+                        # for where the upper row needs two nets in that column.
+                        foreach middle_segments [list [join_segments [concat $first_chain $second_chain]] \
+                                [concat [join_segments $first_chain] [list break] [join_segments $second_chain]]] {
+                            set lower [columns $left_device $middle_segments $right_device]
+                            lappend found [list [dict get $lower last] $lower $left $right]
+                        }
                     }
                 }
             }
@@ -209,7 +220,9 @@ proc ::asqual::layout::placements {devices} {
             continue
         }
         dict set seen $key 1
-        set upper [upper_row $lower $partner $originals]
+        if {[catch {upper_row $lower $partner $originals} upper]} {
+            continue
+        }
         set width [expr {($last + 2) / 2}]
         foreach pfets [pfet_slots $latch $left $right $width] {
             lappend result [dict create lower $lower upper $upper pfets $pfets width $width]
@@ -245,8 +258,12 @@ proc ::asqual::layout::upper_row {lower partner originals} {
             lassign [list $above_to $above_from] above_from above_to
         }
         dict set gates $column [list $above_name $above_gate $above_from $above_to]
-        dict set contacts [expr {$column - 1}] $above_from
-        dict set contacts [expr {$column + 1}] $above_to
+        foreach {side net} [list [expr {$column - 1}] $above_from [expr {$column + 1}] $above_to] {
+            if {[dict exists $contacts $side] && [dict get $contacts $side] ne $net} {
+                error "the upper row needs $net and [dict get $contacts $side] in column $side"
+            }
+            dict set contacts $side $net
+        }
     }
     set strips {}
     set first ""

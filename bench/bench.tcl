@@ -157,6 +157,11 @@ proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotat
 
 # Figures of a bench run from its measured values.
 proc ::asqual::bench::figures {values vdd} {
+    dict for {key value} $values {
+        if {![string is double -strict $value]} {
+            error "the value of {$key} is '$value', not a number"
+        }
+    }
     set energies {}
     set highest_spacer -inf
     set lowest_high inf

@@ -2,7 +2,8 @@ package require tcltest 2
 
 set here [file dirname [file normalize [info script]]]
 set ::auto_path [linsert $::auto_path 0 [file join $here .. asqual]]
-::tcltest::configure -testdir $here -singleproc 1 -verbose e
+file mkdir [file join $here .. build tests]
+::tcltest::configure -testdir $here -tmpdir [file join $here .. build tests] -singleproc 1 -verbose e
 ::tcltest::configure {*}$argv
 
 # Each file is sourced in this interpreter, so the counts add up over all of them.

@@ -1,0 +1,154 @@
+package require tcltest 2
+namespace import ::tcltest::*
+package require asqual
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root char corners.tcl]
+source [file join $root char char.tcl]
+source [file join $root bench bench.tcl]
+
+# Measured values of a bench run: energies in fJ, and the high and low rail at each peak.
+proc values_of {energies {highs ""} {lows ""} {spacers ""}} {
+    set values {}
+    set cycle 2
+    foreach energy $energies {
+        dict set values [list energy $cycle] [expr {$energy * 1e-15}]
+        dict set values [list high $cycle] [expr {$highs eq "" ? 1.8 : [lindex $highs [expr {$cycle - 2}]]}]
+        dict set values [list low $cycle] [expr {$lows eq "" ? 0.0 : [lindex $lows [expr {$cycle - 2}]]}]
+        dict set values [list spacer y $cycle] [expr {$spacers eq "" ? 0.1 : [lindex $spacers [expr {$cycle - 2}]]}]
+        dict set values [list spacer yn $cycle] 0.0
+        incr cycle
+    }
+    return $values
+}
+
+proc figure {name args} {
+    format %.6f [dict get [::asqual::bench::figures [values_of {*}$args] 1.8] $name]
+}
+
+# NED and NSD at and just past the specification's limits of 0.30 and 0.12.
+test bench-ned-at "energies of 0.70 and 1.00 fJ give NED 0.30" -body {
+    figure ned {0.70 1.00}
+} -result 0.300000
+
+test bench-ned-past "energies of 0.699 and 1.000 fJ give NED just past 0.30" -body {
+    figure ned {0.699 1.000}
+} -result 0.301000
+
+test bench-nsd-at "energies of 0.88 and 1.12 fJ give NSD 0.12" -body {
+    figure nsd {0.88 1.12}
+} -result 0.120000
+
+test bench-nsd-past "energies of 0.879 and 1.121 fJ give NSD just past 0.12" -body {
+    figure nsd {0.879 1.121}
+} -result 0.121000
+
+test bench-orders "the greatest and least energy are found in either order" -body {
+    list [figure ned {1.0 2.0 1.5}] [figure ned {2.0 1.5 1.0}] [figure energy_fj {2.0 1.5 1.0}]
+} -result {0.500000 0.500000 1.500000}
+
+test bench-high-orders "the lowest high output is found in either order" -body {
+    list [figure high_v {1 1} {1.7 1.61}] [figure high_v {1 1} {1.61 1.7}]
+} -result {1.610000 1.610000}
+
+test bench-spacer-orders "the highest spacer level is found in either order" -body {
+    list [figure spacer_v {1 1} {} {} {0.05 0.19}] [figure spacer_v {1 1} {} {} {0.19 0.05}]
+} -result {0.190000 0.190000}
+
+test bench-errors "a peak with a low high rail or a high low rail is an error" -body {
+    list [figure errors {1 1 1} {1.8 0.89 1.8} {0 0 0}] [figure errors {1 1 1} {1.8 1.8 1.8} {0 0.91 0}] \
+        [figure errors {1 1 1} {1.8 0.91 1.8} {0 0.89 0}]
+} -result {1.000000 1.000000 0.000000}
+
+test bench-negative-mean "a mean energy just below zero is refused" -body {
+    figure energy_fj {-0.002 0.001}
+} -returnCodes error -match glob -result "the mean energy per cycle is -0.0005 fJ*"
+
+test bench-positive-mean "a mean energy just above zero is taken" -body {
+    figure energy_fj {-0.001 0.002}
+} -result 0.000500
+
+test bench-missing "a cycle without its low rail fails" -body {
+    set values [values_of {1 1}]
+    dict unset values {low 3}
+    ::asqual::bench::figures $values 1.8
+} -returnCodes error -match glob -result "*low 3*"
+
+test bench-garbled "a garbled energy fails" -body {
+    set values [values_of {1 1}]
+    dict set values {energy 3} 1.0x-15
+    ::asqual::bench::figures $values 1.8
+} -returnCodes error -match glob -result "*1.0x-15*"
+
+test bench-empty "a run without energies fails" -body {
+    ::asqual::bench::figures {} 1.8
+} -returnCodes error -result "the run measured no energy"
+
+# The symbol sequence
+
+proc pairs_of {sequence} {
+    set pairs {}
+    set count [llength $sequence]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend pairs [list [lindex $sequence $i] [lindex $sequence [expr {($i + 1) % $count}]]]
+    }
+    lsort $pairs
+}
+
+foreach count {2 4 8} {
+    test bench-de-bruijn-$count "every ordered pair of $count symbols follows once around the sequence" -body {
+        set sequence [::asqual::bench::de_bruijn $count]
+        set wanted {}
+        for {set a 0} {$a < $count} {incr a} {
+            for {set b 0} {$b < $count} {incr b} {
+                lappend wanted [list $a $b]
+            }
+        }
+        expr {[pairs_of $sequence] eq [lsort $wanted]}
+    } -result 1
+}
+
+test bench-schedule "the warm-up symbol makes the cycle's first pair" -body {
+    ::asqual::bench::schedule 2 0
+} -result {1 1 0 0 1 1}
+
+# Power-clock phases: PC1 has its minimum at t = 0, and each phase lags the one before by a quarter.
+test bench-phases "PC k has its minimum a quarter period after PC k-1" -setup {
+    set folder [makeDirectory phases]
+} -body {
+    set period [::asqual::bench::period_ns]
+    set lines [list "* power-clock phases" ".param vdd=1.8"]
+    foreach phase {1 2 3 4} {
+        lappend lines [::asqual::bench::clock_source $phase] "R$phase pc$phase 0 1meg"
+    }
+    set measures {}
+    foreach phase {1 2 3 4} {
+        set minimum [expr {($phase - 1) * $period / 4}]
+        lappend measures [list low $phase] "meas tran @ FIND v(pc$phase) AT=[format %.6gn $minimum]" \
+            [list high $phase] "meas tran @ FIND v(pc$phase) AT=[format %.6gn [expr {$minimum + $period / 2}]]"
+    }
+    set deck [::asqual::char::assemble $lines [list [list {} [expr {1.4 * $period}] $measures]] 0.01]
+    set values [::asqual::char::run $folder phases $deck]
+    lmap key [lsort [dict keys $values]] {format %.3f [dict get $values $key]}
+} -cleanup {
+    removeDirectory phases
+} -result {1.800 1.800 1.800 1.800 0.000 0.000 0.000 0.000}
+
+# A rotated symbol sequence measures the same transitions, so NED must not move.
+test bench-rotation "buf_1 gives the same NED with its sequence rotated" -setup {
+    set folder [makeDirectory rotation]
+} -body {
+    set netlist [file join $::root build extracted asqual__buf_1.spice]
+    set ned {}
+    foreach rotation {0 1 2} {
+        set text [exec tclsh [file join $::root bench run.tcl] study asqual__buf_1 tt $folder/r$rotation $netlist rotation=$rotation]
+        regexp -line {^ned = (\S+)$} $text -> value
+        lappend ned $value
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$ned] - [tcl::mathfunc::min {*}$ned]}]
+    list [expr {$spread < 0.01}] $ned
+} -cleanup {
+    removeDirectory rotation
+} -match glob -result {1 *}
+
+cleanupTests
