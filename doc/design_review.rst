@@ -23,30 +23,34 @@ part names that part, and its row stays in signoff/pending until it exists.
      - E3 is E1 turned upside down and E4 is E2 turned upside down, so each has the same order
        seen from its output node.
      - tests/network.test (network-order-*: the order rule for and2, oa3, xor2 and or2, and the
-       copied order shown to break it); the bench case running both orders comes with the
-       four-phase bench.
-     - unit tests run in CI; bench case pending (project:bench:series_order)
+       copied order shown to break it), and the bench study doc/studies/series_order.md: the
+       copied order gave NED 0.51 to 0.71 against 0.19 to 0.33 with the rule.
+     - unit tests run in CI; the study is run by make series-order
    * - 2
      - The rail that was high keeps 0.6 to 0.9 V through the whole PC-low window, so a spacer
        level read while PC is low can't meet any limit.
      - high
      - spacer_v is read as PC rises through 10 % of its amplitude.
-     - The specification's spacer rows at every corner, with the four-phase bench.
-     - pending (asqual:spec:*_spacer)
+     - The specification's spacer rows at tt and ss_hot, which buf_1 and and2_1 pass (0.1787 to
+       0.1796 V). The rail that is about to go high follows PC from the start of its rise, so it
+       reads about 1 mV under the 0.18 V limit on every cell; the row bounds the residue.
+     - run in CI
    * - 3
      - Windows from one PC minimum to the next hold the start of the next symbol's discharge and
        move NED by up to a factor of two.
      - medium
      - Each transition's energy is integrated from one PC peak to the next.
-     - A bench test that a rotated symbol sequence gives the same NED, with the four-phase bench.
-     - pending (project:bench:rotation)
+     - tests/bench.test (bench-rotation): buf_1 with its sequence rotated by 0, 1 and 2 gives NED
+       within 0.01.
+     - run in CI
    * - 4
      - Cutting a device of E4 raised and2's NED only to 0.22 at ss 125 C, under the limit.
      - high
      - The planted fault cuts the VGND-side device of E3, shown failing on the extracted netlist at
        both CI corners before its entry lands.
-     - The [[fault]] and2_discharge_cut, which must fail spec and2_1_ned.
-     - pending (project:fault:and2_discharge_cut)
+     - The [[fault]] and2_discharge_cut, which must fail spec and2_1_ned. On the extracted netlist
+       it gave NED 0.91 at tt and 0.83 at ss_hot, with LVS still matching.
+     - caught in CI
    * - 5
      - buf_1 used 1.6 to 1.95 fJ at ss -40 C against a 1.5 fJ cap, and2 2.5 to 2.7 fJ against 3.0.
      - medium
@@ -58,16 +62,19 @@ part names that part, and its row stays in signoff/pending until it exists.
      - The phase formula with k pi / 2 put phase 1's minimum at 18.44 ns.
      - medium
      - PC of phase k is 0.9 - 0.9 cos(2 pi f t - (k - 1) pi / 2).
-     - A bench test that PC1's minimum is at t = 0, with the four-phase bench.
-     - pending (project:bench:phase)
+     - tests/bench.test (bench-phases): each PC is 0 V at its minimum, a quarter period after the
+       one before, starting with PC1 at t = 0, and 1.8 V half a period later.
+     - run in CI
    * - 7
      - After a valid 1, three spacer cycles still gave Y = 1.8 V at each PC peak, while a model
        giving 0/0 disagreed; at power-up the state is decided by mismatch.
      - medium
      - The Verilog model gives X for an evaluation that starts with spacer inputs and at power-up,
        and the counter has a synchronous clear.
-     - The bench's spacer case and a gate-level simulation of the counter from X with clear.
-     - pending (project:bench:spacer, project:block:gatesim)
+     - The spacer case of doc/studies/series_order.md: buf_1 and and2_1 repeat the last valid
+       value through three spacer cycles. The counter's gate-level simulation from X with clear
+       comes with the routed block.
+     - spacer case run; simulation pending (project:block:gatesim)
    * - 8
      - With PC high the gate re-evaluates a swapped legal input in 48 to 81 ps, so signoff's legal
        swaps can't exercise setup or hold.
@@ -86,8 +93,10 @@ part names that part, and its row stays in signoff/pending until it exists.
        and the RC hand calculation stand in.
      - tests/char.test (char-energy-hand) and the four-phase bench. In the same arcs run, leakage
        was compared with all sources, PC included, and agreed (45.76 pW for buf_1 at tt); the
-       energy of PC was noted as not simulated, and no item failed.
-     - hand-calculation test runs in CI; the bench is pending
+       energy of PC was noted as not simulated, and no item failed. The planted fault energy_sign
+       is caught by the hand-calculation test but not by the spec row: signoff takes a bench
+       command's figures as printed, so the negative energy meets the lone max.
+     - hand-calculation test and bench run in CI; the spec row's miss is listed (asqual:faults:energy_sign)
    * - 10
      - A follower with 3 fF gave PC-to-Y delays of 62 to 80 ps for maximum steps of 27 to 1 ns.
      - medium

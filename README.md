@@ -21,6 +21,17 @@ models and the figures measured so far, and doc/design_review.rst the review of 
 
 Make runs as many jobs as `nproc` reports; set `JOBS` to change that.
 
+The four-phase bench in bench/ is what signoff runs for the specification's rows, and it also
+runs outside sign-off for studies:
+
+| command | what it does |
+|---|---|
+| `make bench CELL=... CORNER=... BENCH_NETLISTS="..."` | the bench on any netlists that define the cell and asqual__buf_1 |
+| `make series-order` | both orders of and2's stacks, schematic and extracted (doc/studies/series_order.md) |
+| `make balance CELL=... TRIMS="..."` | the output trim study (doc/studies/balance.md) |
+| `make spacer-cycles CELL=... CORNER=...` | three spacer cycles after a valid symbol |
+| `make kit-nand2 CORNER=...` | the kit's sky130_fd_sc_hd__nand2_1 at the same rate, for the energy table in doc/spec.md |
+
 `make test` is the project's test command, and .ci/run calls it in CI. It needs `PDK_ROOT` pointing
 at an open_pdks install with sky130A, and Magic, xschem, Netgen, ngspice and KLayout on the path.
 

@@ -138,6 +138,62 @@ it never reaches the spacer and never sees PC's energy. No item failed, so nothi
 | energy | tests/char.test runs the energy integrator on 20 kohm and 50 fF driven by the power-clock and compares one period with pi omega R C^2 Va^2 / (1 + (omega R C)^2) within 1 % |
 | pin capacitance (also simulated by signoff) | tests/models.test charges A of the extracted buf_1 from a step through 10 kohm: 1.59 fF, as in the Liberty file |
 
+## Four-phase bench
+
+The bench (bench/bench.tcl) drives four sinusoidal power-clocks at 13.56 MHz from 0 to 1.8 V, PC of
+phase k being 0.9 V - 0.9 V cos(2 pi f t - (k - 1) pi / 2), so PC1 has its minimum at t = 0 and
+each phase lags the one before by 18.44 ns. Ideal phase-3 sources (a bit times PC3) feed
+asqual__buf_1 on phase 4, which drives the cell under test on phase 1; a buffer on phase 2 loads
+it and one on phase 3 loads that. The input symbols follow a de Bruijn sequence of order two, so
+every ordered pair of symbols follows once: 4 transitions for one input, 16 for two and 64 for
+three, after a start-up cycle and a warm-up cycle. signoff runs it as the [[bench]] of each cell
+on the netlists it extracts, one ngspice session on one thread a corner.
+
+| figure | how it is taken |
+|---|---|
+| energy_fj | mean over the transitions of the energy taken from PC1, integrated with its sign from one peak of PC1 to the next |
+| ned | (greatest - least) / greatest of those energies |
+| nsd | population standard deviation / mean |
+| high_v | lowest output that should be high, at the peaks of PC1 |
+| spacer_v | highest output, either rail, as PC1 rises through 0.18 V (10 % of 1.8 V) |
+| errors | peaks at which the rail that should be high is below 0.9 V or the other is above it |
+
+A mean energy at or below zero stops the run, since over whole cycles a cell can only dissipate.
+Note that the rail that is about to go high follows PC through E1 from the start of PC's rise, so
+spacer_v reads that rail about 1 mV under PC, that is just under the specification's 0.18 V, on
+every cell. The row still catches a rail that was not discharged, whose residue is near 0.7 V.
+
+### Specification rows
+
+From `signoff run signoff/asqual.toml --only spec` on commit 4cda53a. Both cells pass every row
+at both corners.
+
+| cell | corner | energy (fJ) | NED | NSD | high (V) | spacer (V) | errors |
+|---|---|---|---|---|---|---|---|
+| asqual__buf_1 | tt | 1.228 | 0.0511 | 0.0203 | 1.800 | 0.1792 | 0 |
+| asqual__buf_1 | ss_hot | 1.038 | 0.0624 | 0.0238 | 1.800 | 0.1787 | 0 |
+| asqual__and2_1 | tt | 2.052 | 0.187 | 0.0579 | 1.800 | 0.1796 | 0 |
+| asqual__and2_1 | ss_hot | 1.873 | 0.202 | 0.0674 | 1.800 | 0.1793 | 0 |
+
+and2 meets NED only with its output trim (doc/studies/balance.md); doc/studies/series_order.md
+compares the two orders of its stacks.
+
+### Energy beside the kit's nand2
+
+The kit's sky130_fd_sc_hd__nand2_1, extracted by signoff, was run on a DC supply of 1.8 V with the
+same de Bruijn sequence at one symbol per 73.75 ns, inputs switching in 0.1 ns, and its output
+loaded by the A input of asqual__buf_1 on phase 2 (`make kit-nand2 CORNER=...`, bench/kit.tcl,
+commit 4cda53a). Its figure is the mean energy per cycle taken from VPWR. These figures are
+reported, not gated.
+
+| corner | asqual__buf_1 (fJ) | asqual__and2_1 (fJ) | sky130_fd_sc_hd__nand2_1 (fJ) | and2_1 / nand2_1 |
+|---|---|---|---|---|
+| tt | 1.228 | 2.052 | 2.575 | 0.80 |
+| ss_hot | 1.038 | 1.873 | 2.689 | 0.70 |
+
+The static gate's energy per cycle swings from -3.7 to 15.3 fJ with the transition, while the
+EQUAL and2's stays between 1.8 and 2.3 fJ.
+
 ## CI wall time
 
 Measured on a clean clone of commit fa747f0 on this machine (8 cores, `nproc`), each step run on
