@@ -3,7 +3,7 @@
 # so that the outputs draw the same energy in every transition (doc/studies/balance.md).
 #    name  kind   function   drive  nfet_w  pfet_w  length  trim
 row  buf   equal  {A}        1      0.42    0.42    0.15    0
-row  and2  equal  {A & B}    1      0.42    0.42    0.15    5
+row  and2  equal  {A & B}    1      0.42    0.42    0.15    3
 row  tap   tap    {}         1      -       -       -       -
 row  fill  fill   {}         1      -       -       -       -
 row  fill  fill   {}         2      -       -       -       -

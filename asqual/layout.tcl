@@ -824,13 +824,22 @@ proc ::asqual::layout::grow {net count} {
     variable owner
     variable span
     set added 0
+    set runs {}
     foreach row {3 15 5 13 7 11 9 4 14 6 12 8 10} {
-        if {$added >= $count} {
+        # A run of one node would fall under met1's least area: a run starts where two fit, and
+        # a last single node lengthens a run already drawn.
+        if {$count - $added < 2} {
             break
         }
         set targets {}
-        for {set i 1} {$i < $span} {incr i} {
-            if {![info exists owner(m1,$i,$row)] && [open_for $net m1 $i $row]} {
+        for {set i 1} {$i < $span - 1} {incr i} {
+            set pair 1
+            foreach k [list $i [expr {$i + 1}]] {
+                if {[info exists owner(m1,$k,$row)] || ![open_for $net m1 $k $row]} {
+                    set pair 0
+                }
+            }
+            if {$pair} {
                 lappend targets m1,$i,$row
             }
         }
@@ -842,15 +851,26 @@ proc ::asqual::layout::grow {net count} {
             continue
         }
         lassign [split [lindex $path 0] ,] - start
+        set left $start
+        set right $start
         incr added
         foreach direction {1 -1} {
             for {set i [expr {$start + $direction}]} {$added < $count} {incr i $direction} {
-                if {[info exists owner(m1,$i,$row)] && $owner(m1,$i,$row) eq $net} {
-                    continue
-                }
                 if {[info exists owner(m1,$i,$row)] || ![open_for $net m1 $i $row]} {
                     break
                 }
+                hold m1 $i $row $net
+                incr added
+                set left [expr {min($left, $i)}]
+                set right [expr {max($right, $i)}]
+            }
+        }
+        lappend runs [list $row $left $right]
+    }
+    foreach run $runs {
+        lassign $run row left right
+        foreach i [list [expr {$right + 1}] [expr {$left - 1}]] {
+            if {$added < $count && ![info exists owner(m1,$i,$row)] && [open_for $net m1 $i $row]} {
                 hold m1 $i $row $net
                 incr added
             }

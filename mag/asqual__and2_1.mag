@@ -241,7 +241,6 @@ rect 607 649 641 683
 rect 703 649 737 683
 rect 799 649 833 683
 rect 895 649 929 683
-rect 79 538 113 572
 rect 175 427 209 461
 rect 751 501 785 535
 rect 271 279 305 313
@@ -277,10 +276,6 @@ rect 833 649 895 683
 rect 929 649 983 683
 rect -23 643 983 649
 rect 0 618 960 643
-rect 67 572 125 578
-rect 67 538 79 572
-rect 113 538 125 572
-rect 67 532 125 538
 rect 739 535 797 541
 rect 739 501 751 535
 rect 785 501 797 535
