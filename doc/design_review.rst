@@ -24,7 +24,7 @@ part names that part, and its row stays in signoff/pending until it exists.
        seen from its output node.
      - tests/network.test (network-order-*: the order rule for and2, oa3, xor2 and or2, and the
        copied order shown to break it), and the bench study doc/studies/series_order.md: the
-       copied order gave NED 0.51 to 0.71 against 0.19 to 0.33 with the rule.
+       copied order gave NED 0.51 to 0.71 against 0.18 to 0.33 with the rule.
      - unit tests run in CI; the study is run by make series-order
    * - 2
      - The rail that was high keeps 0.6 to 0.9 V through the whole PC-low window, so a spacer

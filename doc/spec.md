@@ -104,7 +104,7 @@ starts from spacer or illegal inputs and at power-up. Its specify delays are the
 
 ### Characterised figures
 
-From `make models` at commit e69ed0c (lib/asqual__tt_027C_1v80.lib and
+From `make models` at commit 80e4f27 (lib/asqual__tt_027C_1v80.lib and
 lib/asqual__ss_125C_1v80.lib). Delays are at a PC transition of 21.8 ns and a load of 3 fF;
 capacitances are Liberty's pin capacitance; energy per cycle is rise_power plus fall_power at
 21.8 ns with no load; setup and hold are those of pin A.
@@ -113,8 +113,8 @@ capacitances are Liberty's pin capacitance; energy per cycle is rise_power plus 
 |---|---|---|---|---|---|---|---|---|
 | asqual__buf_1 | tt | 199 / 222 | 193 / 213 | 1.586 | 5.585 | 0.187 | -17 / -15 | 45.8 |
 | asqual__buf_1 | ss_hot | 230 / 244 | 223 / 235 | 1.569 | 5.804 | 0.213 | -17 / -15 | 935.7 |
-| asqual__and2_1 | tt | 329 / 348 | 222 / 252 | 1.595 | 6.805 | 0.232 | -17 / -17 | 56.0 |
-| asqual__and2_1 | ss_hot | 337 / 339 | 257 / 279 | 1.579 | 7.088 | 0.266 | -16 / -17 | 964.9 |
+| asqual__and2_1 | tt | 330 / 349 | 227 / 258 | 1.595 | 6.926 | 0.238 | -17 / -17 | 56.0 |
+| asqual__and2_1 | ss_hot | 338 / 340 | 262 / 284 | 1.579 | 7.209 | 0.273 | -16 / -17 | 964.9 |
 
 In the four-phase pipeline a gate's inputs become valid a quarter period (18.4 ns) before its
 PC's rising 50 % point and leave a quarter period after it, so both constraints hold with more
@@ -165,15 +165,15 @@ every cell. The row still catches a rail that was not discharged, whose residue 
 
 ### Specification rows
 
-From `signoff run signoff/asqual.toml --only spec` on commit 4cda53a. Both cells pass every row
+From `signoff run signoff/asqual.toml --only spec` on commit 80e4f27. Both cells pass every row
 at both corners.
 
 | cell | corner | energy (fJ) | NED | NSD | high (V) | spacer (V) | errors |
 |---|---|---|---|---|---|---|---|
 | asqual__buf_1 | tt | 1.228 | 0.0511 | 0.0203 | 1.800 | 0.1792 | 0 |
 | asqual__buf_1 | ss_hot | 1.038 | 0.0624 | 0.0238 | 1.800 | 0.1787 | 0 |
-| asqual__and2_1 | tt | 2.052 | 0.187 | 0.0579 | 1.800 | 0.1796 | 0 |
-| asqual__and2_1 | ss_hot | 1.873 | 0.202 | 0.0674 | 1.800 | 0.1793 | 0 |
+| asqual__and2_1 | tt | 2.041 | 0.182 | 0.0575 | 1.800 | 0.1796 | 0 |
+| asqual__and2_1 | ss_hot | 1.864 | 0.206 | 0.0669 | 1.800 | 0.1793 | 0 |
 
 and2 meets NED only with its output trim (doc/studies/balance.md); doc/studies/series_order.md
 compares the two orders of its stacks.
@@ -183,16 +183,16 @@ compares the two orders of its stacks.
 The kit's sky130_fd_sc_hd__nand2_1, extracted by signoff, was run on a DC supply of 1.8 V with the
 same de Bruijn sequence at one symbol per 73.75 ns, inputs switching in 0.1 ns, and its output
 loaded by the A input of asqual__buf_1 on phase 2 (`make kit-nand2 CORNER=...`, bench/kit.tcl,
-commit 4cda53a). Its figure is the mean energy per cycle taken from VPWR. These figures are
+commit 4cda53a; the EQUAL figures are the rows above). Its figure is the mean energy per cycle taken from VPWR. These figures are
 reported, not gated.
 
 | corner | asqual__buf_1 (fJ) | asqual__and2_1 (fJ) | sky130_fd_sc_hd__nand2_1 (fJ) | and2_1 / nand2_1 |
 |---|---|---|---|---|
-| tt | 1.228 | 2.052 | 2.575 | 0.80 |
-| ss_hot | 1.038 | 1.873 | 2.689 | 0.70 |
+| tt | 1.228 | 2.041 | 2.575 | 0.79 |
+| ss_hot | 1.038 | 1.864 | 2.689 | 0.69 |
 
 The static gate's energy per cycle swings from -3.7 to 15.3 fJ with the transition, while the
-EQUAL and2's stays between 1.8 and 2.3 fJ.
+EQUAL and2's stays between 1.84 and 2.25 fJ.
 
 ## CI wall time
 

@@ -7,20 +7,20 @@ output-side device next to VGND in E3. This study runs both orders of asqual__an
 four-phase bench, as the xschem netlist (schematic) and as signoff's extraction of the drawn cell
 (extracted), at tt and ss_hot.
 
-The figures come from `make series-order` (bench/order.tcl) on the tree of commit 4cda53a. Both
-orders are drawn with the trim of the table (5 met1 nodes on Y_N, doc/studies/balance.md), which
+The figures come from `make series-order` (bench/order.tcl) on the tree of commit 80e4f27. Both
+orders are drawn with the trim of the table (3 met1 nodes on Y_N, doc/studies/balance.md), which
 was chosen for the rule.
 
 | order | netlist | corner | energy (fJ) | NED | NSD |
 |---|---|---|---|---|---|
 | rule | schematic | tt | 1.47 | 0.284 | 0.0912 |
 | rule | schematic | ss_hot | 1.39 | 0.332 | 0.110 |
-| rule | extracted | tt | 2.05 | 0.187 | 0.0579 |
-| rule | extracted | ss_hot | 1.87 | 0.202 | 0.0674 |
+| rule | extracted | tt | 2.04 | 0.182 | 0.0575 |
+| rule | extracted | ss_hot | 1.86 | 0.206 | 0.0669 |
 | copied | schematic | tt | 1.47 | 0.667 | 0.334 |
 | copied | schematic | ss_hot | 1.39 | 0.714 | 0.379 |
-| copied | extracted | tt | 2.22 | 0.509 | 0.212 |
-| copied | extracted | ss_hot | 2.03 | 0.557 | 0.244 |
+| copied | extracted | tt | 2.21 | 0.511 | 0.213 |
+| copied | extracted | ss_hot | 2.02 | 0.559 | 0.244 |
 
 The copied order more than doubles NED, at both corners and in both netlists, which confirms
 the first finding of the design review. With the rule, every one-hot input charges exactly one of
@@ -34,7 +34,7 @@ cell passes only because its output wiring is trimmed; without the trim it gives
 
 ## Spacer cycles after a valid symbol
 
-`make spacer-cycles CELL=asqual__and2_1 CORNER=tt` (bench/spacer.tcl, same tree) runs the bench
+`make spacer-cycles CELL=asqual__and2_1 CORNER=tt` (bench/spacer.tcl, tree of commit 4cda53a) runs the bench
 with valid symbols, then holds both rails of every input low for three cycles at the phase-3
 sources, and reads the outputs at each peak of PC1 (extracted netlists).
 
