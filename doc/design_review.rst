@@ -94,8 +94,9 @@ part names that part, and its row stays in signoff/pending until it exists.
      - tests/char.test (char-energy-hand) and the four-phase bench. In the same arcs run, leakage
        was compared with all sources, PC included, and agreed (45.76 pW for buf_1 at tt); the
        energy of PC was noted as not simulated, and no item failed. The planted fault energy_sign
-       is caught by the hand-calculation test but not by the spec row: signoff takes a bench
-       command's figures as printed, so the negative energy meets the lone max.
+       is caught by the hand-calculation test but not by the spec row: signoff flags a negative
+       figure under a lone max only where its magnitude is past the max, and -2.05 fJ is under
+       5.0 fJ; the bench refuses a negative mean, which signoff takes as an error, not a catch.
      - hand-calculation test and bench run in CI; the spec row's miss is listed (asqual:faults:energy_sign)
    * - 10
      - A follower with 3 fF gave PC-to-Y delays of 62 to 80 ps for maximum steps of 27 to 1 ns.
