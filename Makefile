@@ -12,7 +12,8 @@ SITE := asqual_unit
 JOBS ?= $(shell nproc)
 MAKEFLAGS += --jobs=$(JOBS)
 
-DRAWN := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym mag/$(cell).mag lef/$(cell).lef) lef/$(SITE).lef
+SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
+DRAWN := $(SCHEMATICS) $(foreach cell,$(CELLS),mag/$(cell).mag lef/$(cell).lef) lef/$(SITE).lef
 MODELS := $(foreach library,$(LIBRARIES),lib/asqual__$(library).lib) $(foreach cell,$(CELLS),verilog/$(cell).v)
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 RESULTS := $(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/results.tcl))
@@ -29,8 +30,11 @@ all:
 
 views: drawn models
 
-# The drawn views alone, built and copied: what a planted fault in the generator rebuilds.
+# The drawn views alone, built and copied: what a planted fault in the generator rebuilds. The
+# schematics go first, since a new cell's layout waits for its netlist.
 layouts:
+	$(MAKE) $(addprefix $(VIEWS)/,$(SCHEMATICS))
+	$(MAKE) install FILES="$(SCHEMATICS)"
 	$(MAKE) drawn
 	$(MAKE) install FILES="$(DRAWN)"
 	$(MAKE) netlists

@@ -16,6 +16,9 @@ namespace eval ::asqual::layout {
         via1 260 nwell_overhang 190 \
         tap_width 170 tap_height 420 implant_enclosure 125 implant_spacing 380 li_enclosure 80]
     variable cost [dict create li_along 10 li_across 14 met1_along 10 met1_across 14 mcon 25]
+    # Negotiated routing: rounds at most, the price of a crowded node in the first round and its
+    # rise in each round after, and the price of each earlier round that found a node crowded.
+    variable negotiation [dict create rounds 40 pressure 20 growth 1.5 history 10]
 }
 
 proc ::asqual::layout::rule {key} {
@@ -165,7 +168,7 @@ proc ::asqual::layout::contacted {row} {
     return $chosen
 }
 
-# Placements of an EQUAL cell, narrowest first: each is {lower upper pfets width}.
+# Placements of an EQUAL cell: each is {lower upper pfets width}.
 proc ::asqual::layout::placements {devices} {
     set by_network {}
     foreach device $devices {
@@ -187,27 +190,37 @@ proc ::asqual::layout::placements {devices} {
         }
     }
 
+    set mixed [mixtures [chains [dict get $by_network E3]] [chains [dict get $by_network E4]]]
     set found {}
     foreach left {N2 N1} right {N1 N2} {
+        set arrangements {}
         foreach middle {{E3 E4} {E4 E3}} {
             foreach first_chain [chains [dict get $by_network [lindex $middle 0]]] {
                 foreach second_chain [chains [dict get $by_network [lindex $middle 1]]] {
                     foreach flips {{0 0} {0 1} {1 0} {1 1}} {
-                        lassign $flips left_flip right_flip
-                        set left_device [dict get $latch $left]
-                        set right_device [dict get $latch $right]
-                        if {$left_flip} { set left_device [flip $left_device] }
-                        if {$right_flip} { set right_device [flip $right_device] }
                         # The two networks either share their meeting contact or stand apart,
                         # for where the upper row needs two nets in that column.
                         foreach middle_segments [list [join_segments [concat $first_chain $second_chain]] \
                                 [concat [join_segments $first_chain] [list break] [join_segments $second_chain]]] {
-                            set lower [columns $left_device $middle_segments $right_device]
-                            lappend found [list [dict get $lower last] $lower $left $right]
+                            lappend arrangements $flips $middle_segments
                         }
                     }
                 }
             }
+        }
+        foreach flips {{0 0} {0 1} {1 0} {1 1}} {
+            foreach middle_segments $mixed {
+                lappend arrangements $flips $middle_segments
+            }
+        }
+        foreach {flips middle_segments} $arrangements {
+            lassign $flips left_flip right_flip
+            set left_device [dict get $latch $left]
+            set right_device [dict get $latch $right]
+            if {$left_flip} { set left_device [flip $left_device] }
+            if {$right_flip} { set right_device [flip $right_device] }
+            set lower [columns $left_device $middle_segments $right_device]
+            lappend found [list [dict get $lower last] $lower $left $right]
         }
     }
 
@@ -225,10 +238,128 @@ proc ::asqual::layout::placements {devices} {
         }
         set width [expr {($last + 2) / 2}]
         foreach pfets [pfet_slots $latch $left $right $width] {
-            lappend result [dict create lower $lower upper $upper pfets $pfets width $width]
+            set placement [dict create lower $lower upper $upper pfets $pfets width $width]
+            lappend result [list [crossings $placement] [stretch $placement] $width $placement]
+        }
+    }
+    # Least crowded first, since a crowded placement may take many tries and still not route;
+    # then the shortest inner nodes and the narrowest.
+    foreach index {2 1 0} {
+        set result [lsort -integer -index $index $result]
+    }
+    return [lmap entry $result {lindex $entry 3}]
+}
+
+# Columns spanned by the contacts of the nodes inside the stacks, summed over the nodes. A node
+# left charged when its stack opens loses its charge to VGND in a later cycle, so its wiring
+# costs energy that depends on the data.
+proc ::asqual::layout::stretch {placement} {
+    set spans {}
+    foreach row {lower upper} {
+        dict for {column net} [contacted [dict get $placement $row]] {
+            if {[internal $net]} {
+                dict lappend spans $net $column
+            }
+        }
+    }
+    set total 0
+    dict for {net columns} $spans {
+        incr total [expr {[tcl::mathfunc::max {*}$columns] - [tcl::mathfunc::min {*}$columns]}]
+    }
+    return $total
+}
+
+# Arrangements of both networks cut once each and their pieces in any order, either way round,
+# with one break at most: the devices of one input may then stand side by side.
+proc ::asqual::layout::mixtures {first_chains second_chains} {
+    set sets {}
+    foreach first $first_chains {
+        foreach second $second_chains {
+            foreach a [cuts $first] {
+                foreach b [cuts $second] {
+                    set pieces [lsort [lmap piece [concat $a $b] {canonical $piece}]]
+                    if {[llength $pieces] > [llength $first] + [llength $second]} {
+                        dict set sets $pieces 1
+                    }
+                }
+            }
+        }
+    }
+    set result {}
+    dict for {pieces -} $sets {
+        set count [llength $pieces]
+        foreach order [permutations $pieces] {
+            for {set flips 0} {$flips < (1 << $count)} {incr flips} {
+                set segments {}
+                set index 0
+                foreach piece $order {
+                    lappend segments [expr {($flips >> $index) & 1 ? [reverse $piece] : $piece}]
+                    incr index
+                }
+                set joined [join_segments $segments]
+                if {[llength $joined] <= 2} {
+                    lappend result $joined
+                }
+            }
         }
     }
     return $result
+}
+
+# A chain as it is, and cut at each inner contact of each of its segments.
+proc ::asqual::layout::cuts {chain} {
+    set result [list $chain]
+    set index 0
+    foreach segment $chain {
+        for {set i 1} {$i < [llength $segment]} {incr i} {
+            lappend result [lreplace $chain $index $index [lrange $segment 0 [expr {$i - 1}]] [lrange $segment $i end]]
+        }
+        incr index
+    }
+    return $result
+}
+
+proc ::asqual::layout::reverse {segment} {
+    return [lreverse [lmap device $segment {flip $device}]]
+}
+
+proc ::asqual::layout::canonical {segment} {
+    return [lindex [lsort [list $segment [reverse $segment]]] 0]
+}
+
+# Crowding of a placement: the most nets whose terminals stand on both sides of one column.
+proc ::asqual::layout::crossings {placement} {
+    set spans {}
+    foreach row {lower upper} {
+        dict for {column net} [contacted [dict get $placement $row]] {
+            dict lappend spans $net $column
+        }
+    }
+    dict for {column device} [dict get $placement lower gates] {
+        dict lappend spans [lindex $device 1] $column
+    }
+    foreach slot [dict get $placement pfets] {
+        lassign $slot column device
+        dict lappend spans [lindex $device 2] $column
+        dict lappend spans [lindex $device 3] [expr {$column + 2}]
+    }
+    set ranges {}
+    dict for {net columns} $spans {
+        if {$net ni {VGND VPWR}} {
+            lappend ranges [list [tcl::mathfunc::min {*}$columns] [tcl::mathfunc::max {*}$columns]]
+        }
+    }
+    set most 0
+    for {set cut 1} {$cut < 2 * [dict get $placement width]} {incr cut} {
+        set count 0
+        foreach range $ranges {
+            if {[lindex $range 0] <= $cut && [lindex $range 1] > $cut} {
+                incr count
+            }
+        }
+        set most [expr {max($most, $count)}]
+    }
+    return $most
 }
 
 # Join segments whose ends meet, so that columns() shares their contact.
@@ -357,10 +488,17 @@ proc ::asqual::layout::mcon_open {net column row} {
     return [expr {[open_for $net li $column $row] && [open_for $net m1 $column $row]}]
 }
 
-# Shortest path from the net's connected nodes to any target node; marks and returns it.
-proc ::asqual::layout::connect {net sources targets} {
+# Shortest path from the net's connected nodes to any target node; marks and returns it. In the
+# negotiated mode other nets' routes are no obstacle but a price, and the path is marked as a route.
+proc ::asqual::layout::connect {net sources targets {mode hard}} {
     variable cost
     variable mcon
+    variable negotiation
+    variable pressure
+    set soft [expr {$mode eq "soft"}]
+    if {$soft} {
+        set weight [dict get $negotiation history]
+    }
     set goal {}
     foreach node $targets {
         dict set goal $node 1
@@ -382,8 +520,7 @@ proc ::asqual::layout::connect {net sources targets} {
     set pending [llength $sources]
     while {$pending && $reached eq ""} {
         if {![info exists queue($level)]} {
-            incr level
-            continue
+            set level [tcl::mathfunc::min {*}[array names queue]]
         }
         set nodes $queue($level)
         unset queue($level)
@@ -406,16 +543,25 @@ proc ::asqual::layout::connect {net sources targets} {
                     m1 $column [expr {$row + 1}] $met1_across m1 $column [expr {$row - 1}] $met1_across]
                 set other li
             }
-            if {[info exists mcon($column,$row)] ? $mcon($column,$row) eq $net : [mcon_open $net $column $row]} {
+            # A pin's reserved via serves its own net, where an input's two pins must be joined.
+            if {$soft} {
+                set price [via_price $net $column $row $via $pressure]
+                if {$price ne ""} {
+                    lappend steps $other $column $row $price
+                }
+            } elseif {[info exists mcon($column,$row)] ? $mcon($column,$row) in [list $net pin:$net] : [mcon_open $net $column $row]} {
                 lappend steps $other $column $row $via
             }
             foreach {next_layer i j price} $steps {
                 set next $next_layer,$i,$j
-                set total [expr {$level + $price}]
-                if {[info exists best($next)] && $best($next) <= $total} {
+                if {![open_for $net $next_layer $i $j]} {
                     continue
                 }
-                if {![open_for $net $next_layer $i $j]} {
+                if {$soft} {
+                    incr price [node_price $net $next $pressure $weight]
+                }
+                set total [expr {$level + $price}]
+                if {[info exists best($next)] && $best($next) <= $total} {
                     continue
                 }
                 set best($next) $total
@@ -437,16 +583,199 @@ proc ::asqual::layout::connect {net sources targets} {
     set previous ""
     foreach node $path {
         lassign [split $node ,] layer column row
-        hold $layer $column $row $net
+        if {$soft} {
+            take $net $node
+        } else {
+            hold $layer $column $row $net
+        }
         if {$previous ne ""} {
             lassign [split $previous ,] previous_layer
             if {$previous_layer ne $layer} {
-                set mcon($column,$row) $net
+                if {$soft} {
+                    take_via $net $column $row
+                } else {
+                    set mcon($column,$row) $net
+                }
             }
         }
         set previous $node
     }
     return $path
+}
+
+# Negotiated routing
+# Every net is routed as if alone, paying for nodes near other nets' routes, and all are routed
+# again with the price raised until no two nets crowd one another. used(node) and vias(column,row)
+# hold the nets routed there; history(node) counts the rounds that found it crowded.
+
+proc ::asqual::layout::take {net node} {
+    variable used
+    variable routes
+    if {![info exists used($node)] || $net ni $used($node)} {
+        lappend used($node) $net
+        lappend routes($net) $node
+    }
+}
+
+proc ::asqual::layout::take_via {net column row} {
+    variable vias
+    variable via_routes
+    if {![info exists vias($column,$row)] || $net ni $vias($column,$row)} {
+        lappend vias($column,$row) $net
+        lappend via_routes($net) $column,$row
+    }
+}
+
+# Other nets routed within one step of a node on its layer.
+proc ::asqual::layout::crowd {net node} {
+    variable used
+    lassign [split $node ,] layer column row
+    set others {}
+    for {set i [expr {$column - 1}]} {$i <= $column + 1} {incr i} {
+        for {set j [expr {$row - 1}]} {$j <= $row + 1} {incr j} {
+            if {[info exists used($layer,$i,$j)]} {
+                foreach other $used($layer,$i,$j) {
+                    if {$other ne $net && $other ni $others} {
+                        lappend others $other
+                    }
+                }
+            }
+        }
+    }
+    return $others
+}
+
+proc ::asqual::layout::node_price {net node pressure weight} {
+    variable history
+    set price [expr {round($pressure * [llength [crowd $net $node]])}]
+    if {[info exists history($node)]} {
+        incr price [expr {$weight * $history($node)}]
+    }
+    return $price
+}
+
+# Price of a via, or empty where a fixed via or one of the net's own stands too close.
+proc ::asqual::layout::via_price {net column row base pressure} {
+    variable mcon
+    variable vias
+    if {[info exists mcon($column,$row)]} {
+        return [expr {$mcon($column,$row) in [list $net pin:$net] ? $base : ""}]
+    }
+    set others 0
+    for {set i [expr {$column - 1}]} {$i <= $column + 1} {incr i} {
+        for {set j [expr {$row - 1}]} {$j <= $row + 1} {incr j} {
+            if {[info exists mcon($i,$j)]} {
+                return ""
+            }
+            if {![info exists vias($i,$j)]} {
+                continue
+            }
+            foreach other $vias($i,$j) {
+                if {$other ne $net} {
+                    incr others
+                } elseif {$i != $column || $j != $row} {
+                    return ""
+                }
+            }
+        }
+    }
+    return [expr {$base + round($pressure * $others)}]
+}
+
+proc ::asqual::layout::rip_up {net} {
+    variable used
+    variable vias
+    variable routes
+    variable via_routes
+    foreach node [expr {[info exists routes($net)] ? $routes($net) : {}}] {
+        set used($node) [lsearch -all -inline -not -exact $used($node) $net]
+    }
+    foreach site [expr {[info exists via_routes($net)] ? $via_routes($net) : {}}] {
+        set vias($site) [lsearch -all -inline -not -exact $vias($site) $net]
+    }
+    set routes($net) {}
+    set via_routes($net) {}
+}
+
+# Nodes and vias of a round's routes that crowd another net's; each node's history grows.
+proc ::asqual::layout::crowded {} {
+    variable routes
+    variable via_routes
+    variable vias
+    variable history
+    set count 0
+    foreach net [array names routes] {
+        foreach node $routes($net) {
+            if {[llength [crowd $net $node]]} {
+                incr history($node)
+                incr count
+            }
+        }
+        foreach site $via_routes($net) {
+            lassign [split $site ,] column row
+            for {set i [expr {$column - 1}]} {$i <= $column + 1} {incr i} {
+                for {set j [expr {$row - 1}]} {$j <= $row + 1} {incr j} {
+                    if {[info exists vias($i,$j)] && [llength [lsearch -all -inline -not -exact $vias($i,$j) $net]]} {
+                        incr history(li,$column,$row)
+                        incr history(m1,$column,$row)
+                        incr count
+                    }
+                }
+            }
+        }
+    }
+    return $count
+}
+
+# Route the nets together; returns the empty string, or the first net left crowded after the
+# last round. The routes are then held as drawn nodes and vias.
+proc ::asqual::layout::negotiate {terminals order} {
+    variable negotiation
+    variable used
+    variable vias
+    variable routes
+    variable via_routes
+    variable history
+    variable mcon
+    variable pressure
+    array unset used
+    array unset vias
+    array unset routes
+    array unset via_routes
+    array unset history
+    set pressure [dict get $negotiation pressure]
+    for {set round 0} {$round < [dict get $negotiation rounds]} {incr round} {
+        foreach net $order {
+            if {![dict exists $terminals $net]} {
+                continue
+            }
+            rip_up $net
+            if {![join_groups $net [dict get $terminals $net] soft]} {
+                return $net
+            }
+        }
+        if {![crowded]} {
+            foreach net $order {
+                foreach node [expr {[info exists routes($net)] ? $routes($net) : {}}] {
+                    lassign [split $node ,] layer column row
+                    hold $layer $column $row $net
+                }
+                foreach site [expr {[info exists via_routes($net)] ? $via_routes($net) : {}}] {
+                    set mcon($site) $net
+                }
+            }
+            return ""
+        }
+        set pressure [expr {$pressure + [dict get $negotiation growth]}]
+    }
+    foreach net $order {
+        foreach node [expr {[info exists routes($net)] ? $routes($net) : {}}] {
+            if {[llength [crowd $net $node]]} {
+                return $net
+            }
+        }
+    }
+    return [lindex $order 0]
 }
 
 proc ::asqual::layout::nodes_of {net} {
@@ -464,33 +793,37 @@ proc ::asqual::layout::nodes_of {net} {
 # Terminals of every net: {net {{node ...} ...}}, the first group of each net already connected.
 proc ::asqual::layout::route_nets {terminals order} {
     foreach net $order {
-        if {![dict exists $terminals $net]} {
-            continue
-        }
-        set groups [dict get $terminals $net]
-        set tree [lindex $groups 0]
-        set waiting [lrange $groups 1 end]
-        while {[llength $waiting]} {
-            set targets {}
-            set owner_of {}
-            set index 0
-            foreach group $waiting {
-                foreach node $group {
-                    lappend targets $node
-                    dict set owner_of $node $index
-                }
-                incr index
-            }
-            set path [connect $net $tree $targets]
-            if {![llength $path]} {
-                return $net
-            }
-            set index [dict get $owner_of [lindex $path 0]]
-            set tree [concat $tree $path [lindex $waiting $index]]
-            set waiting [lreplace $waiting $index $index]
+        if {[dict exists $terminals $net] && ![join_groups $net [dict get $terminals $net] hard]} {
+            return $net
         }
     }
     return ""
+}
+
+# Join a net's groups of nodes to its first group, nearest first; returns whether all were joined.
+proc ::asqual::layout::join_groups {net groups mode} {
+    set tree [lindex $groups 0]
+    set waiting [lrange $groups 1 end]
+    while {[llength $waiting]} {
+        set targets {}
+        set owner_of {}
+        set index 0
+        foreach group $waiting {
+            foreach node $group {
+                lappend targets $node
+                dict set owner_of $node $index
+            }
+            incr index
+        }
+        set path [connect $net $tree $targets $mode]
+        if {![llength $path]} {
+            return 0
+        }
+        set index [dict get $owner_of [lindex $path 0]]
+        set tree [concat $tree $path [lindex $waiting $index]]
+        set waiting [lreplace $waiting $index $index]
+    }
+    return 1
 }
 
 # Shapes
@@ -726,7 +1059,7 @@ proc ::asqual::layout::via_sites {} {
     return $sites
 }
 
-proc ::asqual::layout::route_cell {placement order} {
+proc ::asqual::layout::route_cell {placement order {mode greedy}} {
     reset [expr {2 * [dict get $placement width]}]
     set groups [terminals $placement]
     foreach key [lsort [array names ::asqual::layout::drawn]] {
@@ -735,7 +1068,7 @@ proc ::asqual::layout::route_cell {placement order} {
             return [list fail terminals]
         }
     }
-    set failed [route_nets $groups $order]
+    set failed [expr {$mode eq "greedy" ? [route_nets $groups $order] : [negotiate $groups $order]}]
     if {$failed ne ""} {
         return [list fail $failed]
     }
@@ -770,7 +1103,8 @@ proc ::asqual::layout::reachable {net} {
     return 0
 }
 
-# Routing order: rip up everything and route the net that failed first.
+# Routing order: rip up everything and route the net that failed first. Where no order routes,
+# the nets negotiate.
 proc ::asqual::layout::route_placement {placement nets} {
     set order $nets
     for {set attempt 0} {$attempt <= [llength $nets]} {incr attempt} {
@@ -779,11 +1113,12 @@ proc ::asqual::layout::route_placement {placement nets} {
             return $detail
         }
         if {$detail ni $order} {
-            return ""
+            break
         }
         set order [concat [list $detail] [lsearch -all -inline -not -exact $order $detail]]
     }
-    return ""
+    lassign [route_cell $placement $nets negotiated] status detail
+    return [expr {$status eq "ok" ? $detail : ""}]
 }
 
 proc ::asqual::layout::nanometres {microns} {

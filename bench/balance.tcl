@@ -19,7 +19,8 @@ foreach trim $trims {
     puts $handle "kind = \"cells\"\nkit = \"sky130\"\n\[library\]\ncells = \[\"$cell\"\]"
     puts $handle "layout = \"$folder/mag/{cell}.mag\"\nschematic = \"[file join $root build netlist]/{cell}.spice\""
     close $handle
-    exec signoff extract $folder/study.toml $cell --to $folder/extracted 2>@1
+    # Each trim keeps its own work folder, so that several trims may run at once.
+    exec signoff extract $folder/study.toml $cell --out $folder/signoff --to $folder/extracted 2>@1
     set netlists [list $folder/extracted/$cell.spice [file join $root build extracted asqual__buf_1.spice]]
     set cells [list $trim]
     foreach corner {tt ss_hot} {

@@ -23,7 +23,7 @@ part names that part, and its row stays in signoff/pending until it exists.
      - E3 is E1 turned upside down and E4 is E2 turned upside down, so each has the same order
        seen from its output node.
      - tests/network.test (network-order-*: the order rule for and2, oa3, xor2 and or2, and the
-       copied order shown to break it), and the bench study doc/studies/series_order.md: the
+       copied order shown to break it), and the bench study "Series order of and2": the
        copied order gave NED 0.51 to 0.71 against 0.18 to 0.33 with the rule.
      - unit tests run in CI; the study is run by make series-order
    * - 2
@@ -31,9 +31,9 @@ part names that part, and its row stays in signoff/pending until it exists.
        level read while PC is low can't meet any limit.
      - high
      - spacer_v is read as PC rises through 10 % of its amplitude.
-     - The specification's spacer rows at tt and ss_hot, which buf_1 and and2_1 pass (0.1787 to
-       0.1796 V). The rail that is about to go high follows PC from the start of its rise, so it
-       reads about 1 mV under the 0.18 V limit on every cell; the row bounds the residue.
+     - The specification's spacer rows at tt and ss_hot, which the five central cells pass (0.1764
+       to 0.1796 V). The rail that is about to go high follows PC from the start of its rise, so it
+       reads 0.4 to 4 mV under the 0.18 V limit on every cell; the row bounds the residue.
      - run in CI
    * - 3
      - Windows from one PC minimum to the next hold the start of the next symbol's discharge and
@@ -71,7 +71,7 @@ part names that part, and its row stays in signoff/pending until it exists.
      - medium
      - The Verilog model gives X for an evaluation that starts with spacer inputs and at power-up,
        and the counter has a synchronous clear.
-     - The spacer case of doc/studies/series_order.md: buf_1 and and2_1 repeat the last valid
+     - The spacer case of the study "Series order of and2": buf_1 and and2_1 repeat the last valid
        value through three spacer cycles. The counter's gate-level simulation from X with clear
        comes with the routed block.
      - spacer case run; simulation pending (project:block:gatesim)
@@ -118,5 +118,5 @@ part names that part, and its row stays in signoff/pending until it exists.
 Also worked through and found sound: the 73.75 ns period, the 18.44 ns phase step and the 21.8 ns
 power-clock transition; the device counts 8, 12, 12, 20, 16 and 20 (now checked by
 tests/network.test); the de Bruijn counts 4, 16 and 64; Y = PC & F for legal inputs with PC high;
-the RC hand formula; two nfet rows and a pfet row within 3.33 um (now drawn, see doc/spec.md); and
+the RC hand formula; two nfet rows and a pfet row within 3.33 um (now drawn, see the specification's row template); and
 a tap every 62 sites or fewer within 15 um (the template takes 58).

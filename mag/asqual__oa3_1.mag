@@ -1,0 +1,478 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 460 1382 704
+<< pwell >>
+rect 0 0 1344 460
+<< nmos >>
+rect 321 291 351 375
+rect 417 291 447 375
+rect 513 291 543 375
+rect 801 291 831 375
+rect 897 291 927 375
+rect 993 291 1023 375
+rect 129 69 159 153
+rect 321 69 351 153
+rect 417 69 447 153
+rect 513 69 543 153
+rect 801 69 831 153
+rect 897 69 927 153
+rect 993 69 1023 153
+rect 1185 69 1215 153
+<< pmos >>
+rect 129 513 159 597
+rect 1185 513 1215 597
+<< ndiff >>
+rect 259 350 321 375
+rect 259 316 271 350
+rect 305 316 321 350
+rect 259 291 321 316
+rect 351 350 417 375
+rect 351 316 367 350
+rect 401 316 417 350
+rect 351 291 417 316
+rect 447 350 513 375
+rect 447 316 463 350
+rect 497 316 513 350
+rect 447 291 513 316
+rect 543 350 605 375
+rect 543 316 559 350
+rect 593 316 605 350
+rect 543 291 605 316
+rect 739 350 801 375
+rect 739 316 751 350
+rect 785 316 801 350
+rect 739 291 801 316
+rect 831 291 897 375
+rect 927 350 993 375
+rect 927 316 943 350
+rect 977 316 993 350
+rect 927 291 993 316
+rect 1023 350 1085 375
+rect 1023 316 1039 350
+rect 1073 316 1085 350
+rect 1023 291 1085 316
+rect 67 128 129 153
+rect 67 94 79 128
+rect 113 94 129 128
+rect 67 69 129 94
+rect 159 128 321 153
+rect 159 94 175 128
+rect 209 94 271 128
+rect 305 94 321 128
+rect 159 69 321 94
+rect 351 128 417 153
+rect 351 94 367 128
+rect 401 94 417 128
+rect 351 69 417 94
+rect 447 128 513 153
+rect 447 94 463 128
+rect 497 94 513 128
+rect 447 69 513 94
+rect 543 128 605 153
+rect 543 94 559 128
+rect 593 94 605 128
+rect 543 69 605 94
+rect 739 128 801 153
+rect 739 94 751 128
+rect 785 94 801 128
+rect 739 69 801 94
+rect 831 69 897 153
+rect 927 128 993 153
+rect 927 94 943 128
+rect 977 94 993 128
+rect 927 69 993 94
+rect 1023 128 1185 153
+rect 1023 94 1039 128
+rect 1073 94 1135 128
+rect 1169 94 1185 128
+rect 1023 69 1185 94
+rect 1215 128 1277 153
+rect 1215 94 1231 128
+rect 1265 94 1277 128
+rect 1215 69 1277 94
+<< pdiff >>
+rect 67 572 129 597
+rect 67 538 79 572
+rect 113 538 129 572
+rect 67 513 129 538
+rect 159 572 221 597
+rect 159 538 175 572
+rect 209 538 221 572
+rect 159 513 221 538
+rect 1123 572 1185 597
+rect 1123 538 1135 572
+rect 1169 538 1185 572
+rect 1123 513 1185 538
+rect 1215 572 1277 597
+rect 1215 538 1231 572
+rect 1265 538 1277 572
+rect 1215 513 1277 538
+<< ndiffc >>
+rect 271 316 305 350
+rect 367 316 401 350
+rect 463 316 497 350
+rect 559 316 593 350
+rect 751 316 785 350
+rect 943 316 977 350
+rect 1039 316 1073 350
+rect 79 94 113 128
+rect 175 94 209 128
+rect 271 94 305 128
+rect 367 94 401 128
+rect 463 94 497 128
+rect 559 94 593 128
+rect 751 94 785 128
+rect 943 94 977 128
+rect 1039 94 1073 128
+rect 1135 94 1169 128
+rect 1231 94 1265 128
+<< pdiffc >>
+rect 79 538 113 572
+rect 175 538 209 572
+rect 1135 538 1169 572
+rect 1231 538 1265 572
+<< poly >>
+rect 129 597 159 623
+rect 1185 597 1215 623
+rect 129 366 159 513
+rect 309 498 363 514
+rect 309 464 319 498
+rect 353 464 363 498
+rect 309 448 363 464
+rect 405 498 459 514
+rect 405 464 415 498
+rect 449 464 459 498
+rect 405 448 459 464
+rect 501 498 555 514
+rect 501 464 511 498
+rect 545 464 555 498
+rect 501 448 555 464
+rect 789 498 843 514
+rect 789 464 799 498
+rect 833 464 843 498
+rect 789 448 843 464
+rect 885 498 939 514
+rect 885 464 895 498
+rect 929 464 939 498
+rect 885 448 939 464
+rect 981 498 1035 514
+rect 981 464 991 498
+rect 1025 464 1035 498
+rect 981 448 1035 464
+rect 321 375 351 448
+rect 417 375 447 448
+rect 513 375 543 448
+rect 801 375 831 448
+rect 897 375 927 448
+rect 993 375 1023 448
+rect 117 350 171 366
+rect 117 316 127 350
+rect 161 316 171 350
+rect 117 300 171 316
+rect 129 153 159 300
+rect 1185 366 1215 513
+rect 1173 350 1227 366
+rect 1173 316 1183 350
+rect 1217 316 1227 350
+rect 1173 300 1227 316
+rect 321 153 351 291
+rect 417 153 447 291
+rect 513 153 543 291
+rect 801 153 831 291
+rect 897 153 927 291
+rect 993 153 1023 291
+rect 1185 153 1215 300
+rect 129 43 159 69
+rect 321 43 351 69
+rect 417 43 447 69
+rect 513 43 543 69
+rect 801 43 831 69
+rect 897 43 927 69
+rect 993 43 1023 69
+rect 1185 43 1215 69
+<< polycont >>
+rect 319 464 353 498
+rect 415 464 449 498
+rect 511 464 545 498
+rect 799 464 833 498
+rect 895 464 929 498
+rect 991 464 1025 498
+rect 127 316 161 350
+rect 1183 316 1217 350
+<< locali >>
+rect -17 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1121 649 1183 683
+rect 1217 649 1279 683
+rect 1313 649 1361 683
+rect 79 572 113 609
+rect 79 535 113 538
+rect 31 501 113 535
+rect 175 572 209 609
+rect 31 239 65 501
+rect 175 461 209 538
+rect 1135 572 1169 609
+rect 1135 535 1169 538
+rect 319 498 353 535
+rect 319 427 353 464
+rect 415 498 449 535
+rect 415 427 449 464
+rect 511 498 545 535
+rect 511 427 545 464
+rect 799 498 833 535
+rect 799 427 833 464
+rect 895 498 929 535
+rect 895 427 929 464
+rect 991 498 1025 535
+rect 1231 572 1265 609
+rect 991 427 1025 464
+rect 1231 461 1265 538
+rect 1087 427 1265 461
+rect 1087 387 1121 427
+rect 127 350 161 387
+rect 127 313 161 316
+rect 271 350 305 387
+rect 271 313 305 316
+rect 127 279 305 313
+rect 271 239 305 279
+rect 31 205 209 239
+rect 367 350 401 387
+rect 367 239 401 316
+rect 463 350 497 353
+rect 463 313 497 316
+rect 559 350 593 387
+rect 559 239 593 316
+rect 751 350 785 387
+rect 751 313 785 316
+rect 943 350 977 353
+rect 367 205 593 239
+rect 943 239 977 316
+rect 1039 353 1121 387
+rect 1039 350 1073 353
+rect 1039 313 1073 316
+rect 1183 350 1217 387
+rect 1183 313 1217 316
+rect 1135 279 1217 313
+rect 1135 239 1169 279
+rect 943 205 1169 239
+rect 79 128 113 165
+rect 79 17 113 94
+rect 175 128 209 205
+rect 175 91 209 94
+rect 271 128 305 165
+rect 271 91 305 94
+rect 175 57 305 91
+rect 367 128 401 165
+rect 367 57 401 94
+rect 463 128 497 165
+rect 463 17 497 94
+rect 559 128 593 165
+rect 559 57 593 94
+rect 751 128 785 165
+rect 751 17 785 94
+rect 943 128 977 165
+rect 943 57 977 94
+rect 1039 128 1073 165
+rect 1039 17 1073 94
+rect 1135 128 1169 165
+rect 1135 17 1169 94
+rect 1231 128 1265 165
+rect 1231 57 1265 94
+rect -17 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1183 17
+rect 1217 -17 1279 17
+rect 1313 -17 1361 17
+<< viali >>
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 415 649 449 683
+rect 511 649 545 683
+rect 607 649 641 683
+rect 703 649 737 683
+rect 799 649 833 683
+rect 895 649 929 683
+rect 991 649 1025 683
+rect 1087 649 1121 683
+rect 1183 649 1217 683
+rect 1279 649 1313 683
+rect 79 538 113 572
+rect 175 427 209 461
+rect 1135 501 1169 535
+rect 271 205 305 239
+rect 463 353 497 387
+rect 463 279 497 313
+rect 751 279 785 313
+rect 943 353 977 387
+rect 1039 279 1073 313
+rect 367 94 401 128
+rect 559 94 593 128
+rect 943 94 977 128
+rect 1231 94 1265 128
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
+rect 703 -17 737 17
+rect 799 -17 833 17
+rect 895 -17 929 17
+rect 991 -17 1025 17
+rect 1087 -17 1121 17
+rect 1183 -17 1217 17
+rect 1279 -17 1313 17
+<< metal1 >>
+rect 0 689 1344 714
+rect -23 683 1367 689
+rect -23 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1121 649 1183 683
+rect 1217 649 1279 683
+rect 1313 649 1367 683
+rect -23 643 1367 649
+rect 0 618 1344 643
+rect 67 572 743 578
+rect 67 538 79 572
+rect 113 538 743 572
+rect 67 532 743 538
+rect 985 535 1319 578
+rect 985 532 1135 535
+rect 163 461 221 467
+rect 163 427 175 461
+rect 209 430 221 461
+rect 697 430 743 532
+rect 1123 501 1135 532
+rect 1169 532 1319 535
+rect 1169 501 1181 532
+rect 1123 495 1181 501
+rect 209 427 266 430
+rect 163 421 266 427
+rect 169 396 266 421
+rect 169 347 214 396
+rect 697 393 983 430
+rect 266 387 509 393
+rect 266 353 463 387
+rect 497 353 509 387
+rect 697 387 989 393
+rect 697 384 943 387
+rect 266 347 509 353
+rect 931 353 943 384
+rect 977 353 989 387
+rect 931 347 989 353
+rect 214 310 266 344
+rect 451 313 1085 319
+rect 451 279 463 313
+rect 497 279 751 313
+rect 785 279 1039 313
+rect 1073 279 1085 313
+rect 451 273 1085 279
+rect 1129 245 1175 495
+rect 259 239 1175 245
+rect 259 205 271 239
+rect 305 205 1175 239
+rect 259 199 1175 205
+rect 1129 134 1175 199
+rect 355 128 605 134
+rect 355 94 367 128
+rect 401 94 559 128
+rect 593 94 605 128
+rect 355 88 605 94
+rect 649 128 1277 134
+rect 649 94 943 128
+rect 977 94 1231 128
+rect 1265 94 1277 128
+rect 649 88 1277 94
+rect 0 23 1344 48
+rect -23 17 1367 23
+rect -23 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1183 17
+rect 1217 -17 1279 17
+rect 1313 -17 1367 17
+rect -23 -23 1367 -17
+rect 0 -48 1344 -23
+<< via1 >>
+rect 214 344 266 396
+<< metal2 >>
+rect 214 396 266 418
+rect 214 322 266 344
+<< labels >>
+flabel locali 415 427 449 535 0 FreeSans 160 0 0 0 A1
+port 1 nsew signal input
+flabel locali 799 427 833 535 0 FreeSans 160 0 0 0 A1_N
+port 2 nsew signal input
+flabel locali 511 427 545 535 0 FreeSans 160 0 0 0 A2
+port 3 nsew signal input
+flabel locali 895 427 929 535 0 FreeSans 160 0 0 0 A2_N
+port 4 nsew signal input
+flabel locali 319 427 353 535 0 FreeSans 160 0 0 0 B1
+port 5 nsew signal input
+flabel locali 991 427 1025 535 0 FreeSans 160 0 0 0 B1_N
+port 6 nsew signal input
+flabel metal2 214 322 266 418 0 FreeSans 160 0 0 0 PC
+port 7 nsew clock input
+flabel metal1 0 -48 1344 48 0 FreeSans 160 0 0 0 VGND
+port 8 nsew ground bidirectional
+flabel pwell 0 40 1344 80 0 FreeSans 160 0 0 0 VNB
+port 9 nsew ground bidirectional
+flabel nwell 0 500 1344 540 0 FreeSans 160 0 0 0 VPB
+port 10 nsew power bidirectional
+flabel metal1 0 618 1344 714 0 FreeSans 160 0 0 0 VPWR
+port 11 nsew power bidirectional
+flabel locali 943 57 977 91 0 FreeSans 160 0 0 0 Y
+port 12 nsew signal output
+flabel locali 31 353 65 387 0 FreeSans 160 0 0 0 Y_N
+port 13 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 1344 666
+string LEFclass CORE
+string LEFsite asqual_unit
+string LEFsymmetry X Y
+<< end >>

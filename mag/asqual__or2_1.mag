@@ -1,0 +1,369 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 460 998 704
+<< pwell >>
+rect 0 0 960 460
+<< nmos >>
+rect 321 291 351 375
+rect 417 291 447 375
+rect 513 291 543 375
+rect 609 291 639 375
+rect 129 69 159 153
+rect 321 69 351 153
+rect 417 69 447 153
+rect 513 69 543 153
+rect 609 69 639 153
+rect 801 69 831 153
+<< pmos >>
+rect 129 513 159 597
+rect 801 513 831 597
+<< ndiff >>
+rect 259 350 321 375
+rect 259 316 271 350
+rect 305 316 321 350
+rect 259 291 321 316
+rect 351 350 417 375
+rect 351 316 367 350
+rect 401 316 417 350
+rect 351 291 417 316
+rect 447 350 513 375
+rect 447 316 463 350
+rect 497 316 513 350
+rect 447 291 513 316
+rect 543 291 609 375
+rect 639 350 701 375
+rect 639 316 655 350
+rect 689 316 701 350
+rect 639 291 701 316
+rect 67 128 129 153
+rect 67 94 79 128
+rect 113 94 129 128
+rect 67 69 129 94
+rect 159 128 321 153
+rect 159 94 175 128
+rect 209 94 271 128
+rect 305 94 321 128
+rect 159 69 321 94
+rect 351 128 417 153
+rect 351 94 367 128
+rect 401 94 417 128
+rect 351 69 417 94
+rect 447 128 513 153
+rect 447 94 463 128
+rect 497 94 513 128
+rect 447 69 513 94
+rect 543 69 609 153
+rect 639 128 801 153
+rect 639 94 655 128
+rect 689 94 751 128
+rect 785 94 801 128
+rect 639 69 801 94
+rect 831 128 893 153
+rect 831 94 847 128
+rect 881 94 893 128
+rect 831 69 893 94
+<< pdiff >>
+rect 67 572 129 597
+rect 67 538 79 572
+rect 113 538 129 572
+rect 67 513 129 538
+rect 159 572 221 597
+rect 159 538 175 572
+rect 209 538 221 572
+rect 159 513 221 538
+rect 739 572 801 597
+rect 739 538 751 572
+rect 785 538 801 572
+rect 739 513 801 538
+rect 831 572 893 597
+rect 831 538 847 572
+rect 881 538 893 572
+rect 831 513 893 538
+<< ndiffc >>
+rect 271 316 305 350
+rect 367 316 401 350
+rect 463 316 497 350
+rect 655 316 689 350
+rect 79 94 113 128
+rect 175 94 209 128
+rect 271 94 305 128
+rect 367 94 401 128
+rect 463 94 497 128
+rect 655 94 689 128
+rect 751 94 785 128
+rect 847 94 881 128
+<< pdiffc >>
+rect 79 538 113 572
+rect 175 538 209 572
+rect 751 538 785 572
+rect 847 538 881 572
+<< poly >>
+rect 129 597 159 623
+rect 801 597 831 623
+rect 129 366 159 513
+rect 309 498 363 514
+rect 309 464 319 498
+rect 353 464 363 498
+rect 309 448 363 464
+rect 405 498 459 514
+rect 405 464 415 498
+rect 449 464 459 498
+rect 405 448 459 464
+rect 501 498 555 514
+rect 501 464 511 498
+rect 545 464 555 498
+rect 501 448 555 464
+rect 597 498 651 514
+rect 597 464 607 498
+rect 641 464 651 498
+rect 597 448 651 464
+rect 321 375 351 448
+rect 417 375 447 448
+rect 513 375 543 448
+rect 609 375 639 448
+rect 117 350 171 366
+rect 117 316 127 350
+rect 161 316 171 350
+rect 117 300 171 316
+rect 129 153 159 300
+rect 801 366 831 513
+rect 789 350 843 366
+rect 789 316 799 350
+rect 833 316 843 350
+rect 789 300 843 316
+rect 321 153 351 291
+rect 417 153 447 291
+rect 513 153 543 291
+rect 609 153 639 291
+rect 801 153 831 300
+rect 129 43 159 69
+rect 321 43 351 69
+rect 417 43 447 69
+rect 513 43 543 69
+rect 609 43 639 69
+rect 801 43 831 69
+<< polycont >>
+rect 319 464 353 498
+rect 415 464 449 498
+rect 511 464 545 498
+rect 607 464 641 498
+rect 127 316 161 350
+rect 799 316 833 350
+<< locali >>
+rect -17 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 977 683
+rect 79 572 113 609
+rect 79 535 113 538
+rect 31 501 113 535
+rect 175 572 209 609
+rect 175 535 209 538
+rect 751 572 785 609
+rect 175 501 257 535
+rect 31 239 65 501
+rect 127 350 161 427
+rect 223 387 257 501
+rect 319 498 353 535
+rect 319 427 353 464
+rect 415 498 449 535
+rect 415 427 449 464
+rect 511 498 545 535
+rect 511 427 545 464
+rect 607 498 641 535
+rect 751 501 785 538
+rect 847 572 881 609
+rect 607 427 641 464
+rect 847 461 881 538
+rect 223 353 305 387
+rect 127 313 161 316
+rect 271 350 305 353
+rect 271 313 305 316
+rect 127 279 209 313
+rect 367 350 401 387
+rect 175 239 209 279
+rect 367 239 401 316
+rect 463 350 497 353
+rect 463 313 497 316
+rect 655 350 689 387
+rect 655 313 689 316
+rect 799 350 833 387
+rect 799 313 833 316
+rect 689 279 833 313
+rect 31 205 113 239
+rect 175 205 689 239
+rect 79 128 113 205
+rect 79 57 113 94
+rect 175 128 209 165
+rect 175 17 209 94
+rect 271 128 305 165
+rect 271 17 305 94
+rect 367 128 401 165
+rect 367 57 401 94
+rect 463 128 497 165
+rect 463 17 497 94
+rect 655 128 689 205
+rect 655 91 689 94
+rect 751 128 785 165
+rect 751 91 785 94
+rect 655 57 785 91
+rect 847 128 881 165
+rect 847 17 881 94
+rect -17 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 977 17
+<< viali >>
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 415 649 449 683
+rect 511 649 545 683
+rect 607 649 641 683
+rect 703 649 737 683
+rect 799 649 833 683
+rect 895 649 929 683
+rect 751 538 785 572
+rect 127 427 161 461
+rect 847 427 881 461
+rect 271 279 305 313
+rect 463 353 497 387
+rect 463 279 497 313
+rect 655 279 689 313
+rect 79 94 113 128
+rect 367 94 401 128
+rect 751 94 785 128
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
+rect 703 -17 737 17
+rect 799 -17 833 17
+rect 895 -17 929 17
+<< metal1 >>
+rect 0 689 960 714
+rect -23 683 983 689
+rect -23 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 983 683
+rect -23 643 983 649
+rect 0 618 960 643
+rect 217 572 797 578
+rect 217 538 751 572
+rect 785 538 797 572
+rect 217 532 797 538
+rect 217 467 263 532
+rect 115 461 263 467
+rect 115 427 127 461
+rect 161 427 263 461
+rect 835 461 893 467
+rect 115 421 263 427
+rect 502 396 554 430
+rect 835 427 847 461
+rect 881 427 893 461
+rect 835 421 893 427
+rect 451 387 502 393
+rect 451 353 463 387
+rect 497 353 502 387
+rect 451 347 502 353
+rect 841 393 887 421
+rect 554 347 887 393
+rect 502 319 554 344
+rect 259 313 554 319
+rect 259 279 271 313
+rect 305 279 463 313
+rect 497 310 554 313
+rect 643 313 701 319
+rect 497 279 551 310
+rect 259 273 551 279
+rect 643 279 655 313
+rect 689 279 701 313
+rect 643 273 701 279
+rect 649 134 695 273
+rect 67 128 695 134
+rect 67 94 79 128
+rect 113 94 367 128
+rect 401 94 695 128
+rect 67 88 695 94
+rect 739 128 887 134
+rect 739 94 751 128
+rect 785 94 887 128
+rect 739 88 887 94
+rect 0 23 960 48
+rect -23 17 983 23
+rect -23 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 983 17
+rect -23 -23 983 -17
+rect 0 -48 960 -23
+<< via1 >>
+rect 502 344 554 396
+<< metal2 >>
+rect 502 396 554 418
+rect 502 322 554 344
+<< labels >>
+flabel locali 319 427 353 535 0 FreeSans 160 0 0 0 A
+port 1 nsew signal input
+flabel locali 511 427 545 535 0 FreeSans 160 0 0 0 A_N
+port 2 nsew signal input
+flabel locali 415 427 449 535 0 FreeSans 160 0 0 0 B
+port 3 nsew signal input
+flabel locali 607 427 641 535 0 FreeSans 160 0 0 0 B_N
+port 4 nsew signal input
+flabel metal2 502 322 554 418 0 FreeSans 160 0 0 0 PC
+port 5 nsew clock input
+flabel metal1 0 -48 960 48 0 FreeSans 160 0 0 0 VGND
+port 6 nsew ground bidirectional
+flabel pwell 0 40 960 80 0 FreeSans 160 0 0 0 VNB
+port 7 nsew ground bidirectional
+flabel nwell 0 500 960 540 0 FreeSans 160 0 0 0 VPB
+port 8 nsew power bidirectional
+flabel metal1 0 618 960 714 0 FreeSans 160 0 0 0 VPWR
+port 9 nsew power bidirectional
+flabel locali 463 205 497 239 0 FreeSans 160 0 0 0 Y
+port 10 nsew signal output
+flabel locali 31 353 65 387 0 FreeSans 160 0 0 0 Y_N
+port 11 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 960 666
+string LEFclass CORE
+string LEFsite asqual_unit
+string LEFsymmetry X Y
+<< end >>

@@ -9,8 +9,9 @@ gate takes per cycle hardly depends on its data.
 The cells sit in rows of 3.33 um with their own 0.48 um site. The table `cells.tcl` gives each
 cell's function, drive and device sizes; `asqual/` turns a row into an xschem schematic and symbol,
 a Magic layout and a LEF abstract, and `char/` characterises the extracted cell in ngspice for the
-Liberty files in lib/ and the Verilog models in verilog/. doc/spec.md holds the row template, the
-models and the figures measured so far, and doc/design_review.rst the review of the plan.
+Liberty files in lib/ and the Verilog models in verilog/. The asqual specification in doc/ holds the
+row template, the models and the figures measured so far, and the Design review beside it the
+review of the plan.
 
 ## Use
 
@@ -27,10 +28,10 @@ runs outside sign-off for studies:
 | command | what it does |
 |---|---|
 | `make bench CELL=... CORNER=... BENCH_NETLISTS="..."` | the bench on any netlists that define the cell and asqual__buf_1 |
-| `make series-order` | both orders of and2's stacks, schematic and extracted (doc/studies/series_order.md) |
-| `make balance CELL=... TRIMS="..."` | the output trim study (doc/studies/balance.md) |
+| `make series-order` | both orders of and2's stacks, schematic and extracted (study "Series order of and2") |
+| `make balance CELL=... TRIMS="..."` | the output trim study (study "Output balance and trim"); several may run at once on different trims |
 | `make spacer-cycles CELL=... CORNER=...` | three spacer cycles after a valid symbol |
-| `make kit-nand2 CORNER=...` | the kit's sky130_fd_sc_hd__nand2_1 at the same rate, for the energy table in doc/spec.md |
+| `make kit-nand2 CORNER=...` | the kit's sky130_fd_sc_hd__nand2_1 at the same rate, for the energy table of the specification |
 
 `make test` is the project's test command, and .ci/run calls it in CI. It needs `PDK_ROOT` pointing
 at an open_pdks install with sky130A, and Magic, xschem, Netgen, ngspice and KLayout on the path.

@@ -49,19 +49,53 @@ The template is set once in asqual/template.tcl, which the generator reads. Leng
 |---|---|---|---|---|
 | asqual__buf_1 | A | 8 | 8 | 12.787 |
 | asqual__and2_1 | A & B | 12 | 10 | 15.984 |
+| asqual__or2_1 | A \| B | 12 | 10 | 15.984 |
+| asqual__xor2_1 | A ^ B | 20 | 15 | 23.976 |
+| asqual__oa3_1 | (A1 \| A2) & B1 | 16 | 14 | 22.378 |
 | asqual__tap_1 | | 0 | 1 | 1.598 |
 | asqual__fill_1 | | 0 | 1 | 1.598 |
 | asqual__fill_2 | | 0 | 2 | 3.197 |
 
 Devices are nfet_01v8 of W = 0.42 and pfet_01v8 of W = 0.42, all with L = 0.15. The areas are
-signoff's CELL.area_um2 from `signoff run signoff/asqual.toml` in .ci/run on a clean clone of commit
-2008d1c, where these five cells passed drc, abutment, lvs, pex, lef, original and rebuilt.
+signoff's CELL.area_um2 from `signoff run signoff/asqual.toml`: buf_1, and2_1, tap_1, fill_1 and
+fill_2 in .ci/run on a clean clone of commit 2008d1c, the others in the run of the commit that
+added them, where all eight passed drc, abutment, lvs, pex, lef, original and rebuilt.
 
 Each EQUAL cell is laid out by asqual/layout.tcl. The lower nfet row holds E3 and E4 and the upper
 row holds E1 and E2 directly above them, so one poly line gates a device of E1 and its copy in E3;
 the input's pin sits at the top of that line. Each end of the cell is a latch column, in which a
 latch nfet and the pfet with the same gate share one poly. A small router then wires the contacts
 on li1 and met1 on a grid of 0.24 by 0.185, keeping every two nets two grid steps apart.
+
+The generator tries every arrangement of the lower row: each network as one or more chains of
+shared diffusion, E3 and E4 side by side or, cut once each, their pieces mixed. It ranks them by
+crowding, the most nets whose contacts or gates lie on both sides of one column, then by the
+columns that the contacts of each node inside a stack span, then by width, and tries them in that
+order. Crowding comes first because a crowded placement may take many tries and still not route.
+The inner nodes come next because a node that is left charged when its stack opens gives its
+charge to VGND in a later cycle, so that its wiring costs energy that depends on the data. oa3
+on 13 sites, with its inner nodes spanning 20 columns, gave NED 0.71 at tt on the four-phase bench
+with no trim, against 0.40 on 14 sites with a span of 8 (runs of `signoff run` and of bench/balance.tcl on
+the working tree while this ranking was chosen, not on a commit).
+
+A placement is routed net by net, and where no order of the nets routes it, the nets negotiate:
+each is routed as if alone, paying for grid nodes near other nets' routes and for nodes that were
+crowded in earlier rounds, and all are routed again until none crowds another (40 rounds at most).
+Every arrangement of xor2 with E3 beside E4 has eight nets crossing one column; the 384 narrowest
+of them (14 and 15 sites) did not route in 40 orders each, nor did the 25 of them we tried with
+negotiation. Mixing the pieces brings xor2 to seven crossings at 15 sites, where the negotiation
+routes the first placement.
+
+| cell | placement | crossings | inner span (columns) | routed by |
+|---|---|---|---|---|
+| asqual__buf_1 | E3 beside E4 | 3 | 0 | the second order of the nets |
+| asqual__and2_1 | E3 beside E4 | 3 | 0 | the second order |
+| asqual__or2_1 | E3 beside E4 | 3 | 0 | the first order |
+| asqual__xor2_1 | mixed, E4 E3 E4 | 7 | 24 | negotiation |
+| asqual__oa3_1 | E3 beside E4 | 5 | 8 | the second order |
+
+buf_1 and and2_1 come out as before the mixing, the ranking and the negotiation were added: their
+layouts, and so every figure of theirs below, are unchanged.
 
 ## Timing and power models
 
@@ -104,10 +138,11 @@ starts from spacer or illegal inputs and at power-up. Its specify delays are the
 
 ### Characterised figures
 
-From `make models` at commit 80e4f27 (lib/asqual__tt_027C_1v80.lib and
-lib/asqual__ss_125C_1v80.lib). Delays are at a PC transition of 21.8 ns and a load of 3 fF;
-capacitances are Liberty's pin capacitance; energy per cycle is rise_power plus fall_power at
-21.8 ns with no load; setup and hold are those of pin A.
+From `make models`: buf_1 and and2_1 at commit 80e4f27, the others at the commit that added them,
+whose Liberty files hold the same figures for the first two. Delays are at a PC transition of
+21.8 ns and a load of 3 fF; capacitances are Liberty's pin capacitance; energy per cycle is
+rise_power plus fall_power at 21.8 ns with no load; setup and hold are those of pin A (A1 for
+oa3). xor2's inputs each gate four nfets, the others' two.
 
 | cell | corner | PC to Y rise / fall (ps) | PC to Y_N rise / fall (ps) | A (fF) | PC (fF) | energy per cycle (fJ) | setup / hold of A (ns) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
@@ -115,6 +150,12 @@ capacitances are Liberty's pin capacitance; energy per cycle is rise_power plus 
 | asqual__buf_1 | ss_hot | 230 / 244 | 223 / 235 | 1.569 | 5.804 | 0.213 | -17 / -15 | 935.7 |
 | asqual__and2_1 | tt | 330 / 349 | 227 / 258 | 1.595 | 6.926 | 0.238 | -17 / -17 | 56.0 |
 | asqual__and2_1 | ss_hot | 338 / 340 | 262 / 284 | 1.579 | 7.209 | 0.273 | -16 / -17 | 964.9 |
+| asqual__or2_1 | tt | 232 / 266 | 331 / 349 | 1.478 | 6.997 | 0.243 | -17 / -16 | 56.0 |
+| asqual__or2_1 | ss_hot | 269 / 292 | 338 / 340 | 1.461 | 7.280 | 0.280 | -16 / -16 | 964.9 |
+| asqual__xor2_1 | tt | 456 / 496 | 428 / 465 | 3.210 | 10.323 | 0.427 | -16 / -15 | 76.2 |
+| asqual__xor2_1 | ss_hot | 471 / 494 | 442 / 460 | 3.176 | 10.736 | 0.508 | -16 / -15 | 1026.6 |
+| asqual__oa3_1 | tt | 387 / 420 | 404 / 474 | 1.495 | 8.771 | 0.320 | -16 / -15 | 65.8 |
+| asqual__oa3_1 | ss_hot | 399 / 413 | 417 / 481 | 1.479 | 9.144 | 0.374 | -16 / -15 | 1009.6 |
 
 In the four-phase pipeline a gate's inputs become valid a quarter period (18.4 ns) before its
 PC's rising 50 % point and leave a quarter period after it, so both constraints hold with more
@@ -130,7 +171,9 @@ ngspice 156.5 ps, so the load index starts at 1 fF. Leakage was compared with al
 included (45.76 pW at tt). The arcs check noted the setup and hold of every data pin and the
 energy of PC as "not simulated, since no allowed input sequence shows them": with legal inputs
 it never reaches the spacer and never sees PC's energy. No item failed, so nothing is declared in
-`[models] differs`; the spacer sweep and the tests below stand in for them.
+`[models] differs`; the spacer sweep and the tests below stand in for them. The whole `signoff run`
+of the commit that added or2_1, xor2_1 and oa3_1 passed every logic, liberty and arcs item of
+those three at both corners as well, with the same notes.
 
 | figure that signoff does not simulate | own check |
 |---|---|
@@ -160,13 +203,14 @@ on the netlists it extracts, one ngspice session on one thread a corner.
 
 A mean energy at or below zero stops the run, since over whole cycles a cell can only dissipate.
 Note that the rail that is about to go high follows PC through E1 from the start of PC's rise, so
-spacer_v reads that rail about 1 mV under PC, that is just under the specification's 0.18 V, on
+spacer_v reads that rail 0.4 to 4 mV under PC, that is just under the specification's 0.18 V, on
 every cell. The row still catches a rail that was not discharged, whose residue is near 0.7 V.
 
 ### Specification rows
 
-From `signoff run signoff/asqual.toml --only spec` on commit 80e4f27. Both cells pass every row
-at both corners.
+From `signoff run signoff/asqual.toml`: buf_1 and and2_1 on commit 80e4f27, the others on the
+commit that added them, whose run gave the same figures for the first two. All five cells pass
+every row at both corners.
 
 | cell | corner | energy (fJ) | NED | NSD | high (V) | spacer (V) | errors |
 |---|---|---|---|---|---|---|---|
@@ -174,9 +218,16 @@ at both corners.
 | asqual__buf_1 | ss_hot | 1.038 | 0.0624 | 0.0238 | 1.800 | 0.1787 | 0 |
 | asqual__and2_1 | tt | 2.041 | 0.182 | 0.0575 | 1.800 | 0.1796 | 0 |
 | asqual__and2_1 | ss_hot | 1.864 | 0.206 | 0.0669 | 1.800 | 0.1793 | 0 |
+| asqual__or2_1 | tt | 2.125 | 0.230 | 0.0710 | 1.800 | 0.1796 | 0 |
+| asqual__or2_1 | ss_hot | 1.944 | 0.248 | 0.0798 | 1.800 | 0.1793 | 0 |
+| asqual__xor2_1 | tt | 4.368 | 0.200 | 0.0636 | 1.800 | 0.1779 | 0 |
+| asqual__xor2_1 | ss_hot | 4.240 | 0.206 | 0.0666 | 1.800 | 0.1764 | 0 |
+| asqual__oa3_1 | tt | 2.987 | 0.252 | 0.0732 | 1.800 | 0.1795 | 0 |
+| asqual__oa3_1 | ss_hot | 2.845 | 0.283 | 0.0842 | 1.800 | 0.1791 | 0 |
 
-and2 meets NED only with its output trim (doc/studies/balance.md); doc/studies/series_order.md
-compares the two orders of its stacks.
+Every cell but buf_1 meets NED only with its output trim (study "Output balance and trim"), and
+oa3 only on a placement whose inner nodes are short; its NED at ss_hot is within 0.02 of the
+specification's 0.30. The study "Series order of and2" compares the two orders of its stacks.
 
 ### Energy beside the kit's nand2
 
