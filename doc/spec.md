@@ -259,3 +259,8 @@ estimate, not a run).
 | unit tests (`make unit`) | 16.1 |
 | `signoff run signoff/asqual.toml` | 15.7 |
 | whole .ci/run | 109.6 |
+
+With five EQUAL cells, the whole .ci/run on a clean clone of commit 046ae54 with an empty HOME
+took 450 s on the same 8 cores (7 min 30 s of wall time, 37 min 17 s of processor time, from
+`time`); its steps were not timed apart. Scaled by processor time, two cores would take about
+20 minutes (an estimate, not a run), within the hour that CI allows.
