@@ -12,8 +12,7 @@ SITE := asqual_unit
 JOBS ?= $(shell nproc)
 MAKEFLAGS += --jobs=$(JOBS)
 
-SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
-DRAWN := $(SCHEMATICS) $(foreach cell,$(CELLS),mag/$(cell).mag lef/$(cell).lef) lef/$(SITE).lef
+DRAWN := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym mag/$(cell).mag lef/$(cell).lef) lef/$(SITE).lef
 MODELS := $(foreach library,$(LIBRARIES),lib/asqual__$(library).lib) $(foreach cell,$(CELLS),verilog/$(cell).v)
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 RESULTS := $(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/results.tcl))
@@ -28,18 +27,15 @@ all:
 	$(MAKE) models
 	$(MAKE) install FILES="$(MODELS)"
 
-views: drawn models
+views: drawn models netlists
 
-# The drawn views alone, built and copied: what a planted fault in the generator rebuilds. The
-# schematics go first, since a new cell's layout waits for its netlist.
+# The drawn views alone, built and copied: what a planted fault in the generator rebuilds.
 layouts:
-	$(MAKE) $(addprefix $(VIEWS)/,$(SCHEMATICS))
-	$(MAKE) install FILES="$(SCHEMATICS)"
 	$(MAKE) drawn
 	$(MAKE) install FILES="$(DRAWN)"
 	$(MAKE) netlists
 
-drawn: $(addprefix $(VIEWS)/,$(DRAWN)) netlists
+drawn: $(addprefix $(VIEWS)/,$(DRAWN))
 
 models: $(addprefix $(VIEWS)/,$(MODELS))
 
@@ -55,8 +51,7 @@ characterised: $(RESULTS)
 $(VIEWS)/xschem/%.sch $(VIEWS)/xschem/%.sym: $(GENERATOR)
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) schematic $*
 
-# Layouts of EQUAL cells are balanced against signoff's extraction, which reads the schematic.
-$(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef: $(GENERATOR) build/netlist/%.spice
+$(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef: $(GENERATOR)
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) layout $*
 
 $(VIEWS)/lef/$(SITE).lef: asqual/template.tcl asqual/generate.tcl

@@ -1153,8 +1153,8 @@ proc ::asqual::layout::sizes {devices} {
 }
 
 # Add capacitance to a net: met1 runs along free tracks, up to count nodes long in all, each
-# reached from the net by the router; returns the nodes added. The tracks next to the VGND and VPWR rails (rows 3 and 15) come
-# first, where a run of met1 couples most to a supply.
+# reached from the net by the router; returns the nodes added. The tracks next to the VGND and
+# VPWR rails (rows 3 and 15) come first, where a run of met1 couples most to a supply.
 proc ::asqual::layout::grow {net count} {
     variable owner
     variable span

@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root asqual]
 package require asqual
+source [file join $root bench study.tcl]
 
 lassign $argv cell
 set trims [lrange $argv 1 end]
@@ -15,19 +16,13 @@ foreach trim $trims {
     set folder [file join $root build study balance $cell trim$trim]
     file delete -force $folder
     ::asqual::cells::draw [dict replace $row trim $trim] $folder
-    set handle [open $folder/study.toml w]
-    puts $handle "kind = \"cells\"\nkit = \"sky130\"\n\[library\]\ncells = \[\"$cell\"\]"
-    puts $handle "layout = \"$folder/mag/{cell}.mag\"\nschematic = \"[file join $root build netlist]/{cell}.spice\""
-    close $handle
-    # Each trim keeps its own work folder, so that several trims may run at once.
-    exec signoff extract $folder/study.toml $cell --out $folder/signoff --to $folder/extracted 2>@1
-    set netlists [list $folder/extracted/$cell.spice [file join $root build extracted asqual__buf_1.spice]]
+    set extracted [::asqual::bench::extract_variant $folder $cell [file join $root build netlist]]
+    set netlists [list $extracted [file join $root build extracted asqual__buf_1.spice]]
     set cells [list $trim]
     foreach corner {tt ss_hot} {
-        set text [exec tclsh [file join $root bench run.tcl] study $cell $corner $folder/$corner {*}$netlists]
+        set figures [::asqual::bench::study_figures $root $cell $corner $folder/$corner $netlists]
         foreach name {ned nsd energy_fj} {
-            regexp -line "^$name = (\\S+)$" $text -> value
-            lappend cells $value
+            lappend cells [dict get $figures $name]
         }
     }
     puts "| [join $cells { | }] |"

@@ -90,17 +90,6 @@ proc ::asqual::bench::bit_source {name bits} {
     return "V$name $name 0 PWL([join $points { }])"
 }
 
-proc ::asqual::bench::instance {name cell ports nodes} {
-    set bound {}
-    foreach port $ports {
-        if {![dict exists $nodes $port]} {
-            error "instance $name leaves port $port of $cell unbound"
-        }
-        lappend bound [dict get $nodes $port]
-    }
-    return "X$name [join $bound { }] $cell"
-}
-
 # The deck's lines and measures for a cell with a function, its ports and the buffer's ports.
 # The returned dict holds lines, measures ({key command ...}) and the expected symbol of each
 # measured cycle.
@@ -123,13 +112,13 @@ proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotat
         lappend lines [bit_source bit$name $bits] \
             "Bsource$name s$name 0 V=v(bit$name)*v(pc3)" \
             "Bsourcen$name sn$name 0 V=(1-v(bit$name))*v(pc3)" \
-            [instance drive$name $buffer $buffer_ports [dict merge $supplies [list A s$name A_N sn$name PC pc4 Y d$name Y_N dn$name]]]
+            [::asqual::char::instance drive$name $buffer $buffer_ports [dict merge $supplies [list A s$name A_N sn$name PC pc4 Y d$name Y_N dn$name]]]
         dict set nodes $name d$name
         dict set nodes ${name}_N dn$name
     }
-    lappend lines [instance test $cell $ports $nodes] \
-        [instance load2 $buffer $buffer_ports [dict merge $supplies {A y A_N yn PC pc2 Y l2 Y_N l2n}]] \
-        [instance load3 $buffer $buffer_ports [dict merge $supplies {A l2 A_N l2n PC pc3 Y l3 Y_N l3n}]]
+    lappend lines [::asqual::char::instance test $cell $ports $nodes] \
+        [::asqual::char::instance load2 $buffer $buffer_ports [dict merge $supplies {A y A_N yn PC pc2 Y l2 Y_N l2n}]] \
+        [::asqual::char::instance load3 $buffer $buffer_ports [dict merge $supplies {A l2 A_N l2n PC pc3 Y l3 Y_N l3n}]]
 
     set measures {}
     set expected {}

@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root asqual]
 package require asqual
+source [file join $root bench study.tcl]
 
 set cell asqual__and2_1
 set row [::asqual::table::find [::asqual::table::read [file join $root cells.tcl]] $cell]
@@ -21,19 +22,14 @@ foreach order {rule copied} {
     exec xschem -n -s -q -x --rcfile $xschemrc --tcl "set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}" \
         -o $folder/netlist $folder/xschem/$cell.sch 2>@1
     ::asqual::cells::draw $variant $folder
-    set handle [open $folder/study.toml w]
-    puts $handle "kind = \"cells\"\nkit = \"sky130\"\n\[library\]\ncells = \[\"$cell\"\]"
-    puts $handle "layout = \"$folder/mag/{cell}.mag\"\nschematic = \"$folder/netlist/{cell}.spice\""
-    close $handle
-    exec signoff extract $folder/study.toml $cell --to $folder/extracted 2>@1
+    set extracted [::asqual::bench::extract_variant $folder $cell $folder/netlist]
     foreach {kind netlists} [list schematic [list $folder/netlist/$cell.spice [file join $root build netlist asqual__buf_1.spice]] \
-            extracted [list $folder/extracted/$cell.spice $buffer]] {
+            extracted [list $extracted $buffer]] {
         foreach corner {tt ss_hot} {
-            set text [exec tclsh [file join $root bench run.tcl] study $cell $corner $folder/$kind-$corner {*}$netlists]
+            set figures [::asqual::bench::study_figures $root $cell $corner $folder/$kind-$corner $netlists]
             set cells [list $order $kind $corner]
             foreach name {energy_fj ned nsd} {
-                regexp -line "^$name = (\\S+)$" $text -> value
-                lappend cells [format %.3g $value]
+                lappend cells [format %.3g [dict get $figures $name]]
             }
             puts "| [join $cells { | }] |"
         }

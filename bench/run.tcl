@@ -11,15 +11,6 @@ source [file join $root char corners.tcl]
 source [file join $root char char.tcl]
 source [file join $root bench bench.tcl]
 
-proc ports_in {netlists cell} {
-    foreach netlist $netlists {
-        if {![catch {::asqual::char::ports_of $netlist $cell} ports]} {
-            return $ports
-        }
-    }
-    error "no netlist defines $cell"
-}
-
 # Simulate the bench in folder with the given header lines; returns the figures.
 proc simulate {cell folder header netlists vdd rotation} {
     set row [::asqual::table::find [::asqual::table::read [file join $::root cells.tcl]] $cell]
@@ -28,7 +19,7 @@ proc simulate {cell folder header netlists vdd rotation} {
     }
     set buffer asqual__buf_1
     set bench [::asqual::bench::deck $cell [dict get $row function] [dict get $row kind] \
-        [ports_in $netlists $cell] $buffer [ports_in $netlists $buffer] $rotation]
+        [::asqual::char::ports_in $netlists $cell] $buffer [::asqual::char::ports_in $netlists $buffer] $rotation]
     set lines [concat [list "* four-phase bench of $cell"] $header \
         [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] [dict get $bench lines]]
     set deck [::asqual::char::assemble $lines [list [list {} [dict get $bench stop] [dict get $bench measures]]] \

@@ -27,11 +27,8 @@ foreach {symbol flag} $plan {
     lappend valid $flag
 }
 set period [::asqual::bench::period_ns]
-set ports {}
-foreach netlist $netlists {
-    if {![catch {::asqual::char::ports_of $netlist $cell} found]} { set ports $found }
-    if {![catch {::asqual::char::ports_of $netlist asqual__buf_1} found]} { set buffer_ports $found }
-}
+set ports [::asqual::char::ports_in $netlists $cell]
+set buffer_ports [::asqual::char::ports_in $netlists asqual__buf_1]
 set supplies {VGND 0 VNB 0 VPWR vpwr VPB vpwr}
 set lines [concat [list "* spacer cycles of $cell"] [::asqual::char::models $corner] \
     [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] [list "Vvpwr vpwr 0 {vdd}"]]
@@ -45,12 +42,12 @@ foreach name $inputs {
     lappend lines [::asqual::bench::bit_source bit$name $bits] \
         "Bsource$name s$name 0 V=v(valid)*v(bit$name)*v(pc3)" \
         "Bsourcen$name sn$name 0 V=v(valid)*(1-v(bit$name))*v(pc3)" \
-        [::asqual::bench::instance drive$name asqual__buf_1 $buffer_ports [dict merge $supplies [list A s$name A_N sn$name PC pc4 Y d$name Y_N dn$name]]]
+        [::asqual::char::instance drive$name asqual__buf_1 $buffer_ports [dict merge $supplies [list A s$name A_N sn$name PC pc4 Y d$name Y_N dn$name]]]
     dict set nodes $name d$name
     dict set nodes ${name}_N dn$name
 }
-lappend lines [::asqual::bench::instance test $cell $ports $nodes] \
-    [::asqual::bench::instance load2 asqual__buf_1 $buffer_ports [dict merge $supplies {A y A_N yn PC pc2 Y l2 Y_N l2n}]]
+lappend lines [::asqual::char::instance test $cell $ports $nodes] \
+    [::asqual::char::instance load2 asqual__buf_1 $buffer_ports [dict merge $supplies {A y A_N yn PC pc2 Y l2 Y_N l2n}]]
 set measures {}
 for {set cycle 1} {$cycle < [llength $symbols]} {incr cycle} {
     set peak [format %.6gn [expr {($cycle + 0.5) * $period}]]

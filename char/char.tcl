@@ -150,6 +150,16 @@ proc ::asqual::char::assemble {lines runs {step ""}} {
 }
 
 # The cell's ports in its netlist's order, checked against the .subckt line of the netlist.
+# Ports of a cell from the first of several netlists that defines it.
+proc ::asqual::char::ports_in {netlists cell} {
+    foreach netlist $netlists {
+        if {![catch {ports_of $netlist $cell} ports]} {
+            return $ports
+        }
+    }
+    error "no netlist defines $cell"
+}
+
 proc ::asqual::char::ports_of {netlist cell} {
     set handle [open $netlist r]
     set text [read $handle]
@@ -375,7 +385,8 @@ proc ::asqual::char::parse {text keys} {
         if {[dict exists $seen $name]} {
             error "measure $name was printed twice"
         }
-        if {![string is double -strict $value]} {
+        # Tcl takes nan and inf for doubles; a measure must be a finite number.
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "measure $name gave '$value', not a number"
         }
         dict set seen $name $value

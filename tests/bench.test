@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char corners.tcl]
 source [file join $root char char.tcl]
 source [file join $root bench bench.tcl]
+source [file join $root bench study.tcl]
 
 # Measured values of a bench run: energies in fJ, and the high and low rail at each peak.
 proc values_of {energies {highs ""} {lows ""} {spacers ""}} {
@@ -150,5 +151,24 @@ test bench-rotation "buf_1 gives the same NED with its sequence rotated" -setup 
 } -cleanup {
     removeDirectory rotation
 } -match glob -result {1 *}
+
+# Figures as bench/run.tcl prints them, for the study scripts.
+set printed "energy_fj = 2.04106\nned = 0.18204\nnsd = 0.0574786\nhigh_v = 1.80019\nspacer_v = 0.179608\nerrors = 0\n"
+
+test bench-read-figures "the study scripts read every printed figure" -body {
+    dict get [::asqual::bench::read_figures $printed] ned
+} -result 0.18204
+
+test bench-read-figures-missing "a figure missing from the bench's output fails" -body {
+    ::asqual::bench::read_figures [string map {"ned = 0.18204\n" ""} $printed]
+} -returnCodes error -result "the bench printed no number for ned"
+
+test bench-read-figures-garbled "a figure that is no number fails" -body {
+    ::asqual::bench::read_figures [string map {"nsd = 0.0574786" "nsd = nan(x)"} $printed]
+} -returnCodes error -result "the bench printed no number for nsd"
+
+test bench-read-figures-nan "a figure of nan fails, though Tcl takes it for a double" -body {
+    ::asqual::bench::read_figures [string map {"ned = 0.18204" "ned = nan"} $printed]
+} -returnCodes error -result "the bench printed no number for ned"
 
 cleanupTests

@@ -29,6 +29,10 @@ test char-parse-garbled "a garbled number fails" -body {
     ::asqual::char::parse [case_text ngspice_garbled.out] $keys
 } -returnCodes error -result "measure m2 gave '2.18O59E-08', not a number"
 
+test char-parse-nan "a measure of nan fails, though Tcl takes it for a double" -body {
+    ::asqual::char::parse [case_text ngspice_nan.out] $keys
+} -returnCodes error -result "measure m2 gave 'nan', not a number"
+
 test char-parse-failed "a failed measure fails the run" -body {
     ::asqual::char::parse [case_text ngspice_failed.out] $keys
 } -returnCodes error -match glob -result "ngspice reported 2 errors, the first: Error: measure*"
