@@ -21,7 +21,7 @@ RESULTS := $(foreach cell,$(EQUAL) $(STATIC),$(foreach corner,$(CORNERS),build/c
 BLOCK := block/counter.v block/counter.sdc
 
 .PHONY: all views drawn layouts models install netlists extracted characterised test unit stress signoff clean \
-	block-views block-sim block-gatesim block-spice block-timing
+	block block-views block-picture block-sim block-gatesim block-spice block-timing
 .SECONDARY:
 
 # Views are built under build/ and then copied to the committed folders, so that signoff's
@@ -133,7 +133,7 @@ VARIANT ?=
 balance: netlists build/extracted/asqual__buf_1.spice
 	tclsh bench/balance.tcl $(CELL) $(if $(VARIANT),variant=$(VARIANT)) $(TRIMS)
 
-test: unit stress block-sim block-timing signoff
+test: unit stress block block-sim block-timing signoff
 
 # The model tests read the extracted buffer and inverter and the committed Liberty file.
 unit: build/extracted/asqual__buf_1.spice build/extracted/asqual__sinv_1.spice netlists
@@ -145,34 +145,44 @@ stress: $(foreach cell,$(CELLS),lef/$(cell).lef) lef/$(SITE).lef
 	tclsh block/stress_run.tcl build/stress -copies 1
 	@grep -qx '0 violations' build/stress/violations.txt || { cat build/stress/violations.txt; exit 1; }
 
-# The counter on its committed netlist: gate level in Icarus Verilog with the cells' models,
-# transistor level in ngspice on the extracted cells, and static timing in OpenSTA, each at the
-# CI corners where it has them (doc "The counter").
-BLOCK_NETLIST ?= block/counter.v
+# The counter: placed and routed by OpenROAD and written to GDS (make block), simulated at gate
+# level in Icarus Verilog with the cells' models and at transistor level in ngspice on the
+# extracted cells, each on the written and on the routed netlist, and timed in OpenSTA (doc "The
+# counter").
+ROUTED := build/block/route/counter_routed.v
+BLOCK_CELLS := $(EQUAL) $(STATIC) $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names tap fill)
+
+block: $(foreach cell,$(CELLS),lef/$(cell).lef mag/$(cell).mag) lef/$(SITE).lef $(MODELS) block/counter.v
+	tclsh block/route.tcl build/block/route
+
+# The picture in the counter's document, from the routed GDS
+block-picture: block
+	$(PYTHON_EXE) block/picture.py build/block/route/counter.gds $(FLOW_HOME)/platforms/sky130hs/sky130hs.lyp doc/block.png
 
 block-sim: block-gatesim block-spice
 
-block-gatesim: $(MODELS)
-	tclsh block/gatesim.tcl $(BLOCK_NETLIST) build/block/gatesim
+block-gatesim: $(MODELS) block
+	tclsh block/gatesim.tcl block/counter.v build/block/gatesim/written
+	tclsh block/gatesim.tcl $(ROUTED) build/block/gatesim/routed
 
-block-spice: $(foreach corner,$(CORNERS),block-spice-$(corner))
+block-spice: $(foreach netlist,written routed,$(foreach corner,$(CORNERS),block-spice-$(netlist)-$(corner)))
 
 define block_spice
-block-spice-$(1): $(foreach cell,$(EQUAL) $(STATIC),build/extracted/$(cell).spice)
-	tclsh block/spice.tcl $$(BLOCK_NETLIST) $(1) build/block/spice/$(1)
-.PHONY: block-spice-$(1)
+block-spice-$(1)-$(2): $(foreach cell,$(BLOCK_CELLS),build/extracted/$(cell).spice) $(if $(filter routed,$(1)),block)
+	tclsh block/spice.tcl $(if $(filter routed,$(1)),$(ROUTED),block/counter.v) $(2) build/block/spice/$(1)/$(2)
+.PHONY: block-spice-$(1)-$(2)
 endef
-$(foreach corner,$(CORNERS),$(eval $(call block_spice,$(corner))))
+$(foreach netlist,written routed,$(foreach corner,$(CORNERS),$(eval $(call block_spice,$(netlist),$(corner)))))
 
 block-timing: $(MODELS) block/counter.sdc
 	@mkdir -p build/block/timing
-	TIMING_CORNER=tt TIMING_LIBERTY=lib/asqual__tt_027C_1v80.lib TIMING_NETLIST=$(BLOCK_NETLIST) \
+	TIMING_CORNER=tt TIMING_LIBERTY=lib/asqual__tt_027C_1v80.lib TIMING_NETLIST=block/counter.v \
 		TIMING_SDC=block/counter.sdc TIMING_REPORT=build/block/timing/tt.md sta -no_init -exit block/timing.tcl
-	TIMING_CORNER=ss_hot TIMING_LIBERTY=lib/asqual__ss_125C_1v80.lib TIMING_NETLIST=$(BLOCK_NETLIST) \
+	TIMING_CORNER=ss_hot TIMING_LIBERTY=lib/asqual__ss_125C_1v80.lib TIMING_NETLIST=block/counter.v \
 		TIMING_SDC=block/counter.sdc TIMING_REPORT=build/block/timing/ss_hot.md sta -no_init -exit block/timing.tcl
 	@cat build/block/timing/tt.md build/block/timing/ss_hot.md
 
-signoff: views
+signoff: views block
 	signoff run signoff/asqual.toml
 
 clean:

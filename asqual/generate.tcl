@@ -1,5 +1,5 @@
 # tclsh asqual/generate.tcl KIT OUT VIEW [NAME...]: VIEW is schematic, layout, verilog, liberty
-# (NAME a corner), site or names (NAME equal or static for those kinds alone).
+# (NAME a corner), site or names (NAME equal, static, tap or fill for those kinds alone).
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require asqual
@@ -101,7 +101,7 @@ if {[catch {
         set found {}
         foreach row $rows {
             set kind [dict get $row kind]
-            if {![llength $names] || $kind in {equal wcs} && "equal" in $names || $kind eq "static" && "static" in $names} {
+            if {![llength $names] || $kind in {equal wcs} && "equal" in $names || $kind in $names} {
                 lappend found [dict get $row name]
             }
         }

@@ -19,6 +19,7 @@ set settings [dict create \
     droute_end_iter 20 \
     threads         1 \
     allow_congestion 0 \
+    liberty         "" \
 ]
 if {![info exists ::env(FLOW_SETTINGS)]} {
     fail "FLOW_SETTINGS is not set"
@@ -63,7 +64,7 @@ if {![info exists ::env(FLOW_HOME)]} {
 }
 set platform [file join $::env(FLOW_HOME) platforms sky130hs]
 file mkdir $folder
-foreach name [list route.drc $design.def $design.odb] {
+foreach name [list route.drc $design.def $design.odb ${design}_routed.v ${design}_routed_power.v] {
     file delete [file join $folder $name]
 }
 
@@ -81,6 +82,9 @@ read_lef [file join $platform lef sky130_fd_sc_hs.tlef]
 read_lef [file join $lef [::asqual::template::get site].lef]
 foreach path $cells {
     read_lef $path
+}
+foreach path [dict get $settings liberty] {
+    read_liberty $path
 }
 read_verilog [dict get $settings verilog]
 link_design $design
@@ -243,3 +247,5 @@ detailed_route \
 # Results
 write_def [file join $folder $design.def]
 write_db [file join $folder $design.odb]
+write_verilog [file join $folder ${design}_routed.v]
+write_verilog -include_pwr_gnd [file join $folder ${design}_routed_power.v]

@@ -139,9 +139,10 @@ second reading of the plan.
      - The block's own OpenROAD script runs no clock-tree synthesis, repair or buffering, and marks
        every net dont_touch. A netlist check requires the routed netlist to hold exactly the
        written instances and connections, tap and fill cells apart.
-     - The netlist check, with planted cases: an extra sbuf on a rail, PC on VPWR, a missing
-       instance.
-     - pending (project:block:netlist)
+     - block/netcheck.tcl in `make block`, with cases in tests/netcheck.test: an extra sbuf on a
+       rail, a PC pin on VPWR, a missing instance and a garbled netlist each fail, and the routed
+       counter passes. block/flow.tcl runs no clock-tree synthesis, repair or buffering.
+     - run in CI
    * - 13
      - A filler with Y and Y_N crossed inverts Q1 on every trip round the loop, and every cell
        check, DRC, LVS and the PC-pin check still pass. So would a missing stage or a clear that

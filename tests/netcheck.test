@@ -1,0 +1,53 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root block netcheck.tcl]
+set cases [file join $root tests cases]
+
+proc checked {case} {
+    ::asqual::netcheck::check [file join $::root block counter.v] [file join $::cases $case]
+}
+
+test netcheck-routed "a routed netlist with the written instances, taps, fillers and supplies passes" -body {
+    checked netcheck_routed.v
+} -result {}
+
+test netcheck-extra-sbuf "a static buffer put on one rail fails" -body {
+    checked netcheck_extra_sbuf.v
+} -returnCodes error -result "the routed netlist differs from the written one:
+instance extra of asqual__sbuf_1 is not in the written netlist
+instance o_Q0 connects A s0_buffered X Q0, not A s0 X Q0"
+
+test netcheck-pc-vpwr "a PC pin on VPWR fails" -body {
+    checked netcheck_pc_vpwr.v
+} -returnCodes error -match glob -result "*pin PC of g_c is on net VPWR*"
+
+test netcheck-missing "a missing instance fails" -body {
+    checked netcheck_missing.v
+} -returnCodes error -result "the routed netlist differs from the written one:
+instance g_m0 of asqual__buf_1 is missing"
+
+test netcheck-garbled "a garbled netlist fails with its place" -body {
+    checked netcheck_garbled.v
+} -returnCodes error -match glob -result "netcheck_garbled.v:*expected ',' or ')' after pin Y_N*"
+
+test netcheck-absent "a missing netlist fails" -body {
+    checked netcheck_that_is_not_there.v
+} -returnCodes error -match glob -result "no netlist *netcheck_that_is_not_there.v"
+
+test netcheck-added-signal "a filler with a signal connection fails" -body {
+    set written [dict create module m ports {A input} instances [list]]
+    set routed [dict create module m ports {A input} instances [list \
+        [dict create cell asqual__fill_1 name FILLER_0 pins {VGND VGND X A} line 1]]]
+    ::asqual::netcheck::compare $written $routed asqual__fill_1
+} -result {{the added asqual__fill_1 FILLER_0 connects X}}
+
+test netcheck-supply-swap "VPB on the ground net fails" -body {
+    set written [dict create module m ports {} instances [list [dict create cell c name i pins {A a} line 1]]]
+    set routed [dict create module m ports {} instances [list \
+        [dict create cell c name i pins {A a VPB VGND} line 1]]]
+    ::asqual::netcheck::compare $written $routed {}
+} -result {{supply pin VPB of i is on net VGND}}
+
+cleanupTests

@@ -74,6 +74,48 @@ are cleared about 1.25 periods after the power-clocks start. CLR must be held fo
 least. The Verilog models give the function's value wherever the known input pairs decide it, as
 the transistors do, so that the gate-level simulation clears as well.
 
+## Place and route
+
+block/flow.tcl is the project's OpenROAD script, and `make block` runs it through
+block/route.tcl. It reads the sky130hs technology LEF, the site and the cells' LEF files and the
+tt Liberty file; makes a floorplan of asqual_unit rows at 40 % utilization with the row template's
+tracks; places asqual__tap_1 with tapcell, a tap every 58 sites in a row and the rows in a
+checkerboard; builds the VPWR and VGND grid with pdngen (met1 rails along the rows and met4
+straps; the power-clocks are signal nets); runs global and detailed placement, places
+asqual__fill_1 and asqual__fill_2, and routes on met1 to met5 with at most 20 iterations of the
+detailed router. It runs no clock-tree synthesis, no repair_design or repair_timing and no
+buffering of any kind: the Liberty arcs run from PC to Y, so every EQUAL net looks like a clock
+to the tools, and the only buffer they could put in is the static sbuf, which on one rail would
+unbalance the pair and draw energy from VPWR that depends on the data. Every net is marked
+dont_touch before placement as a second guard.
+
+route.tcl fails where the router leaves a violation. Magic then draws the routed DEF with the
+cells' own layouts and writes the GDS (build/block/route/counter.gds), and block/netcheck.tcl
+compares OpenROAD's routed Verilog, written with its supply pins, with the written netlist: the
+same instances with the same cells and signal connections, tap and fill cells with supply pins
+alone besides, every supply pin on its own supply net, and every pin on a power-clock net a PC
+pin. Its tests put a static buffer on one rail, a PC pin on VPWR, drop an instance and garble
+the netlist, and each fails. signoff's routed check reads the database and the GDS.
+
+![The routed counter](block.png)
+
+From the run on the working tree of the commit that placed and routed the counter (`make block`,
+one thread, 11 s of wall time and 10 s of processor time):
+
+| figure | value |
+|---|---|
+| die | 35.20 um by 38.92 um, 7 rows of 53 sites |
+| instances | 132: 20 logic cells, 4 taps, 108 fillers |
+| logic cells | and2_1 3, buf_1 6, or2_1 1, xor2_1 2, oa3_1 1, sinv_1 2, sbuf_1 4, conb_1 1 |
+| wire length | met1 11 um, met2 279 um, met3 209 um |
+| router violations | 0 after the first iteration |
+
+`signoff run signoff/asqual.toml` found every drawn row cell in the block as drawn, 182 devices
+matching in LVS, and no violation in Magic's or KLayout's DRC. tapcell put a tap in every second
+row; the rows in between share their n-well with the tapped row below, and every point of the core
+lies within 14.0 um of a tap cell (a check on the placed rows by a scratch script, not a
+test).
+
 ## Constraints and static timing
 
 block/counter.sdc declares a clock on each PC port with the period of 73.75 ns, PC of phase k
@@ -107,7 +149,8 @@ outputs have the least, 17.6 ns, from PC4's rise to its peak.
 
 ## Simulations
 
-Both simulations run the sequence of block/sequence.tcl: EN and CLR are set at PC4's minimum and
+Both simulations run on the written netlist and on OpenROAD's routed one, whose extra tap and
+fill instances have no signal pins. They run the sequence of block/sequence.tcl: EN and CLR are set at PC4's minimum and
 the count is read at PC4's peak, once a period. CLR is held for three periods from the start, the
 counter counts through 3 and wraps to 0, holds for two periods with EN low, counts to 3 again and
 is cleared there with EN low, where it would otherwise hold, and counts twice more. The reference
@@ -118,8 +161,8 @@ decides it.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | EN, CLR sampled | 0 1 | 0 1 | 0 1 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 0 0 | 0 0 | 1 0 | 1 0 | 0 1 | 1 0 | 1 0 | |
 | expected count | x | 0 | 0 | 0 | 1 | 2 | 3 | 0 | 1 | 1 | 1 | 2 | 3 | 0 | 1 | 2 |
-| gate level | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 0 | 1 | 1 | 1 | 2 | 3 | 0 | 1 | 2 |
-| transistor level, tt and ss_hot | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 0 | 1 | 1 | 1 | 2 | 3 | 0 | 1 | 2 |
+| gate level, written and routed | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 0 | 1 | 1 | 1 | 2 | 3 | 0 | 1 | 2 |
+| transistor level, tt and ss_hot, written and routed | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 0 | 1 | 1 | 1 | 2 | 3 | 0 | 1 | 2 |
 
 `make block-gatesim` runs block/gatesim.tcl: Icarus Verilog with the cells' models and their
 specify delays, four digital power-clocks high while the sinusoids are above half their swing,
@@ -146,10 +189,14 @@ conducts through both devices. The count is not affected, but a static stage rea
 rail should not be left on through the spacer; the interface cells of the next release are where
 this belongs.
 
+The transistor-level run connects the cells' extracted netlists by ideal nodes; the routed wires'
+own capacitance is not in it.
+
 | run | wall | processor |
 |---|---|---|
-| `make block-gatesim` | 0.5 s | 0.5 s |
-| `make block-spice` (tt and ss_hot, one after the other) | 78 s | 78 s |
+| `make block-gatesim` (written netlist) | 0.5 s | 0.5 s |
+| `make block-spice` (written netlist, tt and ss_hot one after the other) | 78 s | 78 s |
+| `make block-sim` (`make block`, then both netlists in both simulations, 8 cores) | 81 s | 240 s |
 | `make block-timing` (tt and ss_hot) | 0.6 s | 0.6 s |
 
 ## Planted cases

@@ -20,11 +20,12 @@ met1 to met5 with the sky130hs technology LEF, the template's tracks and at most
 OpenROAD's detailed router on one thread; block/violations.tcl reads the router's report. The
 figure is the router's violation count, listed by type, layer and cell pin.
 
-`make stress` runs the block with one copy of the de Bruijn order (33 EQUAL instances in 2 rows of
-233 sites); `make test` runs it and fails on any violation. The study runs it with three copies
-(99 EQUAL instances in 6 rows), `tclsh block/stress_run.tcl build/stress -copies 3
--allow_congestion 1`. Its rows are full, and the global router's estimate overflows met3 there
-(128 % of its tracks in the chosen style), so that run lets global routing finish and takes the
+`make stress` runs the block with one copy of the de Bruijn order; `make test` runs it and fails
+on any violation. The study runs it with three copies, `tclsh block/stress_run.tcl build/stress
+-copies 3 -allow_congestion 1`. The static cells joined the block when they were drawn, with the
+same pins, so that every ordered pair of the eight logic cells abuts; their single inputs are
+driven by one rail of a neighbour. Its rows are full, and the global router's estimate overflows
+met3 there (128 % of its tracks in the chosen style), so that run lets global routing finish and takes the
 detailed router's count as the figure.
 
 ## Styles tried
@@ -69,13 +70,15 @@ checks for every pin it places (landing in asqual/layout.tcl) and again on the f
 
 ## Result
 
-Both runs are on the cells of the chosen style as the table now draws them (working tree of the
-commit that drew them), on one thread, with other jobs on the machine's other cores.
+The runs are on the cells of the chosen style as the table draws them, the first two on the
+working tree of the commit that drew them and the third on that of the commit that added the
+static cells, each on one thread with other jobs on the machine's other cores.
 
-| run | EQUAL instances | iterations to 0 violations | wall | processor |
-|---|---|---|---|---|
-| one copy (`make stress`) | 33 | 4 | 25 s | 24 s |
-| three copies (study) | 99 | 13 | 9 min 21 s | 9 min 11 s |
+| run | logic instances | rows of 233 sites | iterations to 0 violations | wall | processor |
+|---|---|---|---|---|---|
+| one copy, EQUAL cells | 33 | 2 | 4 | 25 s | 24 s |
+| three copies, EQUAL cells | 99 | 6 | 13 | 9 min 21 s | 9 min 11 s |
+| one copy with the static cells (`make stress`) | 79 | 4 | 4 | 42 s | 41 s |
 
 The report of the three copies is committed as doc/studies/stress_report.txt. The tests in
 tests/block.test run a smaller block of buf_1 and and2_1 through the same flow twice (the same
