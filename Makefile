@@ -113,8 +113,10 @@ STUDY := build/study
 
 .PHONY: bench spacer-cycles kit-nand2 series-order balance
 
+LOADS ?=
 bench: $(BENCH_NETLISTS)
-	tclsh bench/run.tcl study $(CELL) $(CORNER) $(STUDY)/bench/$(CELL)/$(CORNER) $(BENCH_NETLISTS)
+	tclsh bench/run.tcl study $(CELL) $(CORNER) $(STUDY)/bench/$(CELL)/$(CORNER)$(if $(LOADS),/loads$(LOADS)) \
+		$(BENCH_NETLISTS) $(if $(LOADS),loads=$(LOADS))
 
 spacer-cycles: $(BENCH_NETLISTS)
 	tclsh bench/spacer.tcl $(CELL) $(CORNER) $(STUDY)/spacer/$(CELL)/$(CORNER) $(BENCH_NETLISTS)

@@ -1,6 +1,8 @@
 # Cell table. Sizes are in um; every nfet of an EQUAL cell has nfet_w, every pfet pfet_w, all have
-# length. A static cell gives a width a stage (the inverter's, the buffer's two, the tie's cross
-# pair), drawn as fingers of at most 0.42 um.
+# length. An EQUAL cell wider than the row's finger of 0.42 um takes its network that many times
+# over in parallel, one finger each (X2: two), and is benched with a load chain a unit of drive. A
+# static cell gives a width a stage (the inverter's, the buffer's two, the tie's cross pair), drawn
+# as fingers of at most 0.42 um.
 # trim is met1, in grid nodes of 0.24 um, added beside the rails to Y_N (positive) or Y (negative),
 # and variant the routed placements passed over before the one drawn; both are chosen so that the
 # outputs draw the same energy in every transition (study "Output balance and trim").
@@ -10,6 +12,9 @@ row  and2  equal  {A & B}    1      0.42    0.42    0.15    12    1
 row  or2   equal  {A | B}    1      0.42    0.42    0.15    -4    6
 row  xor2  equal  {A ^ B}    1      0.42    0.42    0.15    14    0
 row  oa3   equal  {(A1 | A2) & B1}  1  0.42  0.42    0.15    12    3
+row  buf   equal  {A}        2      0.84    0.84    0.15    -12   0
+row  and2  equal  {A & B}    2      0.84    0.84    0.15    20    1
+row  or2   equal  {A | B}    2      0.84    0.84    0.15    8     2
 row  sinv  static {Y = !A}   1      {0.42}  {0.42}  0.15    -     -
 row  sbuf  static {X = A}    1      {0.42 0.84}  {0.42 0.84}  0.15  -  -
 row  conb  static {HI = 1, LO = 0}  1  {0.42}  {0.42}  0.15  -  -

@@ -40,8 +40,9 @@ proc ::asqual::cells::devices {row} {
     set order [expr {[dict exists $row order] ? [dict get $row order] : "rule"}]
     switch -- [dict get $row kind] {
         equal - wcs {
-            return [::asqual::network::build [dict get $row function] [dict get $row kind] \
-                [dict get $row nfet_w] [dict get $row pfet_w] [dict get $row length] $order]
+            return [::asqual::network::fingers [::asqual::network::build [dict get $row function] [dict get $row kind] \
+                [dict get $row nfet_w] [dict get $row pfet_w] [dict get $row length] $order] \
+                [expr {[::asqual::template::get finger_width] / 1000.0}]]
         }
         static {
             return [::asqual::static::build [dict get $row function] [dict get $row nfet_w] \

@@ -77,8 +77,12 @@ proc ::asqual::layout::terminals {placement pins} {
             dict lappend groups $net [stack $net $column $row]
         }
     }
+    set joined [dict get [finger_runs [dict get $placement lower gates]] joined]
     dict for {column device} [dict get $placement lower gates] {
         lassign $device name gate
+        if {$column in $joined} {
+            continue
+        }
         if {[string match N* $name]} {
             dict lappend groups $gate [stack $gate $column [dict get $levels latch]]
         } elseif {$pins eq "first" && ![dict exists $::asqual::layout::pins $gate]} {
@@ -365,6 +369,33 @@ proc ::asqual::layout::nanometres {microns} {
         error "$microns um is off the [::asqual::template::get grid] nm grid"
     }
     return $value
+}
+
+# Fingers of one device in neighbouring gate columns share one gate contact, on the first of
+# them, and poly joins their pads: returns {joined {column ...} bars {{first last} ...}}.
+proc ::asqual::layout::finger_runs {gates} {
+    set by_device {}
+    dict for {column device} $gates {
+        if {[regexp {^(.*)f[0-9]+$} [lindex $device 0] -> base]} {
+            dict lappend by_device $base $column
+        }
+    }
+    set joined {}
+    set bars {}
+    dict for {base columns} $by_device {
+        set run {}
+        foreach column [concat [lsort -integer $columns] end] {
+            if {[llength $run] && ($column eq "end" || $column != [lindex $run end] + 2)} {
+                if {[llength $run] > 1} {
+                    lappend bars [list [lindex $run 0] [lindex $run end]]
+                    lappend joined {*}[lrange $run 1 end]
+                }
+                set run {}
+            }
+            lappend run $column
+        }
+    }
+    return [dict create joined $joined bars $bars]
 }
 
 # Device sizes in nm; one nfet size and one pfet size per cell, within a row's finger.

@@ -89,6 +89,42 @@ proc ::asqual::network::parse_unary {} {
     }
 }
 
+# A cell whose devices are wider than the row's finger (um) takes its whole network that many
+# times over, fingers of finger width in parallel, named NAMEf1, NAMEf2 and so on, each copy with
+# its own stack nodes; a cell within one finger keeps its names. Every device takes the same count.
+proc ::asqual::network::fingers {devices finger} {
+    set finger [expr {round($finger * 1000)}]
+    set counts {}
+    foreach device $devices {
+        set width [expr {round([dict get $device w] * 1000)}]
+        dict set counts [expr {($width + $finger - 1) / $finger}] $width
+    }
+    if {[dict size $counts] > 1} {
+        error "devices of one cell split into different finger counts: [join [lsort -integer [dict keys $counts]] {, }]"
+    }
+    set count [lindex [dict keys $counts] 0]
+    if {$count == 1} {
+        return $devices
+    }
+    set result {}
+    foreach device $devices {
+        set width [expr {round([dict get $device w] * 1000)}]
+        if {$width % $count} {
+            error "[dict get $device name] of [dict get $device w] um does not split into $count equal fingers"
+        }
+        for {set index 1} {$index <= $count} {incr index} {
+            set copy [dict replace $device name [dict get $device name]f$index w [expr {$width / $count / 1000.0}]]
+            foreach key {drain source} {
+                if {[regexp {^e[1-4]_[0-9]+$} [dict get $device $key]]} {
+                    dict set copy $key [dict get $device $key]f$index
+                }
+            }
+            lappend result $copy
+        }
+    }
+    return $result
+}
+
 # Input names in order of first appearance.
 proc ::asqual::network::inputs {tree} {
     switch -- [lindex $tree 0] {

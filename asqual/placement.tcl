@@ -58,7 +58,7 @@ proc ::asqual::layout::flip {device} {
 }
 
 # Columns of the lower row: {gates {column device ...} contacts {column net ...} strips {{first last} ...}}.
-# The latch nfets stand at both ends. Where a latch and its neighbouring network meet on one net,
+# The latch nfets stand at both ends, each a segment of its fingers. Where a latch and its neighbouring network meet on one net,
 # the diffusion runs on through an empty gate column (a bridge), which keeps the latch poly clear of
 # the upper row; elsewhere two devices on one net share their contact.
 proc ::asqual::layout::columns {left segments right} {
@@ -68,8 +68,8 @@ proc ::asqual::layout::columns {left segments right} {
     set first 2
     set column 2
     set last_net ""
-    set parts [concat [list [list bridge [list $left]]] [lmap segment $segments {list share $segment}] \
-        [list [list bridge [list $right]]]]
+    set parts [concat [list [list bridge $left]] [lmap segment $segments {list share $segment}] \
+        [list [list bridge $right]]]
     set previous_mode ""
     set forced 0
     foreach part $parts {
@@ -105,7 +105,7 @@ proc ::asqual::layout::columns {left segments right} {
 }
 
 proc ::asqual::layout::internal {net} {
-    return [regexp {^e[1-4]_[0-9]+$} $net]
+    return [regexp {^e[1-4]_[0-9]+(f[0-9]+)?$} $net]
 }
 
 # Contacts that need a licon: ends of strips, nets other than stack nodes, and nodes met twice.
@@ -136,7 +136,8 @@ proc ::asqual::layout::placements {devices} {
     }
     set latch {}
     foreach device [dict get $by_network latch] {
-        dict set latch [lindex $device 0] $device
+        regexp {^[A-Z][0-9]+} [lindex $device 0] base
+        dict lappend latch $base $device
     }
     set partner {}
     set originals {}
@@ -174,11 +175,8 @@ proc ::asqual::layout::placements {devices} {
         }
         foreach {flips middle_segments} $arrangements {
             lassign $flips left_flip right_flip
-            set left_device [dict get $latch $left]
-            set right_device [dict get $latch $right]
-            if {$left_flip} { set left_device [flip $left_device] }
-            if {$right_flip} { set right_device [flip $right_device] }
-            set lower [columns $left_device $middle_segments $right_device]
+            set lower [columns [latch_segment [dict get $latch $left] $left_flip] $middle_segments \
+                [latch_segment [dict get $latch $right] $right_flip]]
             lappend found [list [dict get $lower last] $lower $left $right]
         }
     }
@@ -187,7 +185,7 @@ proc ::asqual::layout::placements {devices} {
     set seen {}
     foreach entry [lsort -integer -index 0 $found] {
         lassign $entry last lower left right
-        set key [list [dict get $lower gates] [dict get $lower contacts]]
+        set key [canonical_row $lower]
         if {[dict exists $seen $key]} {
             continue
         }
@@ -374,20 +372,59 @@ proc ::asqual::layout::upper_row {lower partner originals} {
 }
 
 # Latch pfets above the latch nfets with the same gate (P2 and N2 on Y, P1 and N1 on Y_N), each
-# turned either way.
+# turned either way, finger over finger.
 proc ::asqual::layout::pfet_slots {latch left right width} {
     set slots {}
     set pfet_of {N1 P1 N2 P2}
-    set right_column [expr {2 * $width - 4}]
     foreach flips {{0 0} {0 1} {1 0} {1 1}} {
         lassign $flips left_flip right_flip
-        set left_device [dict get $latch [dict get $pfet_of $left]]
-        set right_device [dict get $latch [dict get $pfet_of $right]]
-        if {$left_flip} { set left_device [flip $left_device] }
-        if {$right_flip} { set right_device [flip $right_device] }
-        lappend slots [list [list 2 $left_device] [list $right_column $right_device]]
+        set left_segment [latch_segment [dict get $latch [dict get $pfet_of $left]] $left_flip]
+        set right_segment [latch_segment [dict get $latch [dict get $pfet_of $right]] $right_flip]
+        set placed {}
+        set column 2
+        foreach device $left_segment {
+            lappend placed [list $column $device]
+            incr column 2
+        }
+        set column [expr {2 * $width - 2 - 2 * [llength $right_segment]}]
+        foreach device $right_segment {
+            lappend placed [list $column $device]
+            incr column 2
+        }
+        lappend slots $placed
     }
     return $slots
+}
+
+# A latch device's fingers end to end, every second one turned so that neighbours share their
+# contact; turned, the first finger is turned and the rest alternate from it.
+proc ::asqual::layout::latch_segment {fingers turned} {
+    set segment {}
+    set index $turned
+    foreach device $fingers {
+        lappend segment [expr {$index % 2 ? [flip $device] : $device}]
+        incr index
+    }
+    return $segment
+}
+
+# A lower row's gates and contacts with the fingers' copies named in the order they first
+# appear, so that placements that differ only in which copy stands where count once.
+proc ::asqual::layout::canonical_row {lower} {
+    set text [list [dict get $lower gates] [dict get $lower contacts]]
+    set names {}
+    set result ""
+    set start 0
+    foreach {whole base} [regexp -all -inline -indices {([A-Za-z][0-9]_?[0-9]*)f[0-9]+} $text] {
+        set name [string range $text {*}$whole]
+        set prefix [string range $text {*}$base]
+        if {![dict exists $names $name]} {
+            dict set names $name ${prefix}f[llength [lsearch -all -glob [dict keys $names] ${prefix}f*]]
+        }
+        append result [string range $text $start [expr {[lindex $whole 0] - 1}]] [dict get $names $name]
+        set start [expr {[lindex $whole 1] + 1}]
+    }
+    return [append result [string range $text $start end]]
 }
 
 # Static cells

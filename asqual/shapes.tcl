@@ -92,7 +92,11 @@ proc ::asqual::layout::device_rows {placement} {
     set gates {}
     foreach slot [dict get $placement pfets] {
         lassign $slot column device
-        lappend strips [list $column [expr {$column + 2}]]
+        if {[llength $strips] && [lindex $strips end 1] == $column} {
+            lset strips end 1 [expr {$column + 2}]
+        } else {
+            lappend strips [list $column [expr {$column + 2}]]
+        }
         dict set contacts $column [lindex $device 2]
         dict set contacts [expr {$column + 2}] [lindex $device 3]
         dict set gates [expr {$column + 1}] $device
@@ -115,12 +119,28 @@ proc ::asqual::layout::equal_shapes {placement pins} {
 
     set shapes [concat [rails $width] [wells $width] [wiring] \
         [diffusion_shapes [device_rows $placement] $nfet_half $pfet_half]]
+    set runs [finger_runs [dict get $placement lower gates]]
+    set pads {}
     dict for {column device} [dict get $placement lower gates] {
-        if {[string match N* [lindex $device 0]]} {
-            lappend shapes {*}[gate_shapes $column $gate_bottom $gate_top $latch_y [dict get $placement length]]
+        set name [lindex $device 0]
+        if {[string match N* $name]} {
+            set gate [gate_shapes $column $gate_bottom $gate_top $latch_y [dict get $placement length]]
+            set pad $latch_y
         } else {
-            lappend shapes {*}[gate_shapes $column $gate_bottom [expr {$pin_y + $pad_y}] $pin_y [dict get $placement length]]
+            set gate [gate_shapes $column $gate_bottom [expr {$pin_y + $pad_y}] $pin_y [dict get $placement length]]
+            set pad $pin_y
         }
+        if {$column in [dict get $runs joined]} {
+            set gate [lrange $gate 0 1]
+        }
+        lappend shapes {*}$gate
+        dict set pads $column $pad
+    }
+    # Fingers' pads joined in poly
+    foreach bar [dict get $runs bars] {
+        lassign $bar first last
+        set pad [dict get $pads $first]
+        lappend shapes [list poly [x $first] [expr {$pad - $pad_y}] [x $last] [expr {$pad + $pad_y}]]
     }
     lassign [pin_shapes $pins] pin_shapes labels
     return [dict create width $width shapes [concat $shapes $pin_shapes] labels [concat [supply_labels $width] $labels]]

@@ -1,6 +1,7 @@
 # The four-phase bench: four sinusoidal power-clocks 90 degrees apart, ideal phase-3 sources
 # feeding EQUAL buffers on phase 4, the cell under test on phase 1, and buffers on phases 2 and 3
-# loading it. Each cycle's energy is integrated from one PC1 peak to the next.
+# loading it, one chain of them for each unit of the cell's drive. Each cycle's energy is
+# integrated from one PC1 peak to the next.
 
 namespace eval ::asqual::bench {
     variable frequency 13.56e6
@@ -90,10 +91,10 @@ proc ::asqual::bench::bit_source {name bits} {
     return "V$name $name 0 PWL([join $points { }])"
 }
 
-# The deck's lines and measures for a cell with a function, its ports and the buffer's ports.
-# The returned dict holds lines, measures ({key command ...}) and the expected symbol of each
-# measured cycle.
-proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotation 0}} {
+# The deck's lines and measures for a cell with a function, its ports and the buffer's ports,
+# with loads chains of load buffers on its outputs. The returned dict holds lines, measures
+# ({key command ...}) and the expected symbol of each measured cycle.
+proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotation 0} {loads 1}} {
     variable lead_cycles
     variable spacer_share
     set inputs [::asqual::network::inputs [::asqual::network::expression $function]]
@@ -116,9 +117,19 @@ proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotat
         dict set nodes $name d$name
         dict set nodes ${name}_N dn$name
     }
-    lappend lines [::asqual::char::instance test $cell $ports $nodes] \
-        [::asqual::char::instance load2 $buffer $buffer_ports [dict merge $supplies {A y A_N yn PC pc2 Y l2 Y_N l2n}]] \
-        [::asqual::char::instance load3 $buffer $buffer_ports [dict merge $supplies {A l2 A_N l2n PC pc3 Y l3 Y_N l3n}]]
+    lappend lines [::asqual::char::instance test $cell $ports $nodes]
+    if {![string is integer -strict $loads] || $loads < 1} {
+        error "the bench needs a whole number of load chains from 1, not '$loads'"
+    }
+    # The first chain keeps the names of a drive 1 bench.
+    for {set chain 1} {$chain <= $loads} {incr chain} {
+        set suffix [expr {$chain == 1 ? "" : "_$chain"}]
+        lappend lines \
+            [::asqual::char::instance load2$suffix $buffer $buffer_ports [dict merge $supplies \
+                [list A y A_N yn PC pc2 Y l2$suffix Y_N l2n$suffix]]] \
+            [::asqual::char::instance load3$suffix $buffer $buffer_ports [dict merge $supplies \
+                [list A l2$suffix A_N l2n$suffix PC pc3 Y l3$suffix Y_N l3n$suffix]]]
+    }
 
     set measures {}
     set expected {}

@@ -1,8 +1,9 @@
 # tclsh bench/run.tcl signoff CELL
 #     as signoff's [[bench]] command: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
 #     $SIGNOFF_DIR and prints the figures.
-# tclsh bench/run.tcl study CELL CORNER FOLDER NETLIST... [rotation=N]
-#     the same bench outside sign-off, on any netlists that define CELL and asqual__buf_1.
+# tclsh bench/run.tcl study CELL CORNER FOLDER NETLIST... [rotation=N] [loads=N]
+#     the same bench outside sign-off, on any netlists that define CELL and asqual__buf_1, with N
+#     load chains in place of the cell's drive.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root asqual]
@@ -12,14 +13,18 @@ source [file join $root char char.tcl]
 source [file join $root bench bench.tcl]
 
 # Simulate the bench in folder with the given header lines; returns the figures.
-proc simulate {cell folder header netlists vdd rotation} {
+proc simulate {cell folder header netlists vdd rotation {loads ""}} {
     set row [::asqual::table::find [::asqual::table::read [file join $::root cells.tcl]] $cell]
     if {[dict get $row kind] ni {equal wcs}} {
         error "$cell is no EQUAL cell"
     }
     set buffer asqual__buf_1
+    if {$loads eq ""} {
+        set loads [dict get $row drive]
+    }
     set bench [::asqual::bench::deck $cell [dict get $row function] [dict get $row kind] \
-        [::asqual::char::ports_in $netlists $cell] $buffer [::asqual::char::ports_in $netlists $buffer] $rotation]
+        [::asqual::char::ports_in $netlists $cell] $buffer [::asqual::char::ports_in $netlists $buffer] $rotation \
+        $loads]
     set lines [concat [list "* four-phase bench of $cell"] $header \
         [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] [dict get $bench lines]]
     set deck [::asqual::char::assemble $lines [list [list {} [dict get $bench stop] [dict get $bench measures]]] \
@@ -57,15 +62,16 @@ if {[catch {
             lassign [lrange $argv 1 3] cell corner folder
             set netlists {}
             set rotation 0
+            set loads ""
             foreach word [lrange $argv 4 end] {
-                if {[regexp {^rotation=(-?[0-9]+)$} $word -> rotation]} {
+                if {[regexp {^rotation=(-?[0-9]+)$} $word -> rotation] || [regexp {^loads=(.*)$} $word -> loads]} {
                     continue
                 }
                 lappend netlists $word
             }
             set settings [::asqual::char::corner $corner]
             set header [::asqual::char::models $corner]
-            show [simulate $cell $folder $header $netlists [dict get $settings vdd] $rotation]
+            show [simulate $cell $folder $header $netlists [dict get $settings vdd] $rotation $loads]
         }
         default {
             error "unknown mode '$mode' (signoff or study)"

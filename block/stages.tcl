@@ -2,20 +2,21 @@
 # stage, four stages a period. A source is a gate (its Y and Y_N on a pin and its complement), a
 # rail of a gate (s0.Y, for a static cell's input), a constant 0 or 1 (from the tie cell), or a
 # static port (port:EN, port:!CLR), whose complement comes from an inverter. keep is !CLR, and
-# no two names differ only in case, since SPICE would join them.
+# no two names differ only in case, since SPICE would join them. A gate that drives two gates, or
+# the inputs of an X2 gate, is X2.
 #      name  phase  cell            inputs
-gate   enable 4     asqual__buf_1   {A port:EN}
+gate   enable 4     asqual__buf_2   {A port:EN}
 gate   keep  4      asqual__buf_1   {A port:!CLR}
 gate   x0    1      asqual__xor2_1  {A s0 B enable}
 gate   c     1      asqual__and2_1  {A s0 B enable}
 gate   d1    1      asqual__buf_1   {A s1}
-gate   keep1 1      asqual__buf_1   {A keep}
+gate   keep1 1      asqual__buf_2   {A keep}
 gate   x1    2      asqual__xor2_1  {A d1 B c}
 gate   n0    2      asqual__and2_1  {A x0 B keep1}
 gate   keep2 2      asqual__buf_1   {A keep1}
-gate   n1    3      asqual__and2_1  {A x1 B keep2}
-gate   m0    3      asqual__buf_1   {A n0}
-gate   s1    4      asqual__or2_1   {A n1 B 0}
+gate   n1    3      asqual__and2_2  {A x1 B keep2}
+gate   m0    3      asqual__or2_1   {A n0 B 0}
+gate   s1    4      asqual__or2_2   {A n1 B 0}
 gate   s0    4      asqual__oa3_1   {A1 m0 A2 0 B1 1}
 gate   Q0    -      asqual__sbuf_1  {A s0.Y}
 gate   Q0_N  -      asqual__sbuf_1  {A s0.Y_N}

@@ -17,6 +17,7 @@ namespace eval ::asqual::char {
     variable cap_transition_ns 21.8
     # The spacer protocol: two power-clock periods at the real edge, inputs arriving and leaving
     # with sharper edges, offsets of their 50 % points from the second rising 50 % point in ns.
+    # The hold sweep's first offset sets when its rail arrives; its search ends at PC's minimum.
     variable spacer [dict create pc_transition 21.8 transition 5 lead_ns 10 max_step_ns 0.2 \
         setup_offsets_ns {-20 18 1} hold_offsets_ns {-34 10 1}]
 }
@@ -432,9 +433,58 @@ proc ::asqual::char::run {folder name deck} {
 
 # Setup and hold on the spacer protocol. In the first period the pair under test carries the
 # opposite value, which leaves charge that favours the wrong answer. In the second, every other
-# pair is valid early and late; one rail of the pair under test arrives at a swept offset from
-# PC's rising 50 % point (setup), or arrives early and returns to the spacer at a swept offset
-# (hold). The latch is judged at the second peak of PC.
+# pair is valid early and late; one rail of the pair under test arrives at an offset from PC's
+# rising 50 % point (setup), or arrives early and returns to the spacer at an offset (hold). The
+# latch is judged at the second peak of PC.
+#
+# Each pair state has an instance for either sweep, each with its own edge, and one session
+# searches all of these slots at once to the sweep's step: the safe end, the far end, then a
+# bisection between the last offset that passed and the first that failed.
+
+# A sweep as a dict: safe is the earliest arrival of a setup sweep or the latest return of a
+# hold sweep, far the other end, count steps of step away, and read whether far is simulated.
+# A hold rail that returns before PC leaves its minimum is not held: the latch then keeps what it
+# took from the first period's fall, when the rail arrived, and passes again far out (the
+# Verilog model gives x for an evaluation from spacer inputs). So the hold sweep ends at the last
+# offset before PC's minimum, which fails without a run.
+proc ::asqual::char::spacer_sweep {sweep} {
+    variable spacer
+    lassign [dict get $spacer ${sweep}_offsets_ns] first last step
+    set read 1
+    if {$sweep eq "hold"} {
+        set minimum [expr {-[edge_of [dict get $spacer pc_transition]] / 2}]
+        if {$minimum < $first || $minimum >= $last} {
+            error "the hold sweep from $first to $last ns does not reach PC's minimum at [format %.2f $minimum] ns"
+        }
+        set first [expr {$first + int(floor(($minimum - $first) / $step)) * $step}]
+        set read 0
+    }
+    set count [expr {($last - $first) / $step}]
+    if {$count < 1 || $first + $count * $step != $last} {
+        error "the $sweep sweep from $first to $last ns has no whole number of $step ns steps"
+    }
+    if {$sweep eq "setup"} {
+        return [dict create safe $first far $last direction 1 count $count step $step read $read]
+    }
+    return [dict create safe $last far $first direction -1 count $count step $step read $read]
+}
+
+# Transients of a spacer session: the safe ends, the far ends that are read, and a bisection step
+# for each halving of a sweep, after which every limit lies between neighbouring offsets.
+proc ::asqual::char::spacer_runs {} {
+    set runs 0
+    foreach sweep {setup hold} {
+        set search [spacer_sweep $sweep]
+        set halvings 0
+        while {(1 << $halvings) < [dict get $search count]} {
+            incr halvings
+        }
+        set runs [expr {max($runs, 1 + [dict get $search read] + $halvings)}]
+    }
+    return $runs
+}
+
+# The spacer session: its deck and keys
 proc ::asqual::char::spacer_deck {cell function style corner netlist} {
     variable spacer
     set vdd [dict get [corner $corner] vdd]
@@ -446,8 +496,7 @@ proc ::asqual::char::spacer_deck {cell function style corner netlist} {
     set first_middle [expr {$lead + $pc_edge / 2}]
     set middle [expr {$first_middle + 2 * $pc_edge}]
     set peak [expr {$middle + $pc_edge / 2}]
-    lassign [dict get $spacer setup_offsets_ns] setup_first setup_last step
-    lassign [dict get $spacer hold_offsets_ns] hold_first hold_last
+    lassign [dict get $spacer hold_offsets_ns] hold_first
     # First period: the opposite rail is valid a quarter period around PC's rise.
     set before_rise [expr {$first_middle - $pc_edge / 2 - $edge / 2}]
     set before_fall [expr {$first_middle + $pc_edge / 2 - $edge / 2}]
@@ -457,15 +506,32 @@ proc ::asqual::char::spacer_deck {cell function style corner netlist} {
     if {$early < $free} {
         error "the hold sweep starts at $hold_first ns, before the first period's input has left"
     }
+    # Start of the moving edge at offset 0
+    set base [expr {$middle - $edge / 2}]
+    foreach sweep {setup hold} {
+        set search [spacer_sweep $sweep]
+        for {set position 0} {$position <= [dict get $search count]} {incr position} {
+            set offset [expr {[dict get $search safe] + [dict get $search direction] * $position * [dict get $search step]}]
+            if {$sweep eq "setup"} {
+                set arrive [expr {$base + $offset}]
+                set leave $late
+            } else {
+                set arrive $early
+                set leave [expr {$base + $offset}]
+            }
+            if {$leave < $arrive + $edge} {
+                error "the $sweep sweep at $offset ns leaves before it has arrived"
+            }
+        }
+    }
     set lines [header "$cell at $corner: setup and hold on the spacer protocol" $corner $netlist]
     lappend lines ".param ta=[format %.6g $early]n tf=[format %.6g $late]n te=[format %.6g $edge]n tp=[format %.6g $pc_edge]n" \
         "Vpc pc 0 SIN([format %.6g [expr {$vdd / 2}]] [format %.6g [expr {$vdd / 2}]] [format %.6g [expr {0.5e9 / $pc_edge}]] ${lead}n 0 -90)" \
         "Vbefore before 0 [pulse 0 $vdd [format %.6g $before_rise]n te [format %.6g [expr {$before_fall - $before_rise - $edge}]]n]" \
-        "Vsteady steady 0 [pulse 0 $vdd [format %.6g $before_rise]n te [format %.6g [expr {$late - $before_rise - $edge}]]n]" \
-        "Varrive arrive 0 [pulse 0 $vdd ta te {tf-ta-te}]"
+        "Vsteady steady 0 [pulse 0 $vdd [format %.6g $before_rise]n te [format %.6g [expr {$late - $before_rise - $edge}]]n]"
     set names [::asqual::network::inputs [::asqual::network::expression $function]]
     set index 0
-    set watched {}
+    set slots {}
     foreach name $names {
         foreach value {1 0} {
             foreach state [::asqual::network::states $function] {
@@ -478,46 +544,128 @@ proc ::asqual::char::spacer_deck {cell function style corner netlist} {
                     continue
                 }
                 incr index
-                set nodes [nodes $state s$index pc]
-                dict for {pin level} $state {
-                    dict set nodes $pin [expr {$level ? "steady" : "0"}]
-                }
                 set arriving [expr {$value ? $name : "${name}_N"}]
                 set leaving [expr {$value ? "${name}_N" : $name}]
-                dict set nodes $arriving arrive
-                dict set nodes $leaving before
-                lappend lines [instance s$index $cell $ports $nodes]
-                set outputs [list [dict get $nodes Y] [dict get $nodes Y_N]]
-                if {![::asqual::network::conducts [dict get $networks Y] $state]} {
-                    set outputs [lreverse $outputs]
+                foreach sweep {setup hold} {
+                    set slot $sweep$index
+                    set nodes [nodes $state $slot pc]
+                    dict for {pin level} $state {
+                        dict set nodes $pin [expr {$level ? "steady" : "0"}]
+                    }
+                    dict set nodes $arriving $slot
+                    dict set nodes $leaving before
+                    # Each slot's edge is a parameter of its own source: t$slot.
+                    set safe_time [expr {$base + [dict get [spacer_sweep $sweep] safe]}]
+                    if {$sweep eq "setup"} {
+                        set source [pulse 0 $vdd t$slot te "tf-t$slot-te"]
+                    } else {
+                        set source [pulse 0 $vdd ta te "t$slot-ta-te"]
+                    }
+                    lappend lines ".param t$slot=[format %.6g $safe_time]n" "V$slot $slot 0 $source" \
+                        [instance $slot $cell $ports $nodes]
+                    set outputs [list [dict get $nodes Y] [dict get $nodes Y_N]]
+                    if {![::asqual::network::conducts [dict get $networks Y] $state]} {
+                        set outputs [lreverse $outputs]
+                    }
+                    lappend slots [dict create sweep $sweep pin $arriving index $index \
+                        high [lindex $outputs 0] low [lindex $outputs 1]]
                 }
-                lappend watched $index $arriving {*}$outputs
             }
         }
     }
-    set runs {}
-    foreach {sweep first last} [list setup $setup_first $setup_last hold $hold_first $hold_last] {
-        for {set offset $first} {$offset <= $last} {incr offset $step} {
-            if {$sweep eq "setup"} {
-                set arrive [expr {$middle + $offset - $edge / 2}]
-                set leave $late
-            } else {
-                set arrive $early
-                set leave [expr {$middle + $offset - $edge / 2}]
-            }
-            if {$leave < $arrive + $edge} {
-                error "the $sweep sweep at $offset ns leaves before it has arrived"
-            }
-            set measures {}
-            foreach {index pin high low} $watched {
-                lappend measures \
-                    [list spacer $sweep $pin $index $offset high] "meas tran @ FIND v($high) AT=[format %.6g $peak]n" \
-                    [list spacer $sweep $pin $index $offset low] "meas tran @ FIND v($low) AT=[format %.6g $peak]n"
-            }
-            lappend runs [list [dict create ta [format %.6g $arrive]n tf [format %.6g $leave]n] [expr {$peak + 5}] $measures]
+    lassign [spacer_control $slots $vdd $base $peak $late] control keys
+    return [list [join [concat $lines $control [list ".end"]] \n]\n $keys]
+}
+
+# The control block of a spacer session and its keys {spacer SWEEP PIN INDEX RUN QUANTITY}, with
+# quantity offset, high or low. Each run sets every slot's edge, simulates, prints each slot's
+# offset and outputs, and moves the slot's bounds, counted in steps from the safe end: lo passed
+# and hi failed. A slot that fails at its safe end, passes at its far end or has found its limit
+# waits at its safe end while the others search.
+proc ::asqual::char::spacer_control {slots vdd base peak stop} {
+    variable spacer
+    set max_step [dict get $spacer max_step_ns]
+    set high_level [format %.10g [expr {0.9 * $vdd}]]
+    set low_level [format %.10g [expr {0.1 * $vdd}]]
+    set at [format %.6g $peak]n
+    set control [list ".control"]
+    # Vectors made before the first transient live in the constant plot, so they outlive the runs.
+    foreach slot $slots {
+        set vector [dict get $slot sweep][dict get $slot index]
+        foreach name {at offset time pass safe open lo hi} {
+            lappend control "let ${vector}_$name = 0"
         }
     }
-    return [assemble $lines $runs [dict get $spacer max_step_ns]]
+    set keys {}
+    set counter 0
+    set runs [spacer_runs]
+    for {set run 1} {$run <= $runs} {incr run} {
+        foreach slot $slots {
+            set vector [dict get $slot sweep][dict get $slot index]
+            set search [spacer_sweep [dict get $slot sweep]]
+            switch -- [spacer_phase $search $run] {
+                safe { lappend control "let ${vector}_at = 0" }
+                far { lappend control "let ${vector}_at = [dict get $search count]" }
+                bisect {
+                    lappend control "let ${vector}_open = ${vector}_open & (${vector}_hi - ${vector}_lo gt 1)" \
+                        "let ${vector}_at = ${vector}_open * floor((${vector}_lo + ${vector}_hi) / 2)"
+                }
+            }
+            set sign [expr {[dict get $search direction] > 0 ? "+" : "-"}]
+            lappend control "let ${vector}_offset = [dict get $search safe] $sign [dict get $search step] * ${vector}_at" \
+                "let ${vector}_time = ([format %.10g $base] + ${vector}_offset) * 1e-9" \
+                "alterparam t$vector=\$&${vector}_time"
+        }
+        lappend control "reset" "tran [format %g [expr {$max_step / 5}]]n [format %g $stop]n 0 ${max_step}n"
+        foreach slot $slots {
+            set sweep [dict get $slot sweep]
+            set pin [dict get $slot pin]
+            set index [dict get $slot index]
+            set vector $sweep$index
+            set search [spacer_sweep $sweep]
+            set offset_name m[incr counter]
+            set high_name m[incr counter]
+            set low_name m[incr counter]
+            dict set keys [list spacer $sweep $pin $index $run offset] $offset_name
+            dict set keys [list spacer $sweep $pin $index $run high] $high_name
+            dict set keys [list spacer $sweep $pin $index $run low] $low_name
+            lappend control "meas tran $high_name FIND v([dict get $slot high]) AT=$at" \
+                "meas tran $low_name FIND v([dict get $slot low]) AT=$at" \
+                "echo \"RESULT $offset_name \$&${vector}_offset\"" \
+                "echo \"RESULT $high_name \$&$high_name\"" "echo \"RESULT $low_name \$&$low_name\"" \
+                "let ${vector}_pass = ($high_name ge $high_level) & ($low_name le $low_level)"
+            switch -- [spacer_phase $search $run] {
+                safe {
+                    lappend control "let ${vector}_safe = ${vector}_pass"
+                    if {![dict get $search read]} {
+                        lappend control "let ${vector}_lo = 0" "let ${vector}_hi = [dict get $search count]" \
+                            "let ${vector}_open = ${vector}_safe"
+                    }
+                }
+                far {
+                    lappend control "let ${vector}_lo = 0" "let ${vector}_hi = [dict get $search count]" \
+                        "let ${vector}_open = ${vector}_safe & (${vector}_pass eq 0)"
+                }
+                bisect {
+                    lappend control "if ${vector}_open" "if ${vector}_pass" "let ${vector}_lo = ${vector}_at" \
+                        "else" "let ${vector}_hi = ${vector}_at" "end" "end"
+                }
+            }
+        }
+    }
+    lappend control "quit" ".endc"
+    return [list $control $keys]
+}
+
+# What a run does for a slot of a sweep: safe, far or bisect.
+proc ::asqual::char::spacer_phase {search run} {
+    if {$run == 1} {
+        return safe
+    }
+    if {$run == 2 && [dict get $search read]} {
+        return far
+    }
+    return bisect
 }
 
 # Reduction of the raw values to what the Liberty file states
@@ -556,8 +704,9 @@ proc ::asqual::char::pick {values pattern} {
 
 # The latest offset of a setup sweep, or the earliest of a hold sweep, from which on every
 # offset leaves the latch right at PC's peak; "none" where every offset passes. A sweep that fails
-# at its safe end has no limit inside it.
-proc ::asqual::char::limit {sweep passes} {
+# at its safe end has no limit inside it. The offsets need not be every offset of the sweep, but
+# the first failure from the safe end must lie one step past the limit.
+proc ::asqual::char::limit {sweep passes {step 1}} {
     set offsets [lsort -integer [dict keys $passes]]
     if {[llength $offsets] < 2} {
         error "the $sweep sweep has [llength $offsets] offsets"
@@ -571,6 +720,9 @@ proc ::asqual::char::limit {sweep passes} {
     set found none
     foreach offset $offsets {
         if {![dict get $passes $offset]} {
+            if {abs($offset - $found) != $step} {
+                error "the $sweep sweep passes at $found ns and fails at $offset ns, with no offset read between"
+            }
             return $found
         }
         set found $offset
@@ -578,30 +730,62 @@ proc ::asqual::char::limit {sweep passes} {
     return none
 }
 
+# Passes of the spacer readings by {SWEEP PAIR INDEX} and offset. Every run reads a slot's offset,
+# which must lie on its sweep, and both outputs; an offset read in several runs passes only where
+# every run passes. The far end of a sweep that does not read it fails.
+proc ::asqual::char::spacer_passes {values vdd} {
+    set runs {}
+    dict for {key value} $values {
+        if {[lindex $key 0] ne "spacer"} {
+            continue
+        }
+        lassign $key kind sweep pin index run quantity
+        if {[llength $key] != 6 || $sweep ni {setup hold} || $quantity ni {offset high low}} {
+            error "the spacer reading {$key} is not {spacer SWEEP PIN INDEX RUN offset|high|low}"
+        }
+        dict set runs [list $sweep $pin $index] $run $quantity $value
+    }
+    set passes {}
+    dict for {slot by_run} $runs {
+        lassign $slot sweep pin index
+        set search [spacer_sweep $sweep]
+        set step [dict get $search step]
+        set last [expr {[dict get $search count] - ![dict get $search read]}]
+        set pair_slot [list $sweep [string map {_N ""} $pin] $index]
+        dict for {run readings} $by_run {
+            foreach quantity {offset high low} {
+                if {![dict exists $readings $quantity]} {
+                    error "run $run of the $sweep sweep of $pin ($index) has no $quantity reading"
+                }
+            }
+            set offset [dict get $readings offset]
+            set position [expr {($offset - [dict get $search safe]) * [dict get $search direction] / double($step)}]
+            if {abs($position - round($position)) > 1e-6 || round($position) < 0 || round($position) > $last} {
+                error "run $run of the $sweep sweep of $pin ($index) read the offset $offset ns, which is not on the sweep"
+            }
+            set offset [expr {[dict get $search safe] + [dict get $search direction] * round($position) * $step}]
+            set ok [expr {[dict get $readings high] >= 0.9 * $vdd && [dict get $readings low] <= 0.1 * $vdd}]
+            if {![dict exists $passes $pair_slot $offset] || !$ok} {
+                dict set passes $pair_slot $offset $ok
+            }
+        }
+        if {![dict get $search read]} {
+            dict set passes $pair_slot [dict get $search far] 0
+        }
+    }
+    return $passes
+}
+
 # The spacer sweeps as constraints in seconds, one for both rails of a pair: setup as the time the
 # pair must be valid before PC's rising 50 % point (negative where it may come later), hold as
 # the time it must stay valid after. Where the cell's own asymmetry leaves the latch right with no
-# input at all, that rail's sweep never fails; the pair's constraint comes from its other rail.
+# input at all, that rail's setup sweep never fails and its hold sweep fails only where PC leaves
+# its minimum; the pair's constraint comes from its other rail.
 proc ::asqual::char::constraints {values vdd} {
-    set passes {}
-    dict for {key value} $values {
-        lassign $key kind sweep pin index offset level
-        if {$kind ne "spacer"} {
-            continue
-        }
-        set ok [expr {$level eq "high" ? $value >= 0.9 * $vdd : $value <= 0.1 * $vdd}]
-        set slot [list $sweep [string map {_N ""} $pin] $index]
-        if {![dict exists $passes $slot $offset]} {
-            dict set passes $slot $offset 1
-        }
-        if {!$ok} {
-            dict set passes $slot $offset 0
-        }
-    }
     set found {}
-    dict for {slot by_offset} $passes {
+    dict for {slot by_offset} [spacer_passes $values $vdd] {
         lassign $slot sweep pair index
-        set edge [limit $sweep $by_offset]
+        set edge [limit $sweep $by_offset [dict get [spacer_sweep $sweep] step]]
         dict set found $sweep $pair $index $edge
     }
     set result {}

@@ -177,13 +177,24 @@ second reading of the plan.
      - The digest check with its tests.
      - pending (project:corners:config)
    * - 16
-     - Scaled from 31 processor-minutes for five cells, the whole first release comes to 57 to 80
-       minutes of CI on two cores, against 60.
+     - CI time grows with every cell, corner and run of the block, and no step of the test command
+       was timed against the budget of 80 processor-minutes (40 minutes on two cores). Timed step
+       by step on a clean clone of commit db79d55, the test command took 54.6 processor-minutes,
+       and its largest step was the spacer sweep at 17.4: 84 transients in each session, and the
+       X2 cells bring more sessions of the same kind.
      - medium
-     - Every step is measured in processor time as well as wall time, and the spacer sweep
-       searches by bisection.
-     - The CI time in the specification, measured in each issue that adds cells or steps.
-     - measured for the five central cells; the rest comes with the cells
+     - Each step of the test command is timed as its own make target, in processor and wall time,
+       and set against the budget. The spacer session searches all its slots at once: the safe
+       end, the far end, then a bisection to 1 ns, 8 transients in place of 84. Every hold sweep
+       passes again once its rail leaves before PC's minimum, where the latch keeps what it took in
+       the first period's fall, so the hold search ends at PC's minimum and counts that offset as
+       a failure.
+     - The CI time in the specification, before and after the bisection, with Liberty files equal
+       to the committed ones; measured again in each issue that adds cells or steps.
+       tests/char.test: the search against every offset on every boundary of both sweeps
+       (``char-search-*``), and a session on a stand-in cell whose ngspice search reads the
+       offsets that the Tcl model reads (``char-spacer-sampler``).
+     - measured outside CI at db79d55 and with the bisection; CI does not time its steps
    * - 17
      - [models] differs has no per-cell form, so declaring the EQUAL cells' energy there would also
        stop signoff comparing the static cells' energy and leakage.

@@ -201,4 +201,27 @@ test bench-read-figures-nan "a figure of nan fails, though Tcl takes it for a do
     ::asqual::bench::read_figures [string map {"ned = 0.18204" "ned = nan"} $printed]
 } -returnCodes error -result "the bench printed no number for ned"
 
+# Load chains: one a unit of drive, the first named as in a drive 1 bench
+proc load_lines {loads} {
+    set ports {A A_N PC VGND VNB VPB VPWR Y Y_N}
+    set lines [dict get [::asqual::bench::deck asqual__buf_2 {A} equal $ports asqual__buf_1 $ports 0 $loads] lines]
+    return [lmap line $lines {expr {[regexp {^Xload} $line] ? [lrange $line 0 0] : [continue]}}]
+}
+
+test bench-loads-one "a drive 1 bench has one load chain" -body {
+    load_lines 1
+} -result {Xload2 Xload3}
+
+test bench-loads-two "a drive 2 bench has two load chains on the outputs" -body {
+    load_lines 2
+} -result {Xload2 Xload3 Xload2_2 Xload3_2}
+
+test bench-loads-zero "a bench with no load chain fails" -body {
+    load_lines 0
+} -returnCodes error -match glob -result "*whole number of load chains*"
+
+test bench-loads-garbled "a garbled load count fails" -body {
+    load_lines two
+} -returnCodes error -match glob -result "*whole number of load chains*"
+
 cleanupTests

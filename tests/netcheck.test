@@ -26,7 +26,7 @@ test netcheck-pc-vpwr "a PC pin on VPWR fails" -body {
 test netcheck-missing "a missing instance fails" -body {
     checked netcheck_missing.v
 } -returnCodes error -result "the routed netlist differs from the written one:
-instance g_m0 of asqual__buf_1 is missing"
+instance g_m0 of asqual__or2_1 is missing"
 
 test netcheck-garbled "a garbled netlist fails with its place" -body {
     checked netcheck_garbled.v

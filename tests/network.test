@@ -85,4 +85,35 @@ test network-function-garbled "a function that does not parse is refused" -body 
     ::asqual::network::build {A & (B |} equal 0.42 0.42 0.15
 } -returnCodes error -match glob -result "*ends too early*"
 
+# Fingers of an X2 cell
+proc fingered {function nfet pfet} {
+    ::asqual::network::fingers [::asqual::network::build $function equal $nfet $pfet 0.15] 0.42
+}
+
+test network-fingers-one "devices within one finger keep their names" -body {
+    lmap device [fingered {A & B} 0.42 0.42] {dict get $device name}
+} -result {E1_1 E1_2 E2_1 E2_2 E3_1 E3_2 E4_1 E4_2 P1 P2 N1 N2}
+
+test network-fingers-two "a device of 0.84 um is two fingers of 0.42 um" -body {
+    lsort -unique [lmap device [fingered {A} 0.84 0.84] {dict get $device w}]
+} -result 0.42
+
+test network-fingers-count "and2 at twice the width has 24 devices" -body {
+    llength [fingered {A & B} 0.84 0.84]
+} -result 24
+
+test network-fingers-stack "each copy of a stack has its own inner node" -body {
+    lmap device [fingered {A & B} 0.84 0.84] {
+        expr {[string match E3* [dict get $device name]] ? "[dict get $device name]:[dict get $device drain]-[dict get $device source]" : [continue]}
+    }
+} -result {E3_1f1:VGND-e3_1f1 E3_1f2:VGND-e3_1f2 E3_2f1:e3_1f1-Y_N E3_2f2:e3_1f2-Y_N}
+
+test network-fingers-unequal "nfets and pfets split into different counts fail" -body {
+    fingered {A} 0.84 0.42
+} -returnCodes error -result "devices of one cell split into different finger counts: 1, 2"
+
+test network-fingers-uneven "a width that does not split into equal fingers fails" -body {
+    fingered {A} 0.85 0.85
+} -returnCodes error -match glob -result "*does not split into 3 equal fingers"
+
 cleanupTests

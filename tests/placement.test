@@ -71,4 +71,32 @@ test placement-xor2-mixed "xor2's least crowded placement mixes the pieces of E3
     list [::asqual::layout::crossings $first] [lrange $networks 1 end-1]
 } -result {7 {E4 E4 E3 E3 E3 E3 E4 E4}}
 
+# Fingers
+test placement-latch-one "a latch device of one finger stands as it is, or turned" -body {
+    list [::asqual::layout::latch_segment {{N1 Y_N Y VGND}} 0] [::asqual::layout::latch_segment {{N1 Y_N Y VGND}} 1]
+} -result {{{N1 Y_N Y VGND}} {{N1 Y_N VGND Y}}}
+
+test placement-latch-two "two latch fingers share their middle contact, either way round" -body {
+    set fingers {{N1f1 Y_N Y VGND} {N1f2 Y_N Y VGND}}
+    list [::asqual::layout::latch_segment $fingers 0] [::asqual::layout::latch_segment $fingers 1]
+} -result {{{N1f1 Y_N Y VGND} {N1f2 Y_N VGND Y}} {{N1f1 Y_N VGND Y} {N1f2 Y_N Y VGND}}}
+
+test placement-copies "placements that differ only in which copy of a finger stands where count once" -body {
+    set one {gates {3 {E3_1f1 A VGND e3_1f1} 5 {E3_2f1 B e3_1f1 Y_N} 7 {E3_2f2 B Y_N e3_1f2} 9 {E3_1f2 A e3_1f2 VGND}}
+        contacts {2 VGND 4 e3_1f1 6 Y_N 8 e3_1f2 10 VGND}}
+    set two {gates {3 {E3_1f2 A VGND e3_1f2} 5 {E3_2f2 B e3_1f2 Y_N} 7 {E3_2f1 B Y_N e3_1f1} 9 {E3_1f1 A e3_1f1 VGND}}
+        contacts {2 VGND 4 e3_1f2 6 Y_N 8 e3_1f1 10 VGND}}
+    list [expr {[::asqual::layout::canonical_row $one] eq [::asqual::layout::canonical_row $two]}] \
+        [::asqual::layout::canonical_row {gates {3 {E3_1 A VGND e3_1}} contacts {2 VGND 4 e3_1}}]
+} -result {1 {{3 {E3_1 A VGND e3_1}} {2 VGND 4 e3_1}}}
+
+test placement-runs "fingers side by side share a gate contact and a poly bar; apart, each has its own" -body {
+    ::asqual::layout::finger_runs {3 {N2f1 Y Y_N VGND} 5 {N2f2 Y VGND Y_N} 11 {E3_1f1 A VGND e3_1f1}
+        13 {E3_2f1 B e3_1f1 Y_N} 15 {E3_2f2 B Y_N e3_1f2} 17 {E3_1f2 A e3_1f2 VGND}}
+} -result {joined {5 15} bars {{3 5} {13 15}}}
+
+test placement-runs-one "cells within one finger have no runs" -body {
+    ::asqual::layout::finger_runs {3 {N2 Y Y_N VGND} 7 {E3_1 A VGND Y_N} 11 {N1 Y_N Y VGND}}
+} -result {joined {} bars {}}
+
 cleanupTests

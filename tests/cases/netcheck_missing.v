@@ -58,8 +58,8 @@ module counter (CLR,
  asqual__fill_2 FILLER_0_12 ();
  asqual__fill_2 FILLER_0_14 ();
  asqual__fill_2 FILLER_0_16 ();
+ asqual__fill_1 FILLER_0_18 ();
  asqual__fill_2 FILLER_0_2 ();
- asqual__fill_2 FILLER_0_22 ();
  asqual__fill_2 FILLER_0_24 ();
  asqual__fill_2 FILLER_0_26 ();
  asqual__fill_1 FILLER_0_28 ();
@@ -71,71 +71,67 @@ module counter (CLR,
  asqual__fill_2 FILLER_0_4 ();
  asqual__fill_2 FILLER_0_40 ();
  asqual__fill_2 FILLER_0_42 ();
- asqual__fill_2 FILLER_0_44 ();
- asqual__fill_2 FILLER_0_46 ();
- asqual__fill_2 FILLER_0_48 ();
- asqual__fill_2 FILLER_0_50 ();
- asqual__fill_1 FILLER_0_52 ();
+ asqual__fill_2 FILLER_0_49 ();
+ asqual__fill_2 FILLER_0_51 ();
+ asqual__fill_2 FILLER_0_53 ();
+ asqual__fill_1 FILLER_0_55 ();
  asqual__fill_2 FILLER_0_6 ();
  asqual__fill_2 FILLER_0_8 ();
  asqual__fill_2 FILLER_1_0 ();
- asqual__fill_1 FILLER_1_10 ();
+ asqual__fill_2 FILLER_1_10 ();
+ asqual__fill_2 FILLER_1_12 ();
  asqual__fill_2 FILLER_1_2 ();
- asqual__fill_2 FILLER_1_25 ();
- asqual__fill_2 FILLER_1_27 ();
- asqual__fill_1 FILLER_1_29 ();
+ asqual__fill_2 FILLER_1_28 ();
+ asqual__fill_1 FILLER_1_30 ();
  asqual__fill_2 FILLER_1_4 ();
- asqual__fill_2 FILLER_1_45 ();
- asqual__fill_2 FILLER_1_47 ();
- asqual__fill_2 FILLER_1_49 ();
- asqual__fill_2 FILLER_1_51 ();
  asqual__fill_2 FILLER_1_6 ();
  asqual__fill_2 FILLER_1_8 ();
  asqual__fill_2 FILLER_2_0 ();
  asqual__fill_2 FILLER_2_10 ();
- asqual__fill_1 FILLER_2_12 ();
+ asqual__fill_2 FILLER_2_12 ();
+ asqual__fill_1 FILLER_2_14 ();
  asqual__fill_2 FILLER_2_2 ();
- asqual__fill_2 FILLER_2_21 ();
- asqual__fill_2 FILLER_2_23 ();
  asqual__fill_2 FILLER_2_25 ();
  asqual__fill_2 FILLER_2_27 ();
+ asqual__fill_2 FILLER_2_30 ();
  asqual__fill_2 FILLER_2_4 ();
- asqual__fill_1 FILLER_2_40 ();
- asqual__fill_2 FILLER_2_46 ();
- asqual__fill_2 FILLER_2_48 ();
- asqual__fill_2 FILLER_2_50 ();
- asqual__fill_1 FILLER_2_52 ();
  asqual__fill_2 FILLER_2_6 ();
  asqual__fill_2 FILLER_2_8 ();
  asqual__fill_2 FILLER_3_0 ();
- asqual__fill_2 FILLER_3_18 ();
- asqual__fill_2 FILLER_3_2 ();
- asqual__fill_2 FILLER_3_4 ();
- asqual__fill_2 FILLER_3_6 ();
+ asqual__fill_2 FILLER_3_27 ();
+ asqual__fill_2 FILLER_3_29 ();
+ asqual__fill_2 FILLER_3_31 ();
  asqual__fill_2 FILLER_4_0 ();
- asqual__fill_1 FILLER_4_12 ();
+ asqual__fill_2 FILLER_4_10 ();
  asqual__fill_2 FILLER_4_2 ();
- asqual__fill_1 FILLER_4_28 ();
+ asqual__fill_2 FILLER_4_27 ();
  asqual__fill_2 FILLER_4_30 ();
  asqual__fill_2 FILLER_4_32 ();
  asqual__fill_2 FILLER_4_34 ();
- asqual__fill_1 FILLER_4_36 ();
  asqual__fill_2 FILLER_4_4 ();
- asqual__fill_2 FILLER_4_45 ();
- asqual__fill_2 FILLER_4_47 ();
- asqual__fill_2 FILLER_4_49 ();
- asqual__fill_2 FILLER_4_51 ();
- asqual__fill_1 FILLER_4_6 ();
+ asqual__fill_2 FILLER_4_44 ();
+ asqual__fill_2 FILLER_4_46 ();
+ asqual__fill_2 FILLER_4_48 ();
+ asqual__fill_2 FILLER_4_50 ();
+ asqual__fill_2 FILLER_4_52 ();
+ asqual__fill_2 FILLER_4_54 ();
+ asqual__fill_2 FILLER_4_6 ();
+ asqual__fill_2 FILLER_4_8 ();
  asqual__fill_2 FILLER_5_0 ();
- asqual__fill_2 FILLER_5_10 ();
- asqual__fill_2 FILLER_5_12 ();
- asqual__fill_2 FILLER_5_14 ();
  asqual__fill_2 FILLER_5_2 ();
+ asqual__fill_2 FILLER_5_21 ();
+ asqual__fill_2 FILLER_5_23 ();
+ asqual__fill_2 FILLER_5_25 ();
+ asqual__fill_2 FILLER_5_27 ();
  asqual__fill_2 FILLER_5_29 ();
- asqual__fill_2 FILLER_5_4 ();
- asqual__fill_2 FILLER_5_51 ();
- asqual__fill_2 FILLER_5_6 ();
- asqual__fill_2 FILLER_5_8 ();
+ asqual__fill_1 FILLER_5_31 ();
+ asqual__fill_1 FILLER_5_4 ();
+ asqual__fill_2 FILLER_5_44 ();
+ asqual__fill_2 FILLER_5_46 ();
+ asqual__fill_2 FILLER_5_48 ();
+ asqual__fill_2 FILLER_5_50 ();
+ asqual__fill_2 FILLER_5_52 ();
+ asqual__fill_2 FILLER_5_54 ();
  asqual__fill_2 FILLER_6_0 ();
  asqual__fill_2 FILLER_6_10 ();
  asqual__fill_2 FILLER_6_12 ();
@@ -144,23 +140,52 @@ module counter (CLR,
  asqual__fill_2 FILLER_6_18 ();
  asqual__fill_2 FILLER_6_2 ();
  asqual__fill_2 FILLER_6_20 ();
- asqual__fill_1 FILLER_6_22 ();
- asqual__fill_2 FILLER_6_27 ();
+ asqual__fill_2 FILLER_6_22 ();
+ asqual__fill_2 FILLER_6_24 ();
+ asqual__fill_2 FILLER_6_26 ();
+ asqual__fill_1 FILLER_6_28 ();
  asqual__fill_2 FILLER_6_30 ();
  asqual__fill_2 FILLER_6_32 ();
  asqual__fill_2 FILLER_6_34 ();
  asqual__fill_2 FILLER_6_36 ();
- asqual__fill_2 FILLER_6_38 ();
  asqual__fill_2 FILLER_6_4 ();
- asqual__fill_2 FILLER_6_40 ();
  asqual__fill_2 FILLER_6_42 ();
  asqual__fill_2 FILLER_6_44 ();
  asqual__fill_2 FILLER_6_46 ();
  asqual__fill_2 FILLER_6_48 ();
  asqual__fill_2 FILLER_6_50 ();
- asqual__fill_1 FILLER_6_52 ();
+ asqual__fill_2 FILLER_6_52 ();
+ asqual__fill_2 FILLER_6_54 ();
  asqual__fill_2 FILLER_6_6 ();
  asqual__fill_2 FILLER_6_8 ();
+ asqual__fill_2 FILLER_7_0 ();
+ asqual__fill_2 FILLER_7_10 ();
+ asqual__fill_2 FILLER_7_12 ();
+ asqual__fill_2 FILLER_7_14 ();
+ asqual__fill_2 FILLER_7_16 ();
+ asqual__fill_2 FILLER_7_18 ();
+ asqual__fill_2 FILLER_7_2 ();
+ asqual__fill_2 FILLER_7_20 ();
+ asqual__fill_2 FILLER_7_22 ();
+ asqual__fill_2 FILLER_7_24 ();
+ asqual__fill_2 FILLER_7_26 ();
+ asqual__fill_1 FILLER_7_28 ();
+ asqual__fill_2 FILLER_7_30 ();
+ asqual__fill_2 FILLER_7_32 ();
+ asqual__fill_2 FILLER_7_34 ();
+ asqual__fill_2 FILLER_7_36 ();
+ asqual__fill_2 FILLER_7_38 ();
+ asqual__fill_2 FILLER_7_4 ();
+ asqual__fill_2 FILLER_7_40 ();
+ asqual__fill_2 FILLER_7_42 ();
+ asqual__fill_2 FILLER_7_44 ();
+ asqual__fill_2 FILLER_7_46 ();
+ asqual__fill_2 FILLER_7_48 ();
+ asqual__fill_2 FILLER_7_50 ();
+ asqual__fill_2 FILLER_7_52 ();
+ asqual__fill_2 FILLER_7_54 ();
+ asqual__fill_2 FILLER_7_6 ();
+ asqual__fill_2 FILLER_7_8 ();
  asqual__tap_1 TAP_TAPCELL_ROW_0_0 (.VGND(VGND),
     .VPWR(VPWR));
  asqual__tap_1 TAP_TAPCELL_ROW_2_1 (.VGND(VGND),
@@ -168,6 +193,8 @@ module counter (CLR,
  asqual__tap_1 TAP_TAPCELL_ROW_4_2 (.VGND(VGND),
     .VPWR(VPWR));
  asqual__tap_1 TAP_TAPCELL_ROW_6_3 (.VGND(VGND),
+    .VPWR(VPWR));
+ asqual__tap_1 TAP_TAPCELL_ROW_7_4 (.VGND(VGND),
     .VPWR(VPWR));
  asqual__and2_1 g_c (.A(s0),
     .A_N(s0_N),
@@ -189,7 +216,7 @@ module counter (CLR,
     .VPWR(VPWR),
     .Y(d1),
     .Y_N(d1_N));
- asqual__buf_1 g_enable (.A(EN),
+ asqual__buf_2 g_enable (.A(EN),
     .A_N(EN_N),
     .PC(PC4),
     .VGND(VGND),
@@ -207,7 +234,7 @@ module counter (CLR,
     .VPWR(VPWR),
     .Y(keep),
     .Y_N(keep_N));
- asqual__buf_1 g_keep1 (.A(keep),
+ asqual__buf_2 g_keep1 (.A(keep),
     .A_N(keep_N),
     .PC(PC1),
     .VGND(VGND),
@@ -236,7 +263,7 @@ module counter (CLR,
     .VPWR(VPWR),
     .Y(n0),
     .Y_N(n0_N));
- asqual__and2_1 g_n1 (.A(x1),
+ asqual__and2_2 g_n1 (.A(x1),
     .A_N(x1_N),
     .B(keep2),
     .B_N(keep2_N),
@@ -260,7 +287,7 @@ module counter (CLR,
     .VPWR(VPWR),
     .Y(s0),
     .Y_N(s0_N));
- asqual__or2_1 g_s1 (.A(n1),
+ asqual__or2_2 g_s1 (.A(n1),
     .A_N(n1_N),
     .B(tie_lo),
     .B_N(tie_hi),

@@ -32,7 +32,7 @@ runs outside sign-off for studies:
 
 | command | what it does |
 |---|---|
-| `make bench CELL=... CORNER=... BENCH_NETLISTS="..."` | the bench on any netlists that define the cell and asqual__buf_1 |
+| `make bench CELL=... CORNER=... BENCH_NETLISTS="..." [LOADS=N]` | the bench on any netlists that define the cell and asqual__buf_1, with N load chains in place of one a unit of the cell's drive |
 | `make series-order` | both orders of and2's stacks, schematic and extracted (study "Series order of and2") |
 | `make balance CELL=... TRIMS="..." [VARIANT=...]` | the output trim study (study "Output balance and trim"), at the table's variant or another; several may run at once on different trims |
 | `make spacer-cycles CELL=... CORNER=...` | three spacer cycles after a valid symbol |

@@ -31,23 +31,25 @@ would join them.
 
 | phase | gate | cell | function |
 |---|---|---|---|
-| 4 | enable | asqual__buf_1 | EN, its complement from asqual__sinv_1 |
+| 4 | enable | asqual__buf_2 | EN, its complement from asqual__sinv_1; drives x0 and c |
 | 4 | keep | asqual__buf_1 | !CLR, from asqual__sinv_1 and CLR |
 | 1 | x0 | asqual__xor2_1 | Q0 ^ EN |
 | 1 | c | asqual__and2_1 | Q0 & EN |
 | 1 | d1 | asqual__buf_1 | Q1, one stage on |
-| 1 | keep1 | asqual__buf_1 | !CLR, one stage on |
+| 1 | keep1 | asqual__buf_2 | !CLR, one stage on; drives n0 and keep2 |
 | 2 | x1 | asqual__xor2_1 | Q1 ^ (Q0 & EN) |
 | 2 | n0 | asqual__and2_1 | !CLR & (Q0 ^ EN) |
 | 2 | keep2 | asqual__buf_1 | !CLR, one stage on |
-| 3 | n1 | asqual__and2_1 | !CLR & (Q1 ^ (Q0 & EN)) |
-| 3 | m0 | asqual__buf_1 | n0, one stage on |
-| 4 | s1 | asqual__or2_1 | Q1 = n1 \| 0 |
+| 3 | n1 | asqual__and2_2 | !CLR & (Q1 ^ (Q0 & EN)); drives the X2 inputs of s1 |
+| 3 | m0 | asqual__or2_1 | n0 \| 0, one stage on |
+| 4 | s1 | asqual__or2_2 | Q1 = n1 \| 0; drives d1 and two output buffers |
 | 4 | s0 | asqual__oa3_1 | Q0 = (m0 \| 0) & 1 |
 
 The constants come from one asqual__conb_1: a constant 1 takes HI on the true rail and LO on the
 complement. Each rail of s0 and s1 drives an asqual__sbuf_1 to its output port, so that both
-rails of the last stage carry the same load. The netlist holds every logic cell of the library.
+rails of the last stage carry the same load. A gate that drives two gates, or the inputs of an X2
+gate, is X2; m0 is an or2 with a constant 0, so that both drives of or2 are in the block. The
+netlist holds every logic cell of the library.
 
 ## Timing of the phases
 
@@ -99,22 +101,23 @@ the netlist, and each fails. signoff's routed check reads the database and the G
 
 ![The routed counter](block.png)
 
-From the run on the working tree of the commit that placed and routed the counter (`make block`,
-one thread, 11 s of wall time and 10 s of processor time):
+From the run on the working tree of the commit that added the X2 cells (`make block`, one
+thread, 11 s of wall time and 10 s of processor time):
 
 | figure | value |
 |---|---|
-| die | 35.20 um by 38.92 um, 7 rows of 53 sites |
-| instances | 132: 20 logic cells, 4 taps, 108 fillers |
-| logic cells | and2_1 3, buf_1 6, or2_1 1, xor2_1 2, oa3_1 1, sinv_1 2, sbuf_1 4, conb_1 1 |
-| wire length | met1 11 um, met2 279 um, met3 209 um |
-| router violations | 0 after the first iteration |
+| die | 36.86 um by 40.58 um, 8 rows of 56 sites |
+| instances | 158: 20 logic cells, 5 taps, 133 fillers |
+| logic cells | and2_1 2, and2_2 1, buf_1 3, buf_2 2, or2_1 1, or2_2 1, xor2_1 2, oa3_1 1, sinv_1 2, sbuf_1 4, conb_1 1 |
+| wire length | met1 7 um, met2 267 um, met3 263 um, met4 8 um |
+| router violations | 8 after the first iteration, 0 after the fourth |
 
-`signoff run signoff/asqual.toml` found every drawn row cell in the block as drawn, 182 devices
+`signoff run signoff/asqual.toml` found every drawn row cell in the block as drawn, 196 devices
 matching in LVS, and no violation in Magic's or KLayout's DRC. tapcell put a tap in every second
-row; the rows in between share their n-well with the tapped row below, and every point of the core
-lies within 14.0 um of a tap cell (a check on the placed rows by a scratch script, not a
-test).
+row; the rows in between share their n-well with the tapped row below. In the run of the commit
+that first routed the counter (7 rows of 53 sites), every point of the core lay within 14.0 um of
+a tap cell (a check on the placed rows by a scratch script, not a test); we have not repeated it
+on 56 sites.
 
 ## Constraints and static timing
 
@@ -130,18 +133,18 @@ theirs, since static EN and CLR do pass through them while PC4 is high.
 `make block-timing` runs block/timing.tcl in OpenSTA on the committed netlist and Liberty files.
 It fails on a negative slack, on an unconstrained endpoint, on a path between phases that the
 pipeline never has (phase k to any but k + 1), and on a loop that no disabled arc cuts; OpenSTA's
-loop check still lists the four loops round the state, each through arcs that the constraints
-disable. From the run on the working tree of the commit that added the counter (slacks in ns):
+loop check still lists five loops round the state, each through arcs that the constraints
+disable. From the run on the working tree of the commit that added the X2 cells (slacks in ns):
 
 | paths | tt setup | tt hold | ss_hot setup | ss_hot hold |
 |---|---|---|---|---|
 | PC1 to PC2 | 34.15 | 32.71 | 34.08 | 33.66 |
-| PC2 to PC3 | 34.29 | 33.61 | 34.08 | 34.62 |
-| PC3 to PC4 | 34.29 | 34.68 | 34.18 | 34.70 |
-| PC4 to PC1 | 34.01 | 32.70 | 33.98 | 33.72 |
-| PC4 to PC4 (outputs) | 17.65 | 19.12 | 17.56 | 19.18 |
-| EN and CLR to PC4 (input buffers) | 35.15 | 72.31 | 35.14 | 72.31 |
-| EN and CLR to PC1 | 52.08 | 51.13 | 51.96 | 52.21 |
+| PC2 to PC3 | 34.27 | 33.64 | 34.03 | 34.66 |
+| PC3 to PC4 | 34.20 | 34.66 | 34.18 | 34.67 |
+| PC4 to PC1 | 34.01 | 32.62 | 33.98 | 33.63 |
+| PC4 to PC4 (outputs) | 17.65 | 19.07 | 17.56 | 19.13 |
+| EN and CLR to PC4 (input buffers) | 35.09 | 72.31 | 35.07 | 72.31 |
+| EN and CLR to PC1 | 52.11 | 51.08 | 52.01 | 52.14 |
 
 Every phase has more than 32 ns of slack both ways, because a gate's inputs are valid a quarter
 period before its PC rises and the cells' setup and hold against PC are -16 to -17 ns. The
@@ -172,17 +175,18 @@ sinusoidal power-clocks of the four-phase bench, and VPWR at 1.8 V; a bit counts
 output buffers' pair and the state gate's pair are both legal and agree. Either fails on a count
 that differs from the reference, or x where the reference has a number.
 
-From the transistor-level runs on the working tree of the commit that added the counter: the
+From the transistor-level runs on the working tree of the commit that added the X2 cells: the
 state rails that should be high stayed at or above 1.800 V at every read from period 2 on, and
-those that should be low at or below 0.1 mV. The energy per period, each source integrated with
+those that should be low at or below 0.1 mV, on both netlists. The energy per period, each source integrated with
 its sign from one PC4 peak to the next, over the nine counting periods (EN 1, CLR 0):
 
 | corner | PC1 (fJ) | PC2 (fJ) | PC3 (fJ) | PC4 (fJ) | VPWR (fJ) |
 |---|---|---|---|---|---|
-| tt | 9.50 | 8.23 | 4.20 | 3.23 | 414.3 |
-| ss_hot | 8.51 | 7.72 | 3.80 | 2.38 | 341.1 |
+| tt | 11.11 | 8.18 | 5.76 | 4.04 | 395.1 |
+| ss_hot | 9.99 | 7.57 | 5.15 | 3.14 | 332.5 |
 
-The EQUAL pipeline of 13 gates takes 25 fJ a period from its four power-clocks at tt. VPWR's 414 fJ
+The EQUAL pipeline of 13 gates takes 29 fJ a period from its four power-clocks at tt, against 25 fJ
+with X1 cells throughout (the run of the commit that added the counter). VPWR's 395 fJ
 is almost all the four output buffers': their inputs are EQUAL rails, which keep 0.6 to 0.8 V
 after the power-clock falls until the next discharge, and a static inverter with its input there
 conducts through both devices. The count is not affected, but a static stage read from an EQUAL
@@ -196,7 +200,7 @@ own capacitance is not in it.
 |---|---|---|
 | `make block-gatesim` (written netlist) | 0.5 s | 0.5 s |
 | `make block-spice` (written netlist, tt and ss_hot one after the other) | 78 s | 78 s |
-| `make block-sim` (`make block`, then both netlists in both simulations, 8 cores) | 81 s | 240 s |
+| `make block-sim` (`make block`, then both netlists in both simulations, 4 jobs, on the commit that added the X2 cells) | 102 s | 256 s |
 | `make block-timing` (tt and ss_hot) | 0.6 s | 0.6 s |
 
 ## Planted cases

@@ -56,6 +56,9 @@ The template is set once in asqual/template.tcl, which the generator reads. Leng
 | asqual__or2_1 | A \| B | 12 | 10 | 15.984 |
 | asqual__xor2_1 | A ^ B | 20 | 15 | 23.976 |
 | asqual__oa3_1 | (A1 \| A2) & B1 | 16 | 14 | 22.378 |
+| asqual__buf_2 | A | 16 | 12 | 19.181 |
+| asqual__and2_2 | A & B | 24 | 16 | 25.574 |
+| asqual__or2_2 | A \| B | 24 | 16 | 25.574 |
 | asqual__sinv_1 | Y = !A (static) | 2 | 4 | 6.394 |
 | asqual__sbuf_1 | X = A (static) | 6 | 5 | 7.992 |
 | asqual__conb_1 | HI = 1, LO = 0 (static) | 2 | 4 | 6.394 |
@@ -121,6 +124,28 @@ one drawn, and is chosen with the trim (study "Output balance and trim").
 | asqual__or2_1 | 6 | E4 beside E3 | 3 | 0 | input pins first, negotiation |
 | asqual__xor2_1 | 0 | mixed, E4 E3 E4 | 7 | 24 | pins after the nets, negotiation |
 | asqual__oa3_1 | 3 | E3 beside E4 | 5 | 8 | input pins first, the third order |
+| asqual__buf_2 | 0 | E3 beside E4 | 4 | 0 | input pins first, the third order |
+| asqual__and2_2 | 1 | E3 beside E4 | 5 | 0 | input pins first, negotiation |
+| asqual__or2_2 | 2 | E3 beside E4 | 5 | 0 | input pins first, the first order |
+
+### Drives
+
+An X2 cell is its X1 network taken twice in parallel: each device of W = 0.84 becomes two fingers
+of 0.42, named NAMEf1 and NAMEf2 in the schematic as in the layout, and each copy of a stack keeps
+its own inner node (e3_1f1 and e3_1f2), so the fingers of a stack need no wire between them and
+LVS compares them one to one. Each finger of E1 stands over its own finger of E3 (and E2 over E4)
+with its stack turned upside down, so the series order rule holds finger by finger. The template's
+rows stay as they are and the cell grows in width.
+Each latch device is two fingers side by side that share their middle contact, with the pfet's
+fingers over the nfet's; either the output or the supply may take the middle. Where two fingers of
+one device stand in neighbouring gate columns, a poly bar joins their pads and one contact serves
+both, so an input of an X2 cell is one net on one pin, as in X1. The placement search treats the
+copies as interchangeable and counts a placement once whatever copy stands where. In and2_2 and
+or2_2 a stack's two copies stand end to end with their outer device split round them, for example
+VGND A e3_1f1 B Y_N B e3_1f2 A VGND, so that the stack's inner nodes take no contact.
+
+Each X2 cell has its own trim and variant from the balance study, run on the bench with two load
+chains. X1 layouts come out byte for byte the same as before the fingers.
 
 ## Timing and power models
 
@@ -151,10 +176,23 @@ fall_power the energy handed back while it falls, so their sum is the dissipatio
 Setup and hold are measured over two periods of PC. In the first, the pair under test carries the
 opposite value, whose stranded charge favours the wrong answer. In the second, one rail arrives
 with a 5 ns edge at an offset from PC's rising 50 % point (setup), or arrives early and returns to
-the spacer at an offset (hold), in steps of 1 ns, and the latch is judged at PC's peak (the high
-output above 90 % and the low one below 10 % of the supply). Where the cell's own asymmetry gets
-one rail right with no input at all, that rail's sweep never fails, and the pair's limit comes from
-its other rail. A negative setup means that the input may arrive after PC's 50 % point.
+the spacer at an offset (hold), and the latch is judged at PC's peak (the high output above 90 %
+and the low one below 10 % of the supply). Each state of a pair has its own instance for either
+sweep, each with its own edge, and one ngspice session a cell and corner searches them all at once
+to 1 ns in 8 transients: the safe end (setup -20 ns, hold 10 ns), the far end of the setup sweep
+(18 ns), then a bisection between the last offset that passed and the first that failed. A sweep
+that fails at its safe end stops the run, and a setup sweep that passes at its far end never fails.
+
+A hold rail that returns before PC's minimum (-18.46 ns) passes again, because it arrived in the
+first period's fall and the latch keeps what it took then; the Verilog model gives x for an
+evaluation from spacer inputs, so we count such a rail as not held. The hold search therefore ends
+at -19 ns, which counts as a failure, and a rail that passes down to -18 ns has its limit there.
+Where the cell's own asymmetry gets one rail right with no input at all, the pair's limit comes
+from its other rail. A negative setup means that the input may arrive after PC's 50 % point. On
+the 1 ns readings of the sweep that this search replaced (commit db79d55), the search reads the
+same limits for every cell and corner, and the Liberty files came out byte for byte the same.
+Bisection assumes one boundary in the range: a failure window that lies wholly between two offsets
+the search reads is missed, and tests/char.test keeps a case that shows it.
 
 The Verilog model gives 0 on both outputs while PC is low, follows the function with PC high and
 legal inputs, holds while the inputs return to the spacer, and gives x for an evaluation that
@@ -201,7 +239,9 @@ zero is written as zero.
 
 ### Characterised figures
 
-From `make models` on the working tree of the commit that gave the cells their met2 pins. Delays
+From `make models` on the working tree of the commit that gave the cells their met2 pins, and for
+the X2 cells on that of the commit that added them, whose Liberty files hold the X1 cells byte for
+byte as before. Delays
 are at a PC transition of 21.8 ns and a load of 3 fF; capacitances are Liberty's pin capacitance;
 energy per cycle is rise_power plus fall_power at 21.8 ns with no load; setup and hold are those
 of pin A (A1 for oa3). xor2's inputs each gate four nfets, the others' two. Against the cells
@@ -219,6 +259,12 @@ drawn before the met2 pins, the pins add 0.17 to 0.57 fF to pin A and 0.09 to 0.
 | asqual__xor2_1 | ss_hot | 475 / 498 | 438 / 456 | 3.349 | 10.827 | 0.511 | -16 / -15 | 1026.6 |
 | asqual__oa3_1 | tt | 401 / 432 | 431 / 498 | 1.811 | 9.315 | 0.348 | -16 / -18 | 65.8 |
 | asqual__oa3_1 | ss_hot | 414 / 427 | 447 / 504 | 1.795 | 9.692 | 0.407 | -16 / -17 | 1009.3 |
+| asqual__buf_2 | tt | 141 / 152 | 140 / 151 | 3.104 | 9.949 | 0.322 | -17 / -17 | 91.5 |
+| asqual__buf_2 | ss_hot | 161 / 168 | 160 / 167 | 3.070 | 10.270 | 0.365 | -17 / -17 | 1840.7 |
+| asqual__and2_2 | tt | 248 / 260 | 177 / 198 | 3.579 | 12.586 | 0.427 | -17 / -16 | 111.9 |
+| asqual__and2_2 | ss_hot | 252 / 253 | 204 / 220 | 3.547 | 13.052 | 0.489 | -16 / -16 | 1884.7 |
+| asqual__or2_2 | tt | 174 / 193 | 251 / 264 | 2.947 | 12.553 | 0.423 | -17 / -16 | 111.9 |
+| asqual__or2_2 | ss_hot | 200 / 215 | 255 / 256 | 2.913 | 13.019 | 0.484 | -16 / -16 | 1884.7 |
 
 In the four-phase pipeline a gate's inputs become valid a quarter period (18.4 ns) before its
 PC's rising 50 % point and leave a quarter period after it, so both constraints hold with more
@@ -284,7 +330,7 @@ nothing of it to simulate.
 
 | figure that signoff does not simulate | own check |
 |---|---|
-| setup and hold | the spacer sweep; tests/char.test checks the limit search just past each end, in both orders and on failed sweeps |
+| setup and hold | the spacer search; tests/char.test checks it just past each end of both sweeps, in both orders, on failed sweeps and on missing or garbled readings, against the full 1 ns sweep on every boundary, and in one ngspice run on a stand-in cell |
 | energy | tests/char.test runs the energy integrator on 20 kohm and 50 fF driven by the power-clock and compares one period with pi omega R C^2 Va^2 / (1 + (omega R C)^2) within 1 % |
 | pin capacitance (also simulated by signoff) | tests/models.test charges A of the extracted buf_1 from a step through 10 kohm and compares the charge with the Liberty file's capacitance (1.94 fF) within 5 % |
 | static energy (also simulated by signoff) | tests/static_char.test integrates VPWR's charge into sinv_1 over each edge of A at 21.8 ns and 30 fF and compares it, less half of C V^2 and the leakage, with rise_power and fall_power of the tt Liberty file within 0.1 fJ (77.00 and -24.86 fJ, 0.0003 fJ apart) |
@@ -321,8 +367,9 @@ every cell. The row still catches a rail that was not discharged, whose residue 
 ### Specification rows
 
 From `signoff run signoff/asqual.toml` on the working tree of the commit that gave the cells their
-met2 pins, whose trims and variants were chosen again in the study "Output balance and trim".
-All five cells pass every row at both corners.
+met2 pins, whose trims and variants were chosen again in the study "Output balance and trim";
+the X2 rows from the run on the working tree of the commit that added them, on the bench with two
+load chains. All eight cells pass every row at both corners.
 
 | cell | corner | energy (fJ) | NED | NSD | high (V) | low (mV) | spacer (V) | errors |
 |---|---|---|---|---|---|---|---|---|
@@ -336,6 +383,12 @@ All five cells pass every row at both corners.
 | asqual__xor2_1 | ss_hot | 4.362 | 0.211 | 0.0732 | 1.800 | -0.064 | 0.1762 | 0 |
 | asqual__oa3_1 | tt | 3.380 | 0.228 | 0.0682 | 1.800 | 0.003 | 0.1794 | 0 |
 | asqual__oa3_1 | ss_hot | 3.214 | 0.256 | 0.0776 | 1.800 | 0.004 | 0.1789 | 0 |
+| asqual__buf_2 | tt | 2.267 | 0.138 | 0.0537 | 1.800 | 0.012 | 0.1793 | 0 |
+| asqual__buf_2 | ss_hot | 1.882 | 0.163 | 0.0645 | 1.800 | 0.016 | 0.1788 | 0 |
+| asqual__and2_2 | tt | 3.698 | 0.199 | 0.0597 | 1.800 | 0.002 | 0.1796 | 0 |
+| asqual__and2_2 | ss_hot | 3.329 | 0.238 | 0.0722 | 1.800 | 0.000 | 0.1793 | 0 |
+| asqual__or2_2 | tt | 3.946 | 0.198 | 0.0600 | 1.800 | 0.003 | 0.1796 | 0 |
+| asqual__or2_2 | ss_hot | 3.585 | 0.214 | 0.0693 | 1.800 | 0.001 | 0.1794 | 0 |
 
 The low rail sits within 0.1 mV of ground at every peak, far inside the specification's 0.18 V,
 because the rail of E3 or E4 that holds it conducts to VGND through the whole evaluation.
@@ -343,6 +396,34 @@ because the rail of E3 or E4 that holds it conducts to VGND through the whole ev
 Every cell meets NED only with its variant and output trim (study "Output balance and trim"), and
 oa3 only on a placement whose inner nodes are short; its NED at ss_hot is 0.044 under the
 specification's 0.30. The study "Series order of and2" compares the two orders of its stacks.
+
+### X1 against X2
+
+At equal load, two load chains on the four-phase bench for both drives (`make bench CELL=...
+LOADS=2` for X1, the specification rows for X2), and the delays from PC of the Liberty files at a
+PC transition of 21.8 ns, on the working tree of the commit that added the X2 cells:
+
+| cell | energy tt / ss_hot (fJ) | NED tt / ss_hot | PC to Y rise / fall at 3 fF, tt (ps) | at 10 fF, tt (ps) |
+|---|---|---|---|---|
+| asqual__buf_1 | 0.835 / 0.563 | 0.249 / 0.343 | 199 / 220 | 383 / 444 |
+| asqual__buf_2 | 2.267 / 1.882 | 0.138 / 0.163 | 141 / 152 | 237 / 267 |
+| asqual__and2_1 | 1.708 / 1.449 | 0.253 / 0.319 | 335 / 353 | 607 / 648 |
+| asqual__and2_2 | 3.698 / 3.329 | 0.199 / 0.238 | 248 / 260 | 393 / 417 |
+| asqual__or2_1 | 1.841 / 1.581 | 0.339 / 0.381 | 233 / 265 | 415 / 489 |
+| asqual__or2_2 | 3.946 / 3.585 | 0.198 / 0.214 | 174 / 193 | 269 / 309 |
+
+With one load chain (`make bench ... LOADS=1`) the X2 cells took 2.803 / 2.490 fJ (buf_2), 4.268 /
+3.969 fJ (and2_2) and 4.420 / 4.130 fJ (or2_2), at NED 0.051 / 0.056, 0.170 / 0.198 and 0.145 /
+0.171. An X2 cell costs 2.1 to 2.7 times the energy of its X1 cell at the same load at tt (2.3 to
+3.3 at ss_hot) and, with its
+outputs' own capacitance doubled, keeps the load's share of the imbalance smaller: X1 cells
+trimmed for one chain miss the specification's NED at ss_hot (0.30) with two, and none of the X2
+cells does. X2 halves the delay's growth with load, to 60 to 65 % of X1's delay at 10 fF.
+
+A second load chain lowers the energy an X1 cell takes from PC1 (buf_1: 1.330 fJ with one chain,
+0.835 fJ with two, at tt), and a second X2 chain lowers it for X2 as well; we have not separated
+the cause on the bench. The load buffers' gates on Y and Y_N couple to PC2, which rises while the
+cell holds, so part of the charge on the outputs can come from PC2 rather than PC1.
 
 ### Energy beside the kit's nand2
 
@@ -361,22 +442,41 @@ The static gate's energy per cycle swings from -3.7 to 15.3 fJ with the transiti
 EQUAL and2's stays between 2.03 and 2.42 fJ at tt (1.81 and 2.22 fJ at ss_hot). The nand2 run
 drove it from asqual__buf_1 as drawn before the met2 pins, whose A pin took 0.35 fF less.
 
-## CI wall time
+## CI time
 
-Measured on a clean clone of commit fa747f0 on this machine (8 cores, `nproc`), each step run on
-its own with make's default of one job a core. A clean `make` of the same tree took 8 min 15 s of
-processor time, most of it in the spacer sweeps, which puts two cores at about 4 minutes (an
-estimate, not a run).
+The first release must run .ci/run in 80 processor-minutes, 40 minutes on the two cores of a CI
+machine (design review, finding 16). We time each step of the test command as its own make target,
+in processor time (user plus system, what the budget counts) and in wall time, on this machine (8
+cores, `nproc`), on clean clones of commit db79d55 with an empty HOME, each step as `make -j3
+TARGET` one after another under `/usr/bin/time`. Before is the commit as it was, with the 1 ns
+setup and hold sweep; after is the same clone with the bisection search of the spacer session.
+Times are in seconds.
 
-| step | seconds |
-|---|---|
-| schematics, layouts, LEF and netlists (`make drawn`) | 1.4 |
-| extraction, characterisation, Liberty and Verilog (`make models`) | 112.4 |
-| unit tests (`make unit`) | 16.1 |
-| `signoff run signoff/asqual.toml` | 15.7 |
-| whole .ci/run | 109.6 |
+| step | make target | processor before | processor after | wall before | wall after |
+|---|---|---|---|---|---|
+| schematics, layouts and LEF | `make drawn` | 195.4 | 109.8 | 116.6 | 64.5 |
+| xschem netlists | `make netlists` | 1.3 | 1.1 | 1.0 | 0.6 |
+| extraction by signoff | `make extracted` | 26.8 | 28.2 | 10.9 | 10.4 |
+| clock sessions, 10 | the clock values.tcl targets | 271.2 | 329.3 | 108.0 | 132.9 |
+| data sessions, 10 | the data values.tcl targets | 193.3 | 230.8 | 77.0 | 94.0 |
+| power sessions, 10 | the power values.tcl targets | 247.6 | 212.9 | 99.5 | 90.5 |
+| spacer sessions (setup and hold), 10 | the spacer values.tcl targets | 1044.2 | 313.9 | 451.2 | 132.4 |
+| static switching sessions, 4 | the switching values.tcl targets | 54.4 | 53.6 | 27.3 | 25.7 |
+| static leakage sessions, 6 | the leakage values.tcl targets | 54.4 | 48.1 | 19.6 | 19.5 |
+| reduction, Liberty and Verilog | `make characterised models` | 5.9 | 5.7 | 3.0 | 2.8 |
+| unit tests | `make unit` | 248.6 | 233.3 | 248.8 | 233.5 |
+| stress block | `make stress` | 52.5 | 38.4 | 52.5 | 38.5 |
+| the counter placed and routed | `make block` | 9.1 | 7.7 | 9.1 | 7.7 |
+| the counter's simulations | `make block-sim` | 224.3 | 189.2 | 106.4 | 84.3 |
+| the counter's static timing | `make block-timing` | 0.8 | 0.6 | 0.8 | 0.6 |
+| the views that signoff needs | `make views block` | 10.4 | 8.2 | 10.3 | 8.1 |
+| sign-off | `signoff run signoff/asqual.toml` | 637.0 | 531.7 | 232.8 | 176.9 |
+| summed | | 3277.2 (54.6 min) | 2342.4 (39.0 min) | 1574.8 (26.2 min) | 1123.0 (18.7 min) |
 
-With five EQUAL cells, the whole .ci/run on a clean clone of commit 046ae54 with an empty HOME
-took 450 s on the same 8 cores (7 min 30 s of wall time, 37 min 17 s of processor time, from
-`time`); its steps were not timed apart. Scaled by processor time, two cores would take about
-20 minutes (an estimate, not a run), within the hour that CI allows.
+Other jobs shared the machine (load average 4 to 16), so a step's processor time moved by up to
+45 % between runs of the same code: `make drawn` took 195.4 s and then 109.8 s. Only the spacer
+row moved by more. Run once more on each clone, the spacer sessions took 921.9 s before and
+302.3 s after, so the search saves 10 to 12 processor-minutes; a session now spends about 8 s of
+its time loading the kit's models. Each step being its own make call, the counter's route ran
+again inside `make block-sim` and `make views block`; one `make test` routes it once.
+

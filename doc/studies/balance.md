@@ -76,3 +76,39 @@ and 0.283 at ss_hot. On the plateau of oa3 NED was no longer set by the outputs:
 bench on the schematic netlists, with no wiring at all (`make bench CELL=asqual__oa3_1
 BENCH_NETLISTS="build/netlist/asqual__oa3_1.spice build/netlist/asqual__buf_1.spice"`), already
 gives 0.269 at tt.
+
+## X2 cells
+
+The X2 cells were searched the same way on the working tree of the commit that added them, with
+`make balance` on their final placements and two load chains on the bench, as in their
+specification rows; the drivers are the table's asqual__buf_1. Each run is one process with both
+corners.
+
+| cell | variant | trim | NED tt | NSD tt | energy tt (fJ) | NED ss_hot | NSD ss_hot | energy ss_hot (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| asqual__buf_2 | 0 | -16 | 0.139 | 0.0536 | 2.275 | 0.164 | 0.0641 | 1.889 |
+| asqual__buf_2 | 0 | -12 (table) | 0.138 | 0.0537 | 2.267 | 0.163 | 0.0645 | 1.882 |
+| asqual__buf_2 | 0 | -8 | 0.140 | 0.0640 | 2.253 | 0.169 | 0.0784 | 1.869 |
+| asqual__buf_2 | 0 | 0 | 0.414 | 0.190 | 2.193 | 0.486 | 0.235 | 1.819 |
+| asqual__and2_2 | 1 | 8 | 0.211 | 0.0625 | 3.661 | 0.248 | 0.0749 | 3.294 |
+| asqual__and2_2 | 1 | 14 | 0.208 | 0.0616 | 3.673 | 0.245 | 0.0739 | 3.305 |
+| asqual__and2_2 | 1 | 20 (table) | 0.199 | 0.0597 | 3.698 | 0.238 | 0.0722 | 3.329 |
+| asqual__or2_2 | 2 | 4 | 0.211 | 0.0631 | 3.912 | 0.228 | 0.0723 | 3.555 |
+| asqual__or2_2 | 2 | 8 (table) | 0.198 | 0.0600 | 3.946 | 0.214 | 0.0693 | 3.585 |
+| asqual__or2_2 | 2 | 12 | 0.193 | 0.0601 | 3.990 | 0.220 | 0.0694 | 3.624 |
+
+buf_2 was tried from 16 to -20. Some trims are not drawn: and2_2's Y takes 7 nodes at most on
+variant 0 and its Y_N 15, and or2_2's Y takes 7 on variant 0 and its Y_N 15 on variant 2. The variants, as least NED at ss_hot (trim):
+
+| cell | variant: NED at ss_hot (trim) |
+|---|---|
+| asqual__buf_2 | 0: 0.163 (-12), 1: 0.525 (-12), 2: 0.654 (-12) |
+| asqual__and2_2 | 0: 0.471 (8), 1: 0.238 (20), 2: 0.697 (8), 3: 0.568 (8), 4: 0.432 (14), 5: 0.239 (14) |
+| asqual__or2_2 | 0: 0.370 (0), 1: 0.482 (-6), 2: 0.214 (8), 3: 0.299 (0), 4: 0.321 (-6), 5: 0.479 (-6), 6: 0.233 (6), 7: 0.299 (0), 8: 0.371 (0) |
+
+The first X2 placements, before the search counted a placement once whatever finger copy stands
+where, had every variant of a cell drawn alike, since the routed placements passed over differed
+only in the copies' names; buf_2 then reached 0.274 at ss_hot at best (trim -32, 14 sites), and
+or2_2 no better than 0.314 (trim -24, 18 sites). The same buf_1 with two load chains in place of
+one gave NED 0.249 at tt against 0.073, so a load's share of the imbalance grows with the load
+and a cell's trim holds for the load it was benched with (specification, "Drives").

@@ -71,16 +71,23 @@ checks for every pin it places (landing in asqual/layout.tcl) and again on the f
 ## Result
 
 The runs are on the cells of the chosen style as the table draws them, the first two on the
-working tree of the commit that drew them and the third on that of the commit that added the
-static cells, each on one thread with other jobs on the machine's other cores.
+working tree of the commit that drew them, the third on that of the commit that added the static
+cells and the last on commit db79d55, whose cells are the same, each on one thread with other jobs
+on the machine's other cores.
 
 | run | logic instances | rows of 233 sites | iterations to 0 violations | wall | processor |
 |---|---|---|---|---|---|
 | one copy, EQUAL cells | 33 | 2 | 4 | 25 s | 24 s |
 | three copies, EQUAL cells | 99 | 6 | 13 | 9 min 21 s | 9 min 11 s |
 | one copy with the static cells (`make stress`) | 79 | 4 | 4 | 42 s | 41 s |
+| three copies with the static cells | 237 | 11 | not reached: 1142 after 20 | 84 min 11 s | 79 min 19 s |
 
-The report of the three copies is committed as doc/studies/stress_report.txt. The tests in
+The report of the three copies of the EQUAL cells is committed as doc/studies/stress_report.txt.
+With the static cells, three copies did not route: of the 1142 violations left after 20
+iterations, 835 are shorts (604 on met2, 169 on met1) and 303 spacing errors, and 782 lie away
+from any cell's pin, so the router ran out of met2 and met3 in full rows rather than failing to
+reach a pin; the 360 at pins are spread over every logic cell, most at oa3_1 (115) and or2_1
+(79). We have not taken that block further: the counter, at 40 % utilization, routes clean. The tests in
 tests/block.test run a smaller block of buf_1 and and2_1 through the same flow twice (the same
 DEF and report both times), once without a placement (tapcell, global and detailed placement and
 fillers), and once with the LEF of and2_1 patched so that pin B lies wholly under the cell's met1
