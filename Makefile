@@ -141,11 +141,26 @@ test: unit stress block block-sim block-timing signoff
 unit: build/extracted/asqual__buf_1.spice build/extracted/asqual__sinv_1.spice netlists
 	tclsh tests/all.tcl
 
-# Pin access: the stress block through OpenROAD's detailed router, one copy of every pair of
-# EQUAL cells; any violation fails (study "Pin access").
-stress: $(foreach cell,$(CELLS),lef/$(cell).lef) lef/$(SITE).lef
-	tclsh block/stress_run.tcl build/stress -copies 1
-	@grep -qx '0 violations' build/stress/violations.txt || { cat build/stress/violations.txt; exit 1; }
+# Pin access: stress blocks through OpenROAD's detailed router, each one copy of every ordered
+# pair of its cells, so that together they abut every pair of logic cells; any violation fails
+# (study "Pin access"). One block of them all is too crowded to route.
+DRIVE1 := $(filter %_1,$(EQUAL))
+DRIVE2 := $(filter-out %_1,$(EQUAL))
+STRESS_SETS := drive1 drive2 mixed_a mixed_b
+STRESS_CELLS_drive1 := $(DRIVE1) $(STATIC)
+STRESS_CELLS_drive2 := $(DRIVE2) $(STATIC)
+STRESS_CELLS_mixed_a := $(DRIVE2) $(wordlist 1,2,$(DRIVE1))
+STRESS_CELLS_mixed_b := $(DRIVE2) $(wordlist 3,$(words $(DRIVE1)),$(DRIVE1))
+
+stress: $(foreach set,$(STRESS_SETS),stress-$(set))
+
+define stress_block
+stress-$(1): $(foreach cell,$(CELLS),lef/$(cell).lef) lef/$(SITE).lef
+	tclsh block/stress_run.tcl build/stress/$(1) -copies 1 -cells "$(STRESS_CELLS_$(1))"
+	@grep -qx '0 violations' build/stress/$(1)/violations.txt || { cat build/stress/$(1)/violations.txt; exit 1; }
+.PHONY: stress-$(1)
+endef
+$(foreach set,$(STRESS_SETS),$(eval $(call stress_block,$(set))))
 
 # The counter: placed and routed by OpenROAD and written to GDS (make block), simulated at gate
 # level in Icarus Verilog with the cells' models and at transistor level in ngspice on the

@@ -19,7 +19,7 @@ asqual specification in doc/ holds the row template, the models and the figures 
 | command | what it does |
 |---|---|
 | `make` | builds every view under build/views (schematics, layouts, LEF, the extraction that signoff writes, the characterisation, Liberty and Verilog) and copies the ones that changed into xschem/, mag/, lef/, lib/ and verilog/ |
-| `make stress` | routes the stress block (every pair of EQUAL cells side by side, each pin on its own net) with OpenROAD and fails on any router violation (study "Pin access") |
+| `make stress` | routes four stress blocks that together put every ordered pair of logic cells side by side, each pin on its own net, with OpenROAD, and fails on any router violation (study "Pin access") |
 | `make block` | places and routes the counter (doc "The counter") with block/flow.tcl in OpenROAD, writes its GDS with Magic and checks the routed netlist against the written one |
 | `make block-sim` | the counter in Icarus Verilog with the cells' models and in ngspice on the extracted cells at tt and ss_hot, each on the written and the routed netlist; fails on a wrong count |
 | `make block-timing` | the counter's static timing in OpenSTA at tt and ss_hot; fails on a negative slack, an unconstrained endpoint or a path between phases that are not neighbours |

@@ -25,8 +25,20 @@ on any violation. The study runs it with three copies, `tclsh block/stress_run.t
 -copies 3 -allow_congestion 1`. The static cells joined the block when they were drawn, with the
 same pins, so that every ordered pair of the eight logic cells abuts; their single inputs are
 driven by one rail of a neighbour. Its rows are full, and the global router's estimate overflows
-met3 there (128 % of its tracks in the chosen style), so that run lets global routing finish and takes the
-detailed router's count as the figure.
+met3 there (128 % of its tracks in the chosen style), so that run lets global routing finish and
+takes the detailed router's count as the figure.
+
+With the X2 cells there are eleven logic cells, and one block of all their pairs (175 logic
+instances) no longer routes: in the CI run of the commit that added them it was down to 7
+violations after its seventh iteration and still there two iterations later, some 15 minutes in;
+stopped after five iterations on its own, it left 98, of which 69 lay away from any pin, 52 of
+them met2 shorts between PC and output nets crossing in the middle of the rows. A block of the
+eight EQUAL cells alone stops in global routing on congestion. So `make stress` runs four
+blocks, each one copy of its cells' de Bruijn order, that together abut every ordered pair of the
+eleven: the X1 EQUAL cells with the static cells (the block above), the X2 cells with the static
+cells, and the X2 cells with buf_1 and and2_1 and with or2_1, xor2_1 and oa3_1. Each routes with
+no violation (50 s of wall time and 2 min 9 s of processor time for the four, 4 jobs, on the
+working tree of the commit after the one that added the X2 cells).
 
 ## Styles tried
 
