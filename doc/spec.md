@@ -244,8 +244,9 @@ the X2 cells on that of the commit that added them, whose Liberty files hold the
 byte as before. Delays
 are at a PC transition of 21.8 ns and a load of 3 fF; capacitances are Liberty's pin capacitance;
 energy per cycle is rise_power plus fall_power at 21.8 ns with no load; setup and hold are those
-of pin A (A1 for oa3). xor2's inputs each gate four nfets, the others' two. Against the cells
-drawn before the met2 pins, the pins add 0.17 to 0.57 fF to pin A and 0.09 to 0.54 fF to PC.
+of pin A (A1 for oa3). The inputs of xor2 and of the X2 cells each gate four nfets, the others'
+two. Against the cells drawn before the met2 pins, the pins add 0.17 to 0.57 fF to pin A and 0.09
+to 0.54 fF to PC.
 
 | cell | corner | PC to Y rise / fall (ps) | PC to Y_N rise / fall (ps) | A (fF) | PC (fF) | energy per cycle (fJ) | setup / hold of A (ns) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
@@ -479,4 +480,14 @@ row moved by more. Run once more on each clone, the spacer sessions took 921.9 s
 302.3 s after, so the search saves 10 to 12 processor-minutes; a session now spends about 8 s of
 its time loading the kit's models. Each step being its own make call, the counter's route ran
 again inside `make block-sim` and `make views block`; one `make test` routes it once.
+
+The whole .ci/run, on clean clones with an empty HOME on the same 8 cores, from `time`:
+
+| commit | cells | wall | processor |
+|---|---|---|---|
+| db79d55 (1 ns sweep; other jobs on the machine) | 5 EQUAL, 3 static, tap and fills | 15 min 19 s | 63.6 min |
+| d072975 (bisection, X2 cells, four stress blocks) | 8 EQUAL, 3 static, tap and fills | 11 min 3 s | 62.0 min |
+
+The bisection saved about what the three X2 cells cost, and the test command stays within the 80
+processor-minutes; on two cores it comes to 31 minutes at least (an estimate, not a run).
 
