@@ -89,15 +89,20 @@ proc ::asqual::network::parse_unary {} {
     }
 }
 
+# Fingers no wider than finger that a device of width takes (both in um)
+proc ::asqual::network::finger_count {width finger} {
+    set width [expr {round($width * 1000)}]
+    set finger [expr {round($finger * 1000)}]
+    return [expr {($width + $finger - 1) / $finger}]
+}
+
 # A cell whose devices are wider than the row's finger (um) takes its whole network that many
 # times over, fingers of finger width in parallel, named NAMEf1, NAMEf2 and so on, each copy with
 # its own stack nodes; a cell within one finger keeps its names. Every device takes the same count.
 proc ::asqual::network::fingers {devices finger} {
-    set finger [expr {round($finger * 1000)}]
     set counts {}
     foreach device $devices {
-        set width [expr {round([dict get $device w] * 1000)}]
-        dict set counts [expr {($width + $finger - 1) / $finger}] $width
+        dict set counts [finger_count [dict get $device w] $finger] 1
     }
     if {[dict size $counts] > 1} {
         error "devices of one cell split into different finger counts: [join [lsort -integer [dict keys $counts]] {, }]"

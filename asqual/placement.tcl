@@ -58,9 +58,10 @@ proc ::asqual::layout::flip {device} {
 }
 
 # Columns of the lower row: {gates {column device ...} contacts {column net ...} strips {{first last} ...}}.
-# The latch nfets stand at both ends, each a segment of its fingers. Where a latch and its neighbouring network meet on one net,
-# the diffusion runs on through an empty gate column (a bridge), which keeps the latch poly clear of
-# the upper row; elsewhere two devices on one net share their contact.
+# The latch nfets stand at both ends, each a segment of its fingers. Where a latch and its
+# neighbouring network meet on one net, the diffusion runs on through an empty gate column (a
+# bridge), which keeps the latch poly clear of the upper row; elsewhere two devices on one net
+# share their contact.
 proc ::asqual::layout::columns {left segments right} {
     set gates {}
     set contacts {}

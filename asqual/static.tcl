@@ -68,7 +68,7 @@ proc ::asqual::static::stages {function} {
 # Devices of a stage from an input to an output, each width split into equal fingers no wider
 # than finger (um).
 proc ::asqual::static::fingers {name model gate drain source body width length finger} {
-    set count [expr {int(ceil($width / $finger - 1e-9))}]
+    set count [::asqual::network::finger_count $width $finger]
     set each [expr {$width / $count}]
     set devices {}
     for {set index 1} {$index <= $count} {incr index} {

@@ -95,6 +95,9 @@ proc ::asqual::bench::bit_source {name bits} {
 # with loads chains of load buffers on its outputs. The returned dict holds lines, measures
 # ({key command ...}) and the expected symbol of each measured cycle.
 proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotation 0} {loads 1}} {
+    if {![string is integer -strict $loads] || $loads < 1} {
+        error "the bench needs a whole number of load chains from 1, not '$loads'"
+    }
     variable lead_cycles
     variable spacer_share
     set inputs [::asqual::network::inputs [::asqual::network::expression $function]]
@@ -118,9 +121,6 @@ proc ::asqual::bench::deck {cell function style ports buffer buffer_ports {rotat
         dict set nodes ${name}_N dn$name
     }
     lappend lines [::asqual::char::instance test $cell $ports $nodes]
-    if {![string is integer -strict $loads] || $loads < 1} {
-        error "the bench needs a whole number of load chains from 1, not '$loads'"
-    }
     # The first chain keeps the names of a drive 1 bench.
     for {set chain 1} {$chain <= $loads} {incr chain} {
         set suffix [expr {$chain == 1 ? "" : "_$chain"}]

@@ -543,4 +543,27 @@ test block-run-failed "a flow that cannot run makes the driver fail" -setup {
 
 removeDirectory block
 removeFile placed_design.def
+# The counter's figures from the flow's log
+source [file join $root block route.tcl]
+
+test block-wire-lengths "the wire length of every layer is read" -body {
+    ::asqual::route::wire_lengths "Total wire length = 18 um.\nTotal wire length on LAYER li1 = 0 um.\nTotal wire length on LAYER met2 = 12 um.\nTotal wire length on LAYER met1 = 6 um.\n"
+} -result {li1 0 met2 12 met1 6}
+
+test block-wire-lengths-missing "a log without wire lengths fails" -body {
+    ::asqual::route::wire_lengths "Total wire length = 18 um.\n"
+} -returnCodes error -result "the router's log gives no wire length"
+
+test block-wire-lengths-garbled "a wire length that can't be read fails" -body {
+    ::asqual::route::wire_lengths "Total wire length on LAYER met1 = 6 um.\nTotal wire length on LAYER met2 = twelve um.\n"
+} -returnCodes error -match glob -result "*can't be read: Total wire length on LAYER met2 = twelve um."
+
+test block-die "the die is read from the floorplan's line" -body {
+    ::asqual::route::die_size "\[INFO IFP-0100\] Die BBox:  (  0.000  0.000 ) ( 36.860 40.580 ) um\n"
+} -result {36.86 40.58}
+
+test block-die-missing "a log without the die fails" -body {
+    ::asqual::route::die_size "\[INFO IFP-0100\] Die BBox:  (  0.000  0.000 ) ( 36.860 ) um\n"
+} -returnCodes error -result "the flow's log gives no die area"
+
 cleanupTests

@@ -90,6 +90,11 @@ proc fingered {function nfet pfet} {
     ::asqual::network::fingers [::asqual::network::build $function equal $nfet $pfet 0.15] 0.42
 }
 
+test network-finger-count "a width at a finger takes one, just past it two" -body {
+    list [::asqual::network::finger_count 0.42 0.42] [::asqual::network::finger_count 0.425 0.42] \
+        [::asqual::network::finger_count 0.84 0.42]
+} -result {1 2 2}
+
 test network-fingers-one "devices within one finger keep their names" -body {
     lmap device [fingered {A & B} 0.42 0.42] {dict get $device name}
 } -result {E1_1 E1_2 E2_1 E2_2 E3_1 E3_2 E4_1 E4_2 P1 P2 N1 N2}
