@@ -111,7 +111,7 @@ CORNER ?= tt
 BENCH_NETLISTS ?= build/extracted/$(CELL).spice build/extracted/asqual__buf_1.spice
 STUDY := build/study
 
-.PHONY: bench spacer-cycles kit-nand2 series-order balance
+.PHONY: bench spacer-cycles kit-nand2 series-order balance compare
 
 LOADS ?=
 bench: $(BENCH_NETLISTS)
@@ -129,6 +129,12 @@ kit-nand2: build/extracted/sky130_fd_sc_hd__nand2_1.spice build/extracted/asqual
 
 series-order: netlists build/extracted/asqual__buf_1.spice
 	tclsh bench/order.tcl
+
+# The cells side by side from the specification benches of the last `signoff run`, with the
+# committed Liberty files (study "WCS-QuAL against EQUAL").
+COMPARE ?= asqual__and2_1 asqual__wcsand2_1
+compare: netlists
+	tclsh bench/compare.tcl build/signoff/asqual $(COMPARE)
 
 TRIMS ?= -2 0 2 4 6
 VARIANT ?=

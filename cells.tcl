@@ -15,6 +15,7 @@ row  oa3   equal  {(A1 | A2) & B1}  1  0.42  0.42    0.15    12    3
 row  buf   equal  {A}        2      0.84    0.84    0.15    -12   0
 row  and2  equal  {A & B}    2      0.84    0.84    0.15    20    1
 row  or2   equal  {A | B}    2      0.84    0.84    0.15    8     2
+row  wcsand2 wcs  {A & B}    1      0.42    0.42    0.15    8     4
 row  sinv  static {Y = !A}   1      {0.42}  {0.42}  0.15    -     -
 row  sbuf  static {X = A}    1      {0.42 0.84}  {0.42 0.84}  0.15  -  -
 row  conb  static {HI = 1, LO = 0}  1  {0.42}  {0.42}  0.15  -  -

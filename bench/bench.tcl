@@ -223,3 +223,32 @@ proc ::asqual::bench::spread {values} {
     }
     return [list $mean $greatest $least [expr {sqrt($squares / $count)}]]
 }
+
+# The energy of each transition of a bench run, in the order of the sequence, as {from to energy
+# ...}. A symbol is written as its inputs' levels, first input first (01: A low, B high).
+proc ::asqual::bench::transitions {inputs values {rotation 0}} {
+    variable lead_cycles
+    set symbols [schedule [expr {1 << [llength $inputs]}] $rotation]
+    dict for {key value} $values {
+        if {[lindex $key 0] eq "energy" && !([string is integer -strict [lindex $key 1]]
+                && [lindex $key 1] >= $lead_cycles && [lindex $key 1] < [llength $symbols])} {
+            error "energy of cycle [lindex $key 1] lies outside the sequence of [llength $symbols] cycles"
+        }
+    }
+    set result {}
+    for {set cycle $lead_cycles} {$cycle < [llength $symbols]} {incr cycle} {
+        if {![dict exists $values [list energy $cycle]]} {
+            error "cycle $cycle has no energy"
+        }
+        set energy [dict get $values [list energy $cycle]]
+        if {![string is double -strict $energy] || [regexp -nocase {nan|inf} $energy]} {
+            error "the energy of cycle $cycle is '$energy', not a number"
+        }
+        set labels {}
+        foreach symbol [lrange $symbols [expr {$cycle - 1}] $cycle] {
+            lappend labels [join [dict values [symbol_levels $inputs $symbol]] ""]
+        }
+        lappend result {*}$labels $energy
+    }
+    return $result
+}

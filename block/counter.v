@@ -47,7 +47,7 @@ module counter (PC1, PC2, PC3, PC4, EN, CLR, Q0, Q0_N, Q1, Q1_N);
   asqual__buf_2 g_enable (.PC(PC4), .A(EN), .A_N(EN_N), .Y(enable), .Y_N(enable_N));
   asqual__buf_1 g_keep (.PC(PC4), .A(CLR_N), .A_N(CLR), .Y(keep), .Y_N(keep_N));
   asqual__xor2_1 g_x0 (.PC(PC1), .A(s0), .A_N(s0_N), .B(enable), .B_N(enable_N), .Y(x0), .Y_N(x0_N));
-  asqual__and2_1 g_c (.PC(PC1), .A(s0), .A_N(s0_N), .B(enable), .B_N(enable_N), .Y(c), .Y_N(c_N));
+  asqual__wcsand2_1 g_c (.PC(PC1), .A(s0), .A_N(s0_N), .B(enable), .B_N(enable_N), .Y(c), .Y_N(c_N));
   asqual__buf_1 g_d1 (.PC(PC1), .A(s1), .A_N(s1_N), .Y(d1), .Y_N(d1_N));
   asqual__buf_2 g_keep1 (.PC(PC1), .A(keep), .A_N(keep_N), .Y(keep1), .Y_N(keep1_N));
   asqual__xor2_1 g_x1 (.PC(PC2), .A(d1), .A_N(d1_N), .B(c), .B_N(c_N), .Y(x1), .Y_N(x1_N));

@@ -8,7 +8,7 @@
 gate   enable 4     asqual__buf_2   {A port:EN}
 gate   keep  4      asqual__buf_1   {A port:!CLR}
 gate   x0    1      asqual__xor2_1  {A s0 B enable}
-gate   c     1      asqual__and2_1  {A s0 B enable}
+gate   c     1      asqual__wcsand2_1 {A s0 B enable}
 gate   d1    1      asqual__buf_1   {A s1}
 gate   keep1 1      asqual__buf_2   {A keep}
 gate   x1    2      asqual__xor2_1  {A d1 B c}

@@ -40,8 +40,8 @@ instance extra of asqual__sbuf_1 is not in the written netlist
 instance o_Q0 connects A s0_buffered X Q0, not A s0 X Q0"
 
 test netcheck-pc-vpwr "a PC pin on VPWR fails" -body {
-    planted netcheck_pc_vpwr.v [list "asqual__and2_1 g_c (.A(s0),\n    .A_N(s0_N),\n    .B(enable),\n    .B_N(enable_N),\n    .PC(PC1)," \
-        "asqual__and2_1 g_c (.A(s0),\n    .A_N(s0_N),\n    .B(enable),\n    .B_N(enable_N),\n    .PC(VPWR),"]
+    planted netcheck_pc_vpwr.v [list "asqual__wcsand2_1 g_c (.A(s0),\n    .A_N(s0_N),\n    .B(enable),\n    .B_N(enable_N),\n    .PC(PC1)," \
+        "asqual__wcsand2_1 g_c (.A(s0),\n    .A_N(s0_N),\n    .B(enable),\n    .B_N(enable_N),\n    .PC(VPWR),"]
 } -returnCodes error -match glob -result "*pin PC of g_c is on net VPWR*"
 
 test netcheck-missing "a missing instance fails" -body {

@@ -1,4 +1,4 @@
-# Counter constraints with the outputs read 0.11 ns before they settle.
+# Counter constraints with the outputs read 17.76 ns later than block/counter.sdc reads them, 0.14 ns after Q0 settles at tt.
 
 # Power-clocks: phase k rises through half its swing at k quarter periods.
 create_clock -name PC1 -period 73.75 -waveform {18.4375 55.3125} [get_ports PC1]

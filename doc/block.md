@@ -34,7 +34,7 @@ would join them.
 | 4 | enable | asqual__buf_2 | EN, its complement from asqual__sinv_1; drives x0 and c |
 | 4 | keep | asqual__buf_1 | !CLR, from asqual__sinv_1 and CLR |
 | 1 | x0 | asqual__xor2_1 | Q0 ^ EN |
-| 1 | c | asqual__and2_1 | Q0 & EN |
+| 1 | c | asqual__wcsand2_1 | Q0 & EN, on the WCS-QuAL reference |
 | 1 | d1 | asqual__buf_1 | Q1, one stage on |
 | 1 | keep1 | asqual__buf_2 | !CLR, one stage on; drives n0 and keep2 |
 | 2 | x1 | asqual__xor2_1 | Q1 ^ (Q0 & EN) |
@@ -48,8 +48,9 @@ would join them.
 The constants come from one asqual__conb_1: a constant 1 takes HI on the true rail and LO on the
 complement. Each rail of s0 and s1 drives an asqual__sbuf_1 to its output port, so that both
 rails of the last stage carry the same load. A gate that drives two gates, or the inputs of an X2
-gate, is X2; m0 is an or2 with a constant 0, so that both drives of or2 are in the block. The
-netlist holds every logic cell of the library.
+gate, is X2; m0 is an or2 with a constant 0, so that both drives of or2 are in the block, and c
+is the WCS-QuAL and2, so that the reference is routed and simulated in a block like the EQUAL
+cells. The netlist holds every logic cell of the library.
 
 ## Timing of the phases
 
@@ -101,23 +102,23 @@ the netlist, and each fails. signoff's routed check reads the database and the G
 
 ![The routed counter](block.png)
 
-From the run on the working tree of the commit that added the X2 cells (`make block`, one
-thread, 11 s of wall time and 10 s of processor time):
+From the run on the working tree of the commit that added the WCS-QuAL reference (`make block`,
+one thread, 13 s of wall time and 12 s of processor time):
 
 | figure | value |
 |---|---|
-| die | 36.86 um by 40.58 um, 8 rows of 56 sites |
-| instances | 158: 20 logic cells, 5 taps, 133 fillers |
-| logic cells | and2_1 2, and2_2 1, buf_1 3, buf_2 2, or2_1 1, or2_2 1, xor2_1 2, oa3_1 1, sinv_1 2, sbuf_1 4, conb_1 1 |
-| wire length | met1 7 um, met2 267 um, met3 263 um, met4 8 um |
-| router violations | 8 after the first iteration, 0 after the fourth |
+| die | 37.16 um by 40.88 um, 8 rows of 57 sites |
+| instances | 162: 20 logic cells, 5 taps, 137 fillers |
+| logic cells | and2_1 1, and2_2 1, wcsand2_1 1, buf_1 3, buf_2 2, or2_1 1, or2_2 1, xor2_1 2, oa3_1 1, sinv_1 2, sbuf_1 4, conb_1 1 |
+| wire length | met1 8 um, met2 273 um, met3 222 um, met4 26 um |
+| router violations | 0 after the first iteration |
 
-`signoff run signoff/asqual.toml` found every drawn row cell in the block as drawn, 196 devices
+`signoff run signoff/asqual.toml` on the same working tree found every drawn row cell in the block as drawn, 234 devices
 matching in LVS, and no violation in Magic's or KLayout's DRC. tapcell put a tap in every second
 row; the rows in between share their n-well with the tapped row below. In the run of the commit
 that first routed the counter (7 rows of 53 sites), every point of the core lay within 14.0 um of
 a tap cell (a check on the placed rows by a scratch script, not a test); we have not repeated it
-on 56 sites.
+on 57 sites.
 
 ## Constraints and static timing
 
@@ -134,21 +135,22 @@ theirs, since static EN and CLR do pass through them while PC4 is high.
 It fails on a negative slack, on an unconstrained endpoint, on a path between phases that the
 pipeline never has (phase k to any but k + 1), and on a loop that no disabled arc cuts; OpenSTA's
 loop check still lists five loops round the state, each through arcs that the constraints
-disable. From the run on the working tree of the commit that added the X2 cells (slacks in ns):
+disable. From the run on the working tree of the commit that added the WCS-QuAL reference (slacks
+in ns):
 
 | paths | tt setup | tt hold | ss_hot setup | ss_hot hold |
 |---|---|---|---|---|
-| PC1 to PC2 | 34.15 | 32.71 | 34.08 | 33.66 |
+| PC1 to PC2 | 34.11 | 32.71 | 34.08 | 33.66 |
 | PC2 to PC3 | 34.27 | 33.64 | 34.03 | 34.66 |
 | PC3 to PC4 | 34.20 | 34.66 | 34.18 | 34.67 |
-| PC4 to PC1 | 34.01 | 32.62 | 33.98 | 33.63 |
-| PC4 to PC4 (outputs) | 17.65 | 19.07 | 17.56 | 19.13 |
+| PC4 to PC1 | 33.99 | 32.64 | 32.95 | 33.65 |
+| PC4 to PC4 (outputs) | 17.62 | 19.07 | 17.53 | 19.13 |
 | EN and CLR to PC4 (input buffers) | 35.09 | 72.31 | 35.07 | 72.31 |
-| EN and CLR to PC1 | 52.11 | 51.08 | 52.01 | 52.14 |
+| EN and CLR to PC1 | 52.08 | 51.10 | 50.98 | 52.16 |
 
 Every phase has more than 32 ns of slack both ways, because a gate's inputs are valid a quarter
-period before its PC rises and the cells' setup and hold against PC are -16 to -17 ns. The
-outputs have the least, 17.6 ns, from PC4's rise to its peak.
+period before its PC rises and the cells' setup and hold against PC are -15 to -17 ns. The
+outputs have the least, 17.5 ns, from PC4's rise to its peak.
 
 ## Simulations
 
@@ -175,18 +177,21 @@ sinusoidal power-clocks of the four-phase bench, and VPWR at 1.8 V; a bit counts
 output buffers' pair and the state gate's pair are both legal and agree. Either fails on a count
 that differs from the reference, or x where the reference has a number.
 
-From the transistor-level runs on the working tree of the commit that added the X2 cells: the
+From the transistor-level runs on the working tree of the commit that added the WCS-QuAL
+reference: the
 state rails that should be high stayed at or above 1.800 V at every read from period 2 on, and
-those that should be low at or below 0.1 mV, on both netlists. The energy per period, each source integrated with
+those that should be low at or below 0.2 mV, on both netlists. The energy per period, each source integrated with
 its sign from one PC4 peak to the next, over the nine counting periods (EN 1, CLR 0):
 
 | corner | PC1 (fJ) | PC2 (fJ) | PC3 (fJ) | PC4 (fJ) | VPWR (fJ) |
 |---|---|---|---|---|---|
-| tt | 11.11 | 8.18 | 5.76 | 4.04 | 395.1 |
-| ss_hot | 9.99 | 7.57 | 5.15 | 3.14 | 332.5 |
+| tt | 12.60 | 8.16 | 5.76 | 3.58 | 396.5 |
+| ss_hot | 11.53 | 7.55 | 5.15 | 2.67 | 333.9 |
 
-The EQUAL pipeline of 13 gates takes 29 fJ a period from its four power-clocks at tt, against 25 fJ
-with X1 cells throughout (the run of the commit that added the counter). VPWR's 395 fJ
+The pipeline of 13 gates takes 30 fJ a period from its four power-clocks at tt, against 29 fJ with
+the EQUAL and2 at c (the run of the commit that added the X2 cells) and 25 fJ with X1 cells
+throughout (the run of the commit that added the counter); PC1 carries the WCS-QuAL gate's extra
+1.5 fJ. VPWR's 395 fJ
 is almost all the four output buffers': their inputs are EQUAL rails, which keep 0.6 to 0.8 V
 after the power-clock falls until the next discharge, and a static inverter with its input there
 conducts through both devices. The count is not affected, but a static stage read from an EQUAL

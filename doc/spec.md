@@ -59,6 +59,7 @@ The template is set once in asqual/template.tcl, which the generator reads. Leng
 | asqual__buf_2 | A | 16 | 12 | 19.181 |
 | asqual__and2_2 | A & B | 24 | 16 | 25.574 |
 | asqual__or2_2 | A \| B | 24 | 16 | 25.574 |
+| asqual__wcsand2_1 | A & B (WCS-QuAL reference) | 20 | 14 | 22.378 |
 | asqual__sinv_1 | Y = !A (static) | 2 | 4 | 6.394 |
 | asqual__sbuf_1 | X = A (static) | 6 | 5 | 7.992 |
 | asqual__conb_1 | HI = 1, LO = 0 (static) | 2 | 4 | 6.394 |
@@ -114,8 +115,13 @@ The input pins are placed before any net is routed, each on its first gate, and 
 their met2 is kept free of other nets. The power-clock and output pins are placed once the nets
 are routed, each where its net reaches a free track nearest to it. xor2's inputs each gate two
 columns, whose routes must join; with their pins placed first no placement routes, so xor2 places
-every pin after routing. The table's variant passes over that many routed placements before the
-one drawn, and is chosen with the trim (study "Output balance and trim").
+every pin after routing. So does wcsand2, whose inputs also gate two columns each: the first 11
+placements of its ranking, all with six crossings, route in no way, and every routed one takes
+the pins after the nets and the negotiation. Drawing its variant 4 takes 9 min 50 s of processor
+time (`tclsh asqual/generate.tcl sky130A build/views layout asqual__wcsand2_1` on the working tree
+of the commit that added it), against seconds for the others. The table's variant passes over
+that many routed placements before the one drawn, and is chosen with the trim (study "Output
+balance and trim").
 
 | cell | variant | placement | crossings | inner span (columns) | routed by |
 |---|---|---|---|---|---|
@@ -127,6 +133,35 @@ one drawn, and is chosen with the trim (study "Output balance and trim").
 | asqual__buf_2 | 0 | E3 beside E4 | 4 | 0 | input pins first, the third order |
 | asqual__and2_2 | 1 | E3 beside E4 | 5 | 0 | input pins first, negotiation |
 | asqual__or2_2 | 2 | E3 beside E4 | 5 | 0 | input pins first, the first order |
+| asqual__wcsand2_1 | 4 | E4 beside E3 | 6 | 8 | pins after the nets, negotiation |
+
+### Networks
+
+Each network is written from its supply (PC for E1 and E2, VGND for E3 and E4) to its output: A · B
+is a series with A on the supply side and A + B a parallel pair. E3 is E1 on the other output and
+E4 is E2, so one column gives both.
+
+| cell | E1 (PC to Y) and E3 (VGND to Y_N) | E2 (PC to Y_N) and E4 (VGND to Y) | nfets in E1 to E4 | devices |
+|---|---|---|---|---|
+| buf | A | A_N | 4 | 8 |
+| and2 | A · B | A_N + B_N | 8 | 12 |
+| or2 | A + B | A_N · B_N | 8 | 12 |
+| xor2 | A · B_N + A_N · B | (A_N + B) · (A + B_N) | 16 | 20 |
+| oa3 | (A1 + A2) · B1 | A1_N · A2_N + B1_N | 12 | 16 |
+| wcsand2 | A · B + B · A | (A_N + B_N) · (B_N + A_N) | 16 | 20 |
+
+asqual__wcsand2_1 is the WCS-QuAL and2, the gate that the EQUAL paper measures its own against
+("Efficient Quasi-Adiabatic Logic", Sections III and IV and Table I). The paper gives its
+structure in words: a dual-duplicate evaluation network, with a symmetric logic implementation at
+the outputs so that their capacitance and RC delay are the same for every input combination, 20
+devices in all. Its schematic is a figure that the text we have does not hold, so the network is
+our reading of that description: each evaluation network is taken twice in parallel with the
+series order reversed (style wcs of asqual/network.tcl), so that each output meets one device of
+every input rail whatever the inputs are, and the latch is the EQUAL cells' own. EQUAL's and2
+reaches the same balance with one copy (the E3 of Y_N mirrors the E1 of Y), which is where its 8
+fewer devices come from. The reference is drawn, characterised and benched as any other cell, and
+it stands in the counter, but it is there to be compared (study "WCS-QuAL against EQUAL"), not
+as a cell for new designs.
 
 ### Drives
 
@@ -240,12 +275,12 @@ zero is written as zero.
 ### Characterised figures
 
 From `make models` on the working tree of the commit that gave the cells their met2 pins, and for
-the X2 cells on that of the commit that added them, whose Liberty files hold the X1 cells byte for
-byte as before. Delays
+the X2 cells and the WCS-QuAL reference on that of the commit that added each, whose Liberty files
+hold the cells before them byte for byte as before. Delays
 are at a PC transition of 21.8 ns and a load of 3 fF; capacitances are Liberty's pin capacitance;
 energy per cycle is rise_power plus fall_power at 21.8 ns with no load; setup and hold are those
-of pin A (A1 for oa3). The inputs of xor2 and of the X2 cells each gate four nfets, the others'
-two. Against the cells drawn before the met2 pins, the pins add 0.17 to 0.57 fF to pin A and 0.09
+of pin A (A1 for oa3). The inputs of xor2, of the X2 cells and of wcsand2 each gate four nfets,
+the others' two. Against the cells drawn before the met2 pins, the pins add 0.17 to 0.57 fF to pin A and 0.09
 to 0.54 fF to PC.
 
 | cell | corner | PC to Y rise / fall (ps) | PC to Y_N rise / fall (ps) | A (fF) | PC (fF) | energy per cycle (fJ) | setup / hold of A (ns) | leakage (pW) |
@@ -266,6 +301,8 @@ to 0.54 fF to PC.
 | asqual__and2_2 | ss_hot | 252 / 253 | 204 / 220 | 3.547 | 13.052 | 0.489 | -16 / -16 | 1884.7 |
 | asqual__or2_2 | tt | 174 / 193 | 251 / 264 | 2.947 | 12.553 | 0.423 | -17 / -16 | 111.9 |
 | asqual__or2_2 | ss_hot | 200 / 215 | 255 / 256 | 2.913 | 13.019 | 0.484 | -16 / -16 | 1884.7 |
+| asqual__wcsand2_1 | tt | 246 / 276 | 397 / 430 | 3.341 | 9.494 | 0.352 | -16 / -16 | 73.7 |
+| asqual__wcsand2_1 | ss_hot | 284 / 302 | 409 / 423 | 3.310 | 9.885 | 0.413 | -15 / -16 | 1018.6 |
 
 In the four-phase pipeline a gate's inputs become valid a quarter period (18.4 ns) before its
 PC's rising 50 % point and leave a quarter period after it, so both constraints hold with more
@@ -370,7 +407,8 @@ every cell. The row still catches a rail that was not discharged, whose residue 
 From `signoff run signoff/asqual.toml` on the working tree of the commit that gave the cells their
 met2 pins, whose trims and variants were chosen again in the study "Output balance and trim";
 the X2 rows from the run on the working tree of the commit that added them, on the bench with two
-load chains. All eight cells pass every row at both corners.
+load chains, and the WCS-QuAL reference's from that of the commit that added it. All nine cells
+pass every row at both corners.
 
 | cell | corner | energy (fJ) | NED | NSD | high (V) | low (mV) | spacer (V) | errors |
 |---|---|---|---|---|---|---|---|---|
@@ -390,8 +428,10 @@ load chains. All eight cells pass every row at both corners.
 | asqual__and2_2 | ss_hot | 3.329 | 0.238 | 0.0722 | 1.800 | 0.000 | 0.1793 | 0 |
 | asqual__or2_2 | tt | 3.946 | 0.198 | 0.0600 | 1.800 | 0.003 | 0.1796 | 0 |
 | asqual__or2_2 | ss_hot | 3.585 | 0.214 | 0.0693 | 1.800 | 0.001 | 0.1794 | 0 |
+| asqual__wcsand2_1 | tt | 3.668 | 0.159 | 0.0743 | 1.800 | -0.111 | 0.1790 | 0 |
+| asqual__wcsand2_1 | ss_hot | 3.519 | 0.182 | 0.0869 | 1.800 | -0.189 | 0.1783 | 0 |
 
-The low rail sits within 0.1 mV of ground at every peak, far inside the specification's 0.18 V,
+The low rail sits within 0.2 mV of ground at every peak, far inside the specification's 0.18 V,
 because the rail of E3 or E4 that holds it conducts to VGND through the whole evaluation.
 
 Every cell meets NED only with its variant and output trim (study "Output balance and trim"), and

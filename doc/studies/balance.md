@@ -112,3 +112,36 @@ only in the copies' names; buf_2 then reached 0.274 at ss_hot at best (trim -32,
 or2_2 no better than 0.314 (trim -24, 18 sites). The same buf_1 with two load chains in place of
 one gave NED 0.249 at tt against 0.073, so a load's share of the imbalance grows with the load
 and a cell's trim holds for the load it was benched with (specification, "Drives").
+
+## The WCS-QuAL reference
+
+asqual__wcsand2_1 was searched on the working tree of the commit that added it, with `make balance`
+and one load chain, one process a variant and trim, several at once; the drivers are the table's
+asqual__buf_1.
+
+| cell | variant | trim | NED tt | NSD tt | energy tt (fJ) | NED ss_hot | NSD ss_hot | energy ss_hot (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| asqual__wcsand2_1 | 0 | -8 | 0.343 | 0.109 | 3.825 | 0.362 | 0.116 | 3.683 |
+| asqual__wcsand2_1 | 0 | -4 | 0.330 | 0.104 | 3.816 | 0.349 | 0.112 | 3.675 |
+| asqual__wcsand2_1 | 0 | 0 | 0.264 | 0.0838 | 3.802 | 0.278 | 0.0914 | 3.662 |
+| asqual__wcsand2_1 | 0 | 2 | 0.226 | 0.0751 | 3.830 | 0.250 | 0.0834 | 3.689 |
+| asqual__wcsand2_1 | 0 | 4 | 0.219 | 0.0727 | 3.838 | 0.243 | 0.0811 | 3.695 |
+| asqual__wcsand2_1 | 0 | 7 | 0.221 | 0.0729 | 3.843 | 0.245 | 0.0813 | 3.700 |
+| asqual__wcsand2_1 | 2 | -4 | 0.279 | 0.0887 | 3.646 | 0.306 | 0.0980 | 3.499 |
+| asqual__wcsand2_1 | 2 | 0 | 0.231 | 0.0758 | 3.625 | 0.255 | 0.0868 | 3.481 |
+| asqual__wcsand2_1 | 2 | 4 | 0.216 | 0.0754 | 3.649 | 0.242 | 0.0872 | 3.502 |
+| asqual__wcsand2_1 | 4 | -4 | 0.255 | 0.0850 | 3.642 | 0.277 | 0.0942 | 3.496 |
+| asqual__wcsand2_1 | 4 | 0 | 0.201 | 0.0712 | 3.622 | 0.223 | 0.0823 | 3.478 |
+| asqual__wcsand2_1 | 4 | 4 | 0.177 | 0.0708 | 3.646 | 0.198 | 0.0827 | 3.499 |
+| asqual__wcsand2_1 | 4 | 6 | 0.166 | 0.0720 | 3.656 | 0.185 | 0.0844 | 3.508 |
+| asqual__wcsand2_1 | 4 | 8 (table) | 0.159 | 0.0743 | 3.668 | 0.182 | 0.0869 | 3.519 |
+| asqual__wcsand2_1 | 4 | 10 | 0.172 | 0.0814 | 3.693 | 0.200 | 0.0945 | 3.540 |
+| asqual__wcsand2_1 | 4 | 12 | 0.189 | 0.0860 | 3.709 | 0.215 | 0.0994 | 3.555 |
+| asqual__wcsand2_1 | 6 | 0 | 0.212 | 0.0723 | 3.625 | 0.235 | 0.0833 | 3.481 |
+| asqual__wcsand2_1 | 6 | 4 | 0.189 | 0.0719 | 3.648 | 0.211 | 0.0838 | 3.502 |
+
+Variants 1, 3 and 5 at trim 0 gave NED 0.472, 0.469 and 0.466 at ss_hot. On variant 0, trims of 6
+and 8 are not drawn: Y_N took only 5 and 7 of their nodes. Variants 1
+and 2, and 3 and 4, have the same lower row and differ above it. The trim of least NED at ss_hot
+on variant 4 is 8, with NSD rising past it. Each draw of this cell takes 4 to 11 minutes, most of
+it in the placements that don't route (specification, "Cells").

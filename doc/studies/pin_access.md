@@ -38,7 +38,11 @@ blocks, each one copy of its cells' de Bruijn order, that together abut every or
 eleven: the X1 EQUAL cells with the static cells (the block above), the X2 cells with the static
 cells, and the X2 cells with buf_1 and and2_1 and with or2_1, xor2_1 and oa3_1. Each routes with
 no violation (50 s of wall time and 2 min 9 s of processor time for the four, 4 jobs, on the
-working tree of the commit after the one that added the X2 cells).
+working tree of the commit after the one that added the X2 cells). The WCS-QuAL reference joins
+the X1 block and the last mixed block, so that the four still abut every ordered pair of the
+twelve logic cells, and each still routes with no violation (2 min 15 s of wall time and 3 min
+53 s of processor time for the four, with other jobs on the machine, on the working tree of the
+commit that added the reference).
 
 ## Styles tried
 
