@@ -8,7 +8,14 @@ CELLS := $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names)
 EQUAL := $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names equal)
 STATIC := $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names static)
 CORNERS := tt ss_hot
-LIBRARIES := tt_027C_1v80 ss_125C_1v80
+EXTRA_CORNERS := ss_cold ff_cold ff_hot
+LIBRARY_tt := tt_027C_1v80
+LIBRARY_ss_hot := ss_125C_1v80
+LIBRARY_ss_cold := ss_n40C_1v80
+LIBRARY_ff_cold := ff_n40C_1v80
+LIBRARY_ff_hot := ff_125C_1v80
+LIBRARIES := $(foreach corner,$(CORNERS),$(LIBRARY_$(corner)))
+CORNER_MODELS := $(foreach corner,$(EXTRA_CORNERS),lib/asqual__$(LIBRARY_$(corner)).lib)
 KINDS := clock data power spacer
 SITE := asqual_unit
 JOBS ?= $(shell nproc)
@@ -20,7 +27,7 @@ NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 RESULTS := $(foreach cell,$(EQUAL) $(STATIC),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/results.tcl))
 BLOCK := block/counter.v block/counter.sdc
 
-.PHONY: all views drawn layouts models install netlists extracted characterised test unit stress signoff clean \
+.PHONY: all views drawn layouts models install netlists extracted characterised test unit digests corners stress signoff clean \
 	block block-views block-picture block-sim block-gatesim block-spice block-timing
 .SECONDARY:
 
@@ -81,11 +88,11 @@ define characterise
 build/char/$(1)/$(2)/$(3)/values.tcl: build/extracted/$(1).spice $(CHARACTERISER)
 	tclsh char/run.tcl $(1) $(2) $(3)
 endef
-$(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(eval $(call characterise,$(cell),$(corner),$(kind))))))
+$(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS) $(EXTRA_CORNERS),$(foreach kind,$(KINDS),$(eval $(call characterise,$(cell),$(corner),$(kind))))))
 
 build/char/%/results.tcl: $(CHARACTERISER)
 	tclsh char/run.tcl $(subst /, ,$*) reduce
-$(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS),$(eval build/char/$(cell)/$(corner)/results.tcl: $(foreach kind,$(KINDS),build/char/$(cell)/$(corner)/$(kind)/values.tcl))))
+$(foreach cell,$(EQUAL),$(foreach corner,$(CORNERS) $(EXTRA_CORNERS),$(eval build/char/$(cell)/$(corner)/results.tcl: $(foreach kind,$(KINDS),build/char/$(cell)/$(corner)/$(kind)/values.tcl))))
 
 # A static cell's sessions depend on its function: the tie cell has no switching deck.
 define characterise_static
@@ -93,14 +100,16 @@ build/char/$(1)/$(2)/$(3)/values.tcl: build/extracted/$(1).spice $(STATIC_CHARAC
 	tclsh char/run.tcl $(1) $(2) $(3)
 endef
 $(foreach cell,$(STATIC),$(eval STATIC_KINDS_$(cell) := $(shell tclsh char/run.tcl $(cell) kinds)))
-$(foreach cell,$(STATIC),$(foreach corner,$(CORNERS),$(foreach kind,$(STATIC_KINDS_$(cell)),$(eval $(call characterise_static,$(cell),$(corner),$(kind))))))
-$(foreach cell,$(STATIC),$(foreach corner,$(CORNERS),$(eval build/char/$(cell)/$(corner)/results.tcl: $(foreach kind,$(STATIC_KINDS_$(cell)),build/char/$(cell)/$(corner)/$(kind)/values.tcl) asqual/static.tcl)))
+$(foreach cell,$(STATIC),$(foreach corner,$(CORNERS) $(EXTRA_CORNERS),$(foreach kind,$(STATIC_KINDS_$(cell)),$(eval $(call characterise_static,$(cell),$(corner),$(kind))))))
+$(foreach cell,$(STATIC),$(foreach corner,$(CORNERS) $(EXTRA_CORNERS),$(eval build/char/$(cell)/$(corner)/results.tcl: $(foreach kind,$(STATIC_KINDS_$(cell)),build/char/$(cell)/$(corner)/$(kind)/values.tcl) asqual/static.tcl)))
 
-$(VIEWS)/lib/asqual__tt_027C_1v80.lib: $(foreach cell,$(EQUAL) $(STATIC),build/char/$(cell)/tt/results.tcl) $(GENERATOR) $(foreach cell,$(CELLS),lef/$(cell).lef)
-	tclsh asqual/generate.tcl $(PDK) $(VIEWS) liberty tt
-
-$(VIEWS)/lib/asqual__ss_125C_1v80.lib: $(foreach cell,$(EQUAL) $(STATIC),build/char/$(cell)/ss_hot/results.tcl) $(GENERATOR) $(foreach cell,$(CELLS),lef/$(cell).lef)
-	tclsh asqual/generate.tcl $(PDK) $(VIEWS) liberty ss_hot
+# A Liberty file records a digest of the extracted netlists, LEF files and sources it came from.
+define liberty
+$(VIEWS)/lib/asqual__$(LIBRARY_$(1)).lib: $(foreach cell,$(EQUAL) $(STATIC),build/char/$(cell)/$(1)/results.tcl build/extracted/$(cell).spice) \
+		$(GENERATOR) $(CHARACTERISER) char/static.tcl asqual/static.tcl $(foreach cell,$(CELLS),lef/$(cell).lef)
+	tclsh asqual/generate.tcl $(PDK) $(VIEWS) liberty $(1)
+endef
+$(foreach corner,$(CORNERS) $(EXTRA_CORNERS),$(eval $(call liberty,$(corner))))
 
 $(VIEWS)/verilog/%.v: $(VIEWS)/lib/asqual__tt_027C_1v80.lib $(GENERATOR)
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) verilog $*
@@ -141,7 +150,18 @@ VARIANT ?=
 balance: netlists build/extracted/asqual__buf_1.spice
 	tclsh bench/balance.tcl $(CELL) $(if $(VARIANT),variant=$(VARIANT)) $(TRIMS)
 
-test: unit stress block block-sim block-timing signoff
+test: unit digests stress block block-sim block-timing signoff
+
+# The corner Liberty files that CI does not build must record the inputs as they are now
+# (design review, finding 15).
+digests: $(foreach cell,$(EQUAL) $(STATIC),build/extracted/$(cell).spice)
+	tclsh char/digest.tcl $(CORNER_MODELS)
+
+# Every cell at all five corners, with the mismatch score (signoff/corners.toml); not run in CI.
+corners: netlists block
+	$(MAKE) $(addprefix $(VIEWS)/,$(CORNER_MODELS))
+	$(MAKE) install FILES="$(CORNER_MODELS)"
+	signoff run signoff/corners.toml
 
 # The model tests read the extracted buffer and inverter and the committed Liberty file.
 unit: build/extracted/asqual__buf_1.spice build/extracted/asqual__sinv_1.spice netlists

@@ -44,7 +44,9 @@ proc liberty {corner} {
         }
         lappend cells [list $name $area [dict get $row kind] [dict get $row function] [dict get $row kind] $results]
     }
-    write_file $::out/lib/asqual__$library.lib [::asqual::liberty::library $library $settings $grid $cells]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set digest [::asqual::liberty::digest $root [::asqual::liberty::inputs $::rows]]
+    write_file $::out/lib/asqual__$library.lib [::asqual::liberty::library $library $settings $grid $cells $digest]
 }
 
 proc verilog {row} {

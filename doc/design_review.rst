@@ -154,8 +154,8 @@ second reading of the plan.
      - The two simulations (doc "The counter"), with three planted cases: the crossed filler and
        the clear that misses Q1 fail both; the dropped stage passes both, since s0 still reads a
        valid n0 as PC4 rises, and is caught by the stage table's check and the timing check.
-     - run in CI on the written netlist; the dropped stage listed as a miss of both simulations;
-       the routed netlist pending (project:block:gatesim-routed, project:block:spicesim-routed)
+     - run in CI on the written and the routed netlist; the dropped stage listed as a miss of both
+       simulations
    * - 14
      - In a chain with PC to Y 0.20 ns, A to Y 0.07 ns and a hold of 0.5 ns, OpenSTA reports -0.23 ns
        of hold slack through the data-to-output arc of a gate that in fact holds, and sees the
@@ -174,8 +174,12 @@ second reading of the plan.
      - CI's [[rebuilt]] names the two CI corners. Each Liberty file records a digest of its
        inputs, and a short check in CI fails when a committed corner file's digest differs from
        the current build's.
-     - The digest check with its tests.
-     - pending (project:corners:config)
+     - `make digests` in the test command (char/digest.tcl): each corner file's second line records
+       a sha256 over the extracted netlists, LEF files, table and characteriser, and a file whose
+       digest differs or that has none fails. tests/liberty.test: a stale digest, a missing line,
+       a garbled one and a missing file each fail, and one changed byte of an input changes the
+       digest. `make corners` builds the three files and signoff/corners.toml compares them.
+     - run in CI
    * - 16
      - CI time grows with every cell, corner and run of the block, and no step of the test command
        was timed against the budget of 80 processor-minutes (40 minutes on two cores). Timed step

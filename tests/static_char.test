@@ -301,7 +301,8 @@ test static-char-liberty-results-key "static results without leakage are refused
 
 test static-char-liberty-library "a library with a static cell declares the energy template" -body {
     set cells [list [list asqual__sinv_1 3.1968 static $inverter static [case_results static_results_sinv.tcl]]]
-    set text [::asqual::liberty::library tt_027C_1v80 [::asqual::char::corner tt] [dict get [case_results static_results_sinv.tcl] grid] $cells]
+    set text [::asqual::liberty::library tt_027C_1v80 [::asqual::char::corner tt] [dict get [case_results static_results_sinv.tcl] grid] $cells \
+        [string repeat 0 64]]
     list [regexp {power_lut_template \("static_energy"\) \{\n *variable_1 : input_transition_time;\n *variable_2 : total_output_net_capacitance;\n *index_1 \("8, 14, 21.8, 30"\);\n *index_2 \("0.001, 0.003, 0.01, 0.03"\);} $text] \
         [string match "/\* Generated*" $text]
 } -result {1 1}

@@ -23,7 +23,8 @@ asqual specification in doc/ holds the row template, the models and the figures 
 | `make block` | places and routes the counter (doc "The counter") with block/flow.tcl in OpenROAD, writes its GDS with Magic and checks the routed netlist against the written one |
 | `make block-sim` | the counter in Icarus Verilog with the cells' models and in ngspice on the extracted cells at tt and ss_hot, each on the written and the routed netlist; fails on a wrong count |
 | `make block-timing` | the counter's static timing in OpenSTA at tt and ss_hot; fails on a negative slack, an unconstrained endpoint or a path between phases that are not neighbours |
-| `make test` | runs the unit tests (`tclsh tests/all.tcl`), the stress block, the counter's place and route, simulations and timing, rebuilds the views and runs `signoff run signoff/asqual.toml` |
+| `make corners` | characterises every cell at ss and ff at -40 C and ff at 125 C, writes their Liberty files into lib/, and runs `signoff run signoff/corners.toml`: every check at all five corners, with a mismatch score of 30 samples at tt and ss_hot; not run in CI |
+| `make test` | runs the unit tests (`tclsh tests/all.tcl`), the stress block, the counter's place and route, simulations and timing, checks that the committed corner Liberty files record the current inputs (`make digests`), rebuilds the views and runs `signoff run signoff/asqual.toml` |
 
 Make runs as many jobs as `nproc` reports; set `JOBS` to change that.
 
@@ -50,6 +51,7 @@ The project needs the command `signoff`, which is installed on the build machine
 library: design rules in Magic and KLayout, abutment, LVS, parasitic extraction, LEF, originality,
 Liberty and Verilog against fresh ngspice runs, the specification's rows and the committed views
 against a rebuild. signoff/asqual.toml configures it and includes the locked specification
-signoff/asqual.limits.toml, which the project never edits. The last line of `signoff run` decides:
+signoff/asqual.limits.toml, which the project never edits; signoff/corners.toml takes the same
+library (signoff/library.toml) to the five corners of the locked signoff/corners.limits.toml. The last line of `signoff run` decides:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed, with its
 reason, in signoff/pending, which CI prints and which must be empty before a release.

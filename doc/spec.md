@@ -438,6 +438,93 @@ Every cell meets NED only with its variant and output trim (study "Output balanc
 oa3 only on a placement whose inner nodes are short; its NED at ss_hot is 0.044 under the
 specification's 0.30. The study "Series order of and2" compares the two orders of its stacks.
 
+### Five corners and mismatch
+
+`make corners` characterises every cell at ss and ff at -40 C and ff at 125 C, writes their
+Liberty files (lib/asqual__ss_n40C_1v80.lib, lib/asqual__ff_n40C_1v80.lib and
+lib/asqual__ff_125C_1v80.lib) and runs `signoff run signoff/corners.toml`, which takes the same
+library to the five corners of the locked signoff/corners.limits.toml. The figures below are from
+that run on the working tree of the commit that added it; the cells are those of the rows above,
+and every cell passed every row at all five corners, Liberty, logic and arcs included. tt and
+ss_hot are in the table above; the other three:
+
+| cell | corner | energy (fJ) | NED | NSD | high (V) | low (mV) | spacer (V) | errors |
+|---|---|---|---|---|---|---|---|---|
+| asqual__buf_1 | ss_cold | 2.218 | 0.051 | 0.0214 | 1.800 | 0.022 | 0.1790 | 0 |
+| asqual__buf_1 | ff_cold | 1.417 | 0.072 | 0.0300 | 1.800 | 0.006 | 0.1794 | 0 |
+| asqual__buf_1 | ff_hot | 1.010 | 0.154 | 0.0662 | 1.800 | 0.027 | 0.1792 | 0 |
+| asqual__and2_1 | ss_cold | 3.073 | 0.118 | 0.0348 | 1.800 | 0.015 | 0.1795 | 0 |
+| asqual__and2_1 | ff_cold | 2.313 | 0.148 | 0.0425 | 1.800 | 0.003 | 0.1797 | 0 |
+| asqual__and2_1 | ff_hot | 1.967 | 0.229 | 0.0675 | 1.800 | 0.022 | 0.1796 | 0 |
+| asqual__or2_1 | ss_cold | 3.113 | 0.154 | 0.0444 | 1.800 | 0.021 | 0.1795 | 0 |
+| asqual__or2_1 | ff_cold | 2.349 | 0.212 | 0.0633 | 1.800 | 0.005 | 0.1797 | 0 |
+| asqual__or2_1 | ff_hot | 2.003 | 0.259 | 0.0748 | 1.800 | 0.023 | 0.1796 | 0 |
+| asqual__xor2_1 | ss_cold | 5.203 | 0.216 | 0.0690 | 1.800 | 0.006 | 0.1773 | 0 |
+| asqual__xor2_1 | ff_cold | 4.512 | 0.199 | 0.0689 | 1.800 | -0.022 | 0.1785 | 0 |
+| asqual__xor2_1 | ff_hot | 4.379 | 0.224 | 0.0708 | 1.800 | -0.024 | 0.1779 | 0 |
+| asqual__oa3_1 | ss_cold | 4.196 | 0.172 | 0.0501 | 1.800 | 0.015 | 0.1793 | 0 |
+| asqual__oa3_1 | ff_cold | 3.417 | 0.213 | 0.0628 | 1.800 | 0.004 | 0.1797 | 0 |
+| asqual__oa3_1 | ff_hot | 3.141 | 0.279 | 0.0815 | 1.800 | 0.023 | 0.1795 | 0 |
+| asqual__buf_2 | ss_cold | 3.754 | 0.086 | 0.0319 | 1.800 | 0.024 | 0.1791 | 0 |
+| asqual__buf_2 | ff_cold | 2.462 | 0.128 | 0.0498 | 1.800 | 0.010 | 0.1795 | 0 |
+| asqual__buf_2 | ff_hot | 1.853 | 0.200 | 0.0830 | 1.800 | 0.031 | 0.1793 | 0 |
+| asqual__and2_2 | ss_cold | 5.137 | 0.149 | 0.0440 | 1.800 | 0.014 | 0.1795 | 0 |
+| asqual__and2_2 | ff_cold | 3.863 | 0.181 | 0.0537 | 1.800 | 0.003 | 0.1797 | 0 |
+| asqual__and2_2 | ff_hot | 3.338 | 0.271 | 0.0775 | 1.800 | 0.021 | 0.1796 | 0 |
+| asqual__or2_2 | ss_cold | 5.335 | 0.147 | 0.0410 | 1.800 | 0.020 | 0.1795 | 0 |
+| asqual__or2_2 | ff_cold | 4.107 | 0.193 | 0.0562 | 1.800 | 0.004 | 0.1798 | 0 |
+| asqual__or2_2 | ff_hot | 3.617 | 0.240 | 0.0722 | 1.800 | 0.021 | 0.1796 | 0 |
+| asqual__wcsand2_1 | ss_cold | 4.250 | 0.145 | 0.0554 | 1.800 | -0.028 | 0.1788 | 0 |
+| asqual__wcsand2_1 | ff_cold | 3.707 | 0.143 | 0.0652 | 1.800 | -0.073 | 0.1794 | 0 |
+| asqual__wcsand2_1 | ff_hot | 3.572 | 0.187 | 0.0805 | 1.800 | -0.110 | 0.1791 | 0 |
+
+NED rises with temperature and is highest at ff_hot, where oa3_1 leaves 0.021 to the
+specification's 0.30 and and2_2 0.029; ss_cold gives the least for every cell. On an independent
+bench oa3_1 had given 0.299 at ff_hot (issue "make corners"); ours gives 0.279.
+
+CI can't rebuild these three files, so each Liberty file records on its second line a sha256 over
+what it was characterised from: every cell's LEF, the extracted netlists that `signoff extract`
+writes, the table, the characteriser and the Liberty writer (asqual/liberty.tcl,
+::asqual::liberty::inputs). `make digests`, in the test command, fails when a committed corner
+file records a digest other than that of the inputs as CI builds them, or none (design review,
+finding 15); `make corners` then builds the files again, and signoff/corners.toml's rebuilt check
+compares them with a fresh build.
+
+**Mismatch score.** signoff/corners.toml has stretch rows, which gate nothing, for NED and NSD of
+every EQUAL cell over 30 mismatch samples at tt and ss_hot: signoff sets MC_MM_SWITCH=1 and
+`.option seed=N` for N = 1 to 30 in the header of each run, and the mismatch reaches every device
+of the bench, the drivers and loads as well as the cell. The nominal figures are in the rows
+above; past the specification's limit in bold.
+
+| cell | corner | NED worst (seed) | NED mean | NSD worst (seed) | NSD mean |
+|---|---|---|---|---|---|
+| asqual__buf_1 | tt | 0.210 (28) | 0.111 | 0.090 (28) | 0.045 |
+| asqual__buf_1 | ss_hot | 0.233 (28) | 0.124 | 0.100 (28) | 0.051 |
+| asqual__and2_1 | tt | 0.248 (1) | 0.185 | 0.081 (1) | 0.058 |
+| asqual__and2_1 | ss_hot | 0.275 (1) | 0.210 | 0.090 (1) | 0.067 |
+| asqual__or2_1 | tt | 0.295 (23) | 0.225 | 0.090 (23) | 0.072 |
+| asqual__or2_1 | ss_hot | **0.312 (23)** | 0.241 | 0.099 (23) | 0.081 |
+| asqual__xor2_1 | tt | 0.294 (30) | 0.214 | 0.108 (30) | 0.075 |
+| asqual__xor2_1 | ss_hot | **0.3003 (30)** | 0.220 | 0.110 (30) | 0.078 |
+| asqual__oa3_1 | tt | **0.316 (21)** | 0.249 | 0.089 (21) | 0.073 |
+| asqual__oa3_1 | ss_hot | **0.333 (21)** | 0.273 | 0.099 (21) | 0.082 |
+| asqual__buf_2 | tt | 0.252 (17) | 0.157 | 0.117 (17) | 0.068 |
+| asqual__buf_2 | ss_hot | 0.286 (17) | 0.179 | **0.133 (17)** | 0.077 |
+| asqual__and2_2 | tt | 0.257 (27) | 0.217 | 0.083 (27) | 0.066 |
+| asqual__and2_2 | ss_hot | 0.293 (27) | 0.252 | 0.095 (27) | 0.077 |
+| asqual__or2_2 | tt | 0.263 (22) | 0.205 | 0.081 (8) | 0.063 |
+| asqual__or2_2 | ss_hot | 0.289 (22) | 0.229 | 0.091 (8) | 0.073 |
+| asqual__wcsand2_1 | tt | 0.247 (10) | 0.187 | 0.088 (10) | 0.075 |
+| asqual__wcsand2_1 | ss_hot | 0.264 (10) | 0.208 | 0.098 (10) | 0.087 |
+
+Four cells have a worst sample past the specification's limit, each listed in signoff/pending:
+oa3_1's NED (0.316 at tt and 0.333 at ss_hot, seed 21), or2_1's NED (0.312 at ss_hot, seed 23),
+xor2_1's NED (0.3003 at ss_hot, seed 30) and buf_2's NSD (0.133 at ss_hot, seed 17). No cell's
+mean is past a limit. The worst sample of each cell is the same seed at both corners, so it is
+that draw of the devices, not the corner, that sets it; we have not yet found which device's
+mismatch moves each figure. An 8-sample trial of and2_1 at tt on an independent bench had spread
+its NED from 0.16 to 0.26 about 0.18 (issue "make corners"); ours gives 0.146 to 0.248 about 0.185.
+
 ### X1 against X2
 
 At equal load, two load chains on the four-phase bench for both drives (`make bench CELL=...
@@ -527,7 +614,12 @@ The whole .ci/run, on clean clones with an empty HOME on the same 8 cores, from 
 |---|---|---|---|
 | db79d55 (1 ns sweep; other jobs on the machine) | 5 EQUAL, 3 static, tap and fills | 15 min 19 s | 63.6 min |
 | d072975 (bisection, X2 cells, four stress blocks) | 8 EQUAL, 3 static, tap and fills | 11 min 3 s | 62.0 min |
+| 31fda6f (review) | 8 EQUAL, 3 static, tap and fills | 9 min 34 s | 54.5 min |
+| 98f2c15 (WCS-QuAL reference; other jobs on the machine) | 9 EQUAL, 3 static, tap and fills | 18 min 51 s | 83.4 min |
 
-The bisection saved about what the three X2 cells cost, and the test command stays within the 80
-processor-minutes; on two cores it comes to 31 minutes at least (an estimate, not a run).
+The bisection saved about what the three X2 cells cost. The WCS-QuAL reference took the test
+command past the 80 processor-minutes: rebuilding its layout alone takes 9 min 50 s of processor
+time (specification, "Cells"), and its characterisation, bench and block runs add the rest. On
+two cores 83.4 processor-minutes come to 42 minutes at least (an estimate, not a run), inside
+CI's 60.
 
