@@ -38,7 +38,7 @@ all:
 	$(MAKE) models
 	$(MAKE) install FILES="$(MODELS) $(BLOCK)"
 
-views: drawn models netlists block-views
+views: drawn models netlists block-views pages
 
 # The drawn views alone, built and copied: what a planted fault in the generator rebuilds.
 layouts:
@@ -150,7 +150,7 @@ VARIANT ?=
 balance: netlists build/extracted/asqual__buf_1.spice
 	tclsh bench/balance.tcl $(CELL) $(if $(VARIANT),variant=$(VARIANT)) $(TRIMS)
 
-test: unit digests stress block block-sim block-timing signoff
+test: unit digests stress block block-sim block-timing signoff datasheet-check
 
 # The corner Liberty files that CI does not build must record the inputs as they are now
 # (design review, finding 15).
@@ -200,7 +200,7 @@ block: $(foreach cell,$(CELLS),lef/$(cell).lef mag/$(cell).mag) lef/$(SITE).lef 
 
 # The picture in the counter's document, from the routed GDS
 block-picture: block
-	$(PYTHON_EXE) block/picture.py build/block/route/counter.gds $(FLOW_HOME)/platforms/sky130hs/sky130hs.lyp doc/block.png
+	$(PYTHON_EXE) block/picture.py build/block/route/counter.gds $(LAYER_PROPERTIES) doc/block.png
 
 block-sim: block-gatesim block-spice
 
@@ -227,6 +227,30 @@ block-timing: $(MODELS) block/counter.sdc
 
 signoff: views block
 	signoff run signoff/asqual.toml
+
+# Datasheets (doc/cells): the figures table from the run folders of both configurations and the
+# Liberty files, then a page for each cell from the table alone, so that a rebuild of the pages
+# needs no run. After CI's sign-off, this run's tt and ss_hot figures must agree with the table.
+LAYER_PROPERTIES := $(FLOW_HOME)/platforms/sky130hs/sky130hs.lyp
+SIGNOFF_RUN ?= build/signoff/asqual
+CORNERS_RUN ?= build/signoff/corners
+LIBERTY_RUN ?= lib
+.PHONY: figures datasheets pages datasheet-check
+
+figures:
+	tclsh asqual/datasheet.tcl figures doc/cells/figures.csv $(SIGNOFF_RUN) $(CORNERS_RUN) $(LIBERTY_RUN)
+
+pages: $(VIEWS)/doc/cells/README.md
+
+$(VIEWS)/doc/cells/README.md: doc/cells/figures.csv $(GENERATOR)
+	tclsh asqual/datasheet.tcl pages doc/cells/figures.csv $(VIEWS)/doc/cells
+
+datasheets: pages $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+	$(MAKE) install FILES="$(foreach cell,$(CELLS),doc/cells/$(cell).md) doc/cells/README.md"
+	@for cell in $(CELLS); do $(PYTHON_EXE) block/picture.py build/extracted/$$cell.gds $(LAYER_PROPERTIES) doc/cells/$$cell.png 240 || exit 1; done
+
+datasheet-check: signoff
+	tclsh asqual/datasheet.tcl check doc/cells/figures.csv build/signoff/asqual $(VIEWS)/lib
 
 clean:
 	rm -rf build

@@ -224,7 +224,6 @@ test bench-loads-garbled "a garbled load count fails" -body {
     load_lines two
 } -returnCodes error -match glob -result "*whole number of load chains*"
 
-cleanupTests
 
 # Energies of a buffer's four transitions, 1 to 4 fJ in the order of the sequence 1 0 0 1 1.
 proc buffer_values {} {
@@ -299,3 +298,5 @@ test compare-devices-none "a netlist with no device fails" -setup {
 } -cleanup {
     removeFile cell.spice
 } -returnCodes error -match glob -result "*cell.spice holds no device"
+
+cleanupTests

@@ -12,7 +12,8 @@ a Magic layout and a LEF abstract, and `char/` characterises the extracted cell 
 Liberty files in lib/ and the Verilog models in verilog/. The library's block, a four-phase 2-bit
 counter, is written from a stage table in block/ and simulated at gate and transistor level. The
 asqual specification in doc/ holds the row template, the models and the figures measured so far,
-"The counter" the block, and the Design review the review of the plan.
+"The counter" the block, and the Design review the review of the plan. doc/cells/ has a one-page
+datasheet of every cell, with an index in doc/cells/README.md.
 
 ## Use
 
@@ -24,7 +25,9 @@ asqual specification in doc/ holds the row template, the models and the figures 
 | `make block-sim` | the counter in Icarus Verilog with the cells' models and in ngspice on the extracted cells at tt and ss_hot, each on the written and the routed netlist; fails on a wrong count |
 | `make block-timing` | the counter's static timing in OpenSTA at tt and ss_hot; fails on a negative slack, an unconstrained endpoint or a path between phases that are not neighbours |
 | `make corners` | characterises every cell at ss and ff at -40 C and ff at 125 C, writes their Liberty files into lib/, and runs `signoff run signoff/corners.toml`: every check at all five corners, with a mismatch score of 30 samples at tt and ss_hot; not run in CI |
-| `make test` | runs the unit tests (`tclsh tests/all.tcl`), the stress block, the counter's place and route, simulations and timing, checks that the committed corner Liberty files record the current inputs (`make digests`), rebuilds the views and runs `signoff run signoff/asqual.toml` |
+| `make figures [SIGNOFF_RUN=... CORNERS_RUN=...]` | writes doc/cells/figures.csv from the run folders of `signoff run signoff/asqual.toml` and `signoff/corners.toml` (build/signoff/asqual and build/signoff/corners unless named) and the Liberty files, each figure with the commit of its run |
+| `make datasheets` | writes the cell pages and index in doc/cells/ from doc/cells/figures.csv, with a picture of each layout drawn by KLayout |
+| `make test` | runs the unit tests (`tclsh tests/all.tcl`), the stress block, the counter's place and route, simulations and timing, checks that the committed corner Liberty files record the current inputs (`make digests`), rebuilds the views, runs `signoff run signoff/asqual.toml` and checks this run's tt and ss_hot figures against doc/cells/figures.csv within 1 % |
 
 Make runs as many jobs as `nproc` reports; set `JOBS` to change that.
 

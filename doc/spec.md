@@ -443,10 +443,13 @@ specification's 0.30. The study "Series order of and2" compares the two orders o
 `make corners` characterises every cell at ss and ff at -40 C and ff at 125 C, writes their
 Liberty files (lib/asqual__ss_n40C_1v80.lib, lib/asqual__ff_n40C_1v80.lib and
 lib/asqual__ff_125C_1v80.lib) and runs `signoff run signoff/corners.toml`, which takes the same
-library to the five corners of the locked signoff/corners.limits.toml. The figures below are from
-that run on the working tree of the commit that added it; the cells are those of the rows above,
-and every cell passed every row at all five corners, Liberty, logic and arcs included. tt and
-ss_hot are in the table above; the other three:
+library to the five corners of the locked signoff/corners.limits.toml. On a clean clone of commit
+f08aad9 it ended with SIGNOFF PASS: every cell passed every row at all five corners, Liberty,
+logic and arcs included. It took 32 min 12 s of wall time and 161.6 processor-minutes on this
+machine's 8 cores, with CI's run of the same commit beside it; the characterisation of the three
+corners and signoff's run of 21 min 30 s and 169.4 processor-minutes on the working tree before,
+with nothing beside them, gave the same figures. It is not part of CI. The figures below are from
+the clean clone; tt and ss_hot are in the table above, the other three:
 
 | cell | corner | energy (fJ) | NED | NSD | high (V) | low (mV) | spacer (V) | errors |
 |---|---|---|---|---|---|---|---|---|
@@ -616,6 +619,7 @@ The whole .ci/run, on clean clones with an empty HOME on the same 8 cores, from 
 | d072975 (bisection, X2 cells, four stress blocks) | 8 EQUAL, 3 static, tap and fills | 11 min 3 s | 62.0 min |
 | 31fda6f (review) | 8 EQUAL, 3 static, tap and fills | 9 min 34 s | 54.5 min |
 | 98f2c15 (WCS-QuAL reference; other jobs on the machine) | 9 EQUAL, 3 static, tap and fills | 18 min 51 s | 83.4 min |
+| f08aad9 (`make digests`; `make corners` beside it) | 9 EQUAL, 3 static, tap and fills | 30 min 49 s | 94.0 min |
 
 The bisection saved about what the three X2 cells cost. The WCS-QuAL reference took the test
 command past the 80 processor-minutes: rebuilding its layout alone takes 9 min 50 s of processor
