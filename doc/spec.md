@@ -523,7 +523,8 @@ above; past the specification's limit in bold.
 Four cells have a worst sample past the specification's limit, each listed in signoff/pending:
 oa3_1's NED (0.316 at tt and 0.333 at ss_hot, seed 21), or2_1's NED (0.312 at ss_hot, seed 23),
 xor2_1's NED (0.3003 at ss_hot, seed 30) and buf_2's NSD (0.133 at ss_hot, seed 17). No cell's
-mean is past a limit. The worst sample of each cell is the same seed at both corners, so it is
+mean is past a limit. signoff's own note on each row gives the same worst sample and mean as we
+take from its values (and2_1 at ss_hot: 0.2749 and 0.2098). The worst sample of each cell is the same seed at both corners, so it is
 that draw of the devices, not the corner, that sets it; we have not yet found which device's
 mismatch moves each figure. An 8-sample trial of and2_1 at tt on an independent bench had spread
 its NED from 0.16 to 0.26 about 0.18 (issue "make corners"); ours gives 0.146 to 0.248 about 0.185.
@@ -620,10 +621,12 @@ The whole .ci/run, on clean clones with an empty HOME on the same 8 cores, from 
 | 31fda6f (review) | 8 EQUAL, 3 static, tap and fills | 9 min 34 s | 54.5 min |
 | 98f2c15 (WCS-QuAL reference; other jobs on the machine) | 9 EQUAL, 3 static, tap and fills | 18 min 51 s | 83.4 min |
 | f08aad9 (`make digests`; `make corners` beside it) | 9 EQUAL, 3 static, tap and fills | 30 min 49 s | 94.0 min |
+| 82a6b25 (datasheets and their check; nothing beside it) | 9 EQUAL, 3 static, tap and fills | 17 min 1 s | 78.1 min |
 
-The bisection saved about what the three X2 cells cost. The WCS-QuAL reference took the test
-command past the 80 processor-minutes: rebuilding its layout alone takes 9 min 50 s of processor
-time (specification, "Cells"), and its characterisation, bench and block runs add the rest. On
-two cores 83.4 processor-minutes come to 42 minutes at least (an estimate, not a run), inside
-CI's 60.
+The bisection saved about what the three X2 cells cost. The WCS-QuAL reference brought the test
+command to the edge of the 80 processor-minutes: rebuilding its layout alone takes 9 min 50 s of
+processor time (specification, "Cells"), and its characterisation, bench and block runs add the
+rest. The two runs with other jobs beside them read higher, since the cores were shared; alone,
+82a6b25 took 78.1. On two cores that comes to 39 minutes at least (an estimate, not a run), inside
+CI's 60, and the next cell will take the test command past 80.
 
