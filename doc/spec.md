@@ -622,11 +622,14 @@ The whole .ci/run, on clean clones with an empty HOME on the same 8 cores, from 
 | 98f2c15 (WCS-QuAL reference; other jobs on the machine) | 9 EQUAL, 3 static, tap and fills | 18 min 51 s | 83.4 min |
 | f08aad9 (`make digests`; `make corners` beside it) | 9 EQUAL, 3 static, tap and fills | 30 min 49 s | 94.0 min |
 | 82a6b25 (datasheets and their check; nothing beside it) | 9 EQUAL, 3 static, tap and fills | 17 min 1 s | 78.1 min |
+| f7a778a (82a6b25 and a change to this page; nothing of ours beside it) | 9 EQUAL, 3 static, tap and fills | 24 min 9 s | 107.7 min |
 
 The bisection saved about what the three X2 cells cost. The WCS-QuAL reference brought the test
 command to the edge of the 80 processor-minutes: rebuilding its layout alone takes 9 min 50 s of
 processor time (specification, "Cells"), and its characterisation, bench and block runs add the
-rest. The two runs with other jobs beside them read higher, since the cores were shared; alone,
-82a6b25 took 78.1. On two cores that comes to 39 minutes at least (an estimate, not a run), inside
-CI's 60, and the next cell will take the test command past 80.
+rest. The same code took 78.1 processor-minutes in one run and 107.7 in the next, with none of our
+jobs beside either, so on this machine, a virtual one whose cores the host shares, processor time
+moves by a third from run to run and the budget can't be judged closer than that. At 78.1, two
+cores would take 39 minutes at least (an estimate, not a run), inside CI's 60; at 107.7, 54.
+The next cell will take the test command past the 80 processor-minutes in any run.
 
