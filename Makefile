@@ -1,7 +1,8 @@
 PDK ?= sky130A
 VIEWS := build/views
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-GENERATOR := cells.tcl $(wildcard asqual/*.tcl)
+# The datasheet writer is no part of any view but the pages, which name it themselves.
+GENERATOR := cells.tcl $(filter-out asqual/datasheet.tcl,$(wildcard asqual/*.tcl))
 CHARACTERISER := cells.tcl char/char.tcl char/corners.tcl char/run.tcl asqual/network.tcl asqual/table.tcl
 STATIC_CHARACTERISER := cells.tcl char/char.tcl char/corners.tcl char/run.tcl char/static.tcl asqual/static.tcl asqual/table.tcl
 CELLS := $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names)
@@ -142,7 +143,7 @@ series-order: netlists build/extracted/asqual__buf_1.spice
 # The cells side by side from the specification benches of the last `signoff run`, with the
 # committed Liberty files (study "WCS-QuAL against EQUAL").
 COMPARE ?= asqual__and2_1 asqual__wcsand2_1
-compare: netlists
+compare:
 	tclsh bench/compare.tcl build/signoff/asqual $(COMPARE)
 
 TRIMS ?= -2 0 2 4 6
@@ -242,7 +243,7 @@ figures:
 
 pages: $(VIEWS)/doc/cells/README.md
 
-$(VIEWS)/doc/cells/README.md: doc/cells/figures.csv $(GENERATOR)
+$(VIEWS)/doc/cells/README.md: doc/cells/figures.csv asqual/datasheet.tcl char/corners.tcl $(GENERATOR)
 	tclsh asqual/datasheet.tcl pages doc/cells/figures.csv $(VIEWS)/doc/cells
 
 datasheets: pages $(foreach cell,$(CELLS),build/extracted/$(cell).spice)

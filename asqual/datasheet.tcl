@@ -19,7 +19,7 @@ namespace eval ::asqual::datasheet {
     variable transition 21.8
     variable loads {3 10}
     variable tolerance 0.01
-    variable bench_figures {energy_fj energy fJ ned ned "" nsd nsd ""}
+    variable bench_figures {energy_fj energy ned ned nsd nsd}
 }
 
 # Reading the runs
@@ -94,7 +94,7 @@ proc ::asqual::datasheet::run_figures {folder cells corners {samples 0}} {
     }
     foreach cell $cells {
         set name [string range $cell [string length asqual__] end]
-        foreach {figure row unit} $bench_figures {
+        foreach {figure row} $bench_figures {
             if {![dict exists $values [list ${name}_$row [lindex $corners 0]]]} {
                 continue
             }
@@ -144,15 +144,15 @@ proc ::asqual::datasheet::liberty_figures {liberty row corner} {
             lappend outputs $port
         }
     }
+    set arcs {}
     if {$kind eq "static"} {
-        set arcs {}
-        foreach output $outputs {
-            if {![catch {::asqual::verilog::timing $group $output A} arc]} {
-                lappend arcs A $output $arc
+        # The tie cell has no input and so no arc.
+        if {[dict exists $found [list $cell cap_A $corner]]} {
+            foreach output $outputs {
+                lappend arcs A $output [::asqual::verilog::timing $group $output A]
             }
         }
     } else {
-        set arcs {}
         foreach output $outputs {
             lappend arcs PC $output [::asqual::verilog::timing $group $output PC]
         }
@@ -181,28 +181,39 @@ proc ::asqual::datasheet::liberty_path {folder corner} {
     return [file join $folder asqual__[dict get [::asqual::char::corner $corner] library].lib]
 }
 
-# Every figure of the pages as rows {cell figure corner value run}.
-proc ::asqual::datasheet::collect {rows ci_folder corners_folder liberty_folder} {
+# The figures of CI's corners: those of the run of signoff/asqual.toml in ci_folder, and those of
+# the Liberty files in liberty_folder, each as {source figures}.
+proc ::asqual::datasheet::ci_figures {rows ci_folder liberty_folder} {
     variable ci_corners
-    set names [lmap row $rows {dict get $row name}]
-    set table {}
-    foreach {source figures} [list \
-            "signoff/asqual.toml, [tree $ci_folder]" [run_figures $ci_folder $names $ci_corners] \
-            "signoff/corners.toml, [tree $corners_folder]" [run_figures $corners_folder $names {ss_cold ff_cold ff_hot} 30]] {
-        dict for {key value} $figures {
-            if {[lindex $key 1] eq "area_um2" && [string match signoff/corners* $source]} {
-                continue
-            }
-            lappend table [concat $key [list $value $source]]
-        }
-    }
+    set found [list signoff/asqual.toml [run_figures $ci_folder [lmap row $rows {dict get $row name}] $ci_corners]]
     foreach corner $ci_corners {
         set path [liberty_path $liberty_folder $corner]
         set liberty [::asqual::verilog::read_liberty $path]
+        set figures {}
         foreach row $rows {
-            dict for {key value} [liberty_figures $liberty $row $corner] {
-                lappend table [concat $key [list $value "[file tail $path], [tree $liberty_folder]"]]
-            }
+            set figures [dict merge $figures [liberty_figures $liberty $row $corner]]
+        }
+        lappend found [file tail $path] $figures
+    }
+    return $found
+}
+
+# Every figure of the pages as rows {cell figure corner value run}; a run is its source and the
+# commit of its clone. The corners run gives its three corners and the mismatch score.
+proc ::asqual::datasheet::collect {rows ci_folder corners_folder liberty_folder} {
+    set corners_figures [run_figures $corners_folder [lmap row $rows {dict get $row name}] {ss_cold ff_cold ff_hot} 30]
+    set runs {}
+    foreach {source figures} [ci_figures $rows $ci_folder $liberty_folder] {
+        lappend runs "$source, [tree [expr {[string match *.lib $source] ? $liberty_folder : $ci_folder}]]" $figures
+        if {$source eq "signoff/asqual.toml"} {
+            lappend runs "signoff/corners.toml, [tree $corners_folder]" \
+                [dict filter $corners_figures script {key -} {expr {[lindex $key 1] ne "area_um2"}}]
+        }
+    }
+    set table {}
+    foreach {run figures} $runs {
+        dict for {key value} $figures {
+            lappend table [concat $key [list $value $run]]
         }
     }
     return $table
@@ -238,10 +249,16 @@ proc ::asqual::datasheet::read_table {path} {
 }
 
 # The staleness check: problems where a figure of this run differs from the table by more than
-# the tolerance, or is missing from either.
+# the tolerance, or is missing from either; the table's figures of the corners run are not
+# judged here.
 proc ::asqual::datasheet::compare {table current} {
     variable tolerance
     set problems {}
+    dict for {key entry} $table {
+        if {![string match signoff/corners.toml* [lindex $entry 1]] && ![dict exists $current $key]} {
+            lappend problems "[join $key { }] is in the figures table but not in this run"
+        }
+    }
     dict for {key value} $current {
         if {![dict exists $table $key]} {
             lappend problems "[join $key { }] is not in the figures table"
@@ -427,13 +444,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             check {
                 lassign $argv - path folder liberty_folder
                 set table [::asqual::datasheet::read_table $path]
-                set names [lmap row $rows {dict get $row name}]
-                set current [::asqual::datasheet::run_figures $folder $names $::asqual::datasheet::ci_corners]
-                foreach corner $::asqual::datasheet::ci_corners {
-                    set liberty [::asqual::verilog::read_liberty [::asqual::datasheet::liberty_path $liberty_folder $corner]]
-                    foreach row $rows {
-                        set current [dict merge $current [::asqual::datasheet::liberty_figures $liberty $row $corner]]
-                    }
+                set current {}
+                foreach {source figures} [::asqual::datasheet::ci_figures $rows $folder $liberty_folder] {
+                    set current [dict merge $current $figures]
                 }
                 set problems [::asqual::datasheet::compare $table $current]
                 if {[llength $problems]} {

@@ -1,18 +1,16 @@
 # tclsh bench/compare.tcl FOLDER CELL...: the cells side by side, as Markdown tables, from the
 # specification benches of the signoff run in FOLDER (FOLDER/spec/NAME/CORNER/values.tcl, NAME
-# the cell without asqual__), the committed Liberty files and LEF, and the schematic netlists.
+# the cell without asqual__), the committed Liberty files and LEF, and the table.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root asqual]
 package require asqual
 source [file join $root char corners.tcl]
 source [file join $root bench bench.tcl]
+source [file join $root asqual datasheet.tcl]
 
 namespace eval ::asqual::compare {
     variable corners {tt ss_hot}
-    # The delays are read at the middle of the Liberty file's PC transitions.
-    variable transition 21.8
-    variable load_pf 0.003
 }
 
 # The values a bench run wrote, as a dict; a missing file or a line that is not a key and a value fails.
@@ -36,42 +34,25 @@ proc ::asqual::compare::read_values {path} {
     return $values
 }
 
-proc ::asqual::compare::devices {path} {
-    if {![file exists $path]} {
-        error "no schematic netlist $path"
-    }
-    set handle [open $path r]
-    set count [llength [regexp -all -inline -line {^X\S+\s} [read $handle]]]
-    close $handle
-    if {!$count} {
-        error "$path holds no device"
-    }
-    return $count
-}
-
 # Figures of one cell: devices, area, and for each corner energy, NED, NSD, the PC pin's
-# capacitance and the delay from PC to Y, rising and falling.
+# capacitance and the delay from PC to Y at 3 fF, rising and falling (the datasheets' figures).
 proc ::asqual::compare::figures {folder cell} {
     variable corners
-    variable transition
-    variable load_pf
     set name [string range $cell [string length asqual__] end]
     set row [::asqual::table::find [::asqual::table::read [file join $::root cells.tcl]] $cell]
     set inputs [::asqual::network::inputs [::asqual::network::expression [dict get $row function]]]
-    set figures [dict create devices [devices [file join $::root build netlist $cell.spice]] \
+    set figures [dict create devices [llength [::asqual::cells::devices $row]] \
         area [::asqual::liberty::lef_area [file join $::root lef $cell.lef]]]
     foreach corner $corners {
         set settings [::asqual::char::corner $corner]
         set values [read_values [file join $folder spec $name $corner values.tcl]]
         dict set figures $corner bench [::asqual::bench::figures $values [dict get $settings vdd]]
         dict set figures $corner transitions [::asqual::bench::transitions $inputs $values]
-        set liberty [::asqual::verilog::read_liberty \
-            [file join $::root lib asqual__[dict get $settings library].lib]]
-        set group [::asqual::verilog::child $liberty cell $cell]
-        dict set figures $corner pc_ff [expr {1000 * [dict get [lindex [::asqual::verilog::child $group pin PC] 2] capacitance]}]
-        set arc [::asqual::verilog::timing $group Y PC]
+        set liberty [::asqual::datasheet::liberty_figures [::asqual::verilog::read_liberty \
+            [::asqual::datasheet::liberty_path [file join $::root lib] $corner]] $row $corner]
+        dict set figures $corner pc_ff [dict get $liberty [list $cell cap_PC $corner]]
         foreach edge {rise fall} {
-            dict set figures $corner delay_$edge [expr {1000 * [::asqual::verilog::table_value $arc cell_$edge $transition $load_pf]}]
+            dict set figures $corner delay_$edge [dict get $liberty [list $cell delay_PC_Y_${edge}_3ff $corner]]
         }
     }
     return $figures

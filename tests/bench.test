@@ -283,20 +283,4 @@ test compare-values-garbled "a line that is not a key and a value fails" -setup 
     removeFile values.tcl
 } -returnCodes error -match glob -result "cannot read '{energy 2} 1.5e-15 extra' in *"
 
-test compare-devices "the devices of a schematic netlist are its X lines" -setup {
-    set path [makeFile ".subckt cell A Y\nXM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42\nXM2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42\n.ends" cell.spice]
-} -body {
-    ::asqual::compare::devices $path
-} -cleanup {
-    removeFile cell.spice
-} -result 2
-
-test compare-devices-none "a netlist with no device fails" -setup {
-    set path [makeFile ".subckt cell A Y\n.ends" cell.spice]
-} -body {
-    ::asqual::compare::devices $path
-} -cleanup {
-    removeFile cell.spice
-} -returnCodes error -match glob -result "*cell.spice holds no device"
-
 cleanupTests

@@ -76,6 +76,10 @@ test datasheet-stale-negative "a negative figure is judged by its size" -body {
         [llength [::asqual::datasheet::compare {{c f tt} {-16 run}} {{c f tt} -16.2}]]
 } -result {0 1}
 
+test datasheet-stale-dropped "a figure of CI's run that this run lacks is stale, one of the corners run is not judged" -body {
+    ::asqual::datasheet::compare {{c f tt} {1.0 {signoff/asqual.toml, x}} {c f ff_hot} {1.0 {signoff/corners.toml, x}}} {}
+} -result {{c f tt is in the figures table but not in this run}}
+
 test datasheet-stale-absent "a figure of this run that the table lacks is stale" -body {
     ::asqual::datasheet::compare {} {{c f tt} 1.0}
 } -result {{c f tt is not in the figures table}}
