@@ -173,6 +173,9 @@ proc ::asqual::datasheet::liberty_figures {liberty row corner} {
             }
         }
     }
+    if {![dict exists [lindex $group 2] cell_leakage_power]} {
+        error "$cell has no cell_leakage_power in the Liberty file of $corner"
+    }
     dict set found [list $cell leakage_pw $corner] [expr {1000.0 * [dict get [lindex $group 2] cell_leakage_power]}]
     return $found
 }

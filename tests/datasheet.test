@@ -58,6 +58,26 @@ test datasheet-no-liberty-entry "a cell with no Liberty entry fails" -body {
     ::asqual::datasheet::liberty_figures [::asqual::verilog::read_liberty [file join $cases liberty_static.lib]] $buffer tt
 } -returnCodes error -result "asqual__buf_1 has no entry in the Liberty file of tt"
 
+test datasheet-static-arc "the inverter's delays are read from its arc in the committed Liberty file" -body {
+    set figures [::asqual::datasheet::liberty_figures [::asqual::verilog::read_liberty [file join $root lib asqual__tt_027C_1v80.lib]] \
+        [::asqual::table::find $rows asqual__sinv_1] tt]
+    dict exists $figures {asqual__sinv_1 delay_A_Y_rise_3ff tt}
+} -result 1
+
+test datasheet-leakage-missing "a cell with no leakage in its Liberty entry fails" -body {
+    ::asqual::datasheet::liberty_figures [::asqual::verilog::read_liberty [file join $cases liberty_static.lib]] \
+        [::asqual::table::find $rows asqual__sinv_1] tt
+} -returnCodes error -result "asqual__sinv_1 has no cell_leakage_power in the Liberty file of tt"
+
+test datasheet-static-arc-missing "an inverter whose arc from A is missing fails" -setup {
+    set text [::asqual::datasheet::read_file [file join $cases liberty_static.lib]]
+    set path [makeFile [regsub {related_pin : "A";} $text {related_pin : "B";}] no_arc.lib]
+} -body {
+    ::asqual::datasheet::liberty_figures [::asqual::verilog::read_liberty $path] [::asqual::table::find $rows asqual__sinv_1] tt
+} -cleanup {
+    removeFile no_arc.lib
+} -returnCodes error -match glob -result "no timing of Y from A*"
+
 # The staleness check at and just past 1 % either way
 test datasheet-stale-within "figures within 1 % either way agree" -body {
     ::asqual::datasheet::compare {{c f tt} {1.0 run}} {{c f tt} 1.0099}
