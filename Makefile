@@ -38,7 +38,7 @@ BLOCK := block/counter.v block/counter.sdc block/counter.spice
 SPICE := spice/asqual.spice
 
 .PHONY: all views drawn layouts models install netlists extracted characterised test unit digests corners stress signoff counter-signoff clean \
-	block block-views block-install block-picture block-sim block-gatesim block-spice block-timing
+	block block-views block-install block-picture block-sim block-gatesim block-spice block-timing block-bridge
 .SECONDARY:
 
 # Views are built under build/ and then copied to the committed folders, so that signoff's
@@ -85,8 +85,8 @@ block-views: $(addprefix $(VIEWS)/,$(BLOCK))
 block-install: block-views
 	$(MAKE) install FILES="$(BLOCK)"
 
-$(VIEWS)/block/counter.v $(VIEWS)/block/counter.sdc $(VIEWS)/block/counter.spice: block/stages.tcl block/counter.tcl $(GENERATOR)
-	tclsh block/counter.tcl block/stages.tcl $(VIEWS)/block/counter.v $(VIEWS)/block/counter.sdc $(VIEWS)/block/counter.spice
+$(VIEWS)/block/counter.v $(VIEWS)/block/counter.sdc $(VIEWS)/block/counter.spice: block/stages.tcl block/views.tcl $(GENERATOR)
+	tclsh block/views.tcl block/stages.tcl $(VIEWS)/block/counter.v $(VIEWS)/block/counter.sdc $(VIEWS)/block/counter.spice
 
 # The library's subcircuits, from the cells' xschem netlists
 $(VIEWS)/$(SPICE): $(NETLISTS) $(GENERATOR)
@@ -199,7 +199,7 @@ VARIANT ?=
 balance: netlists build/extracted/asqual__buf_1.spice
 	tclsh bench/balance.tcl $(CELL) $(if $(VARIANT),variant=$(VARIANT)) $(TRIMS)
 
-test: unit digests stress block block-sim block-timing signoff counter-signoff datasheet-check
+test: unit digests stress block block-sim block-timing block-bridge signoff counter-signoff datasheet-check
 
 # The corner Liberty files that CI does not build must record the inputs as they are now
 # (design review, finding 15).
@@ -242,42 +242,63 @@ stress-$(1): $(foreach cell,$(CELLS),lef/$(cell).lef) lef/$(SITE).lef
 endef
 $(foreach set,$(STRESS_SETS),$(eval $(call stress_block,$(set))))
 
-# The counter: placed and routed by OpenROAD and written to GDS (make block), simulated at gate
-# level in Icarus Verilog with the cells' models and at transistor level in ngspice on the
-# extracted cells, each on the written and on the routed netlist, and timed in OpenSTA (doc "The
-# counter").
-ROUTED := build/block/route/counter_routed.v
+# A block from its stage table, the counter's unless STAGES names another (doc "The counter",
+# section "Your own block"): placed and routed by OpenROAD and written to GDS (make block),
+# simulated at gate level in Icarus Verilog with the cells' models and at transistor level in
+# ngspice on the extracted cells, each on the written and on the routed netlist, and timed in
+# OpenSTA. The counter's views are committed in block/; another block's are written under
+# build/block/NAME/views. Every output of a block goes under build/block/NAME.
+STAGES ?= block/stages.tcl
+BLOCK_CORNERS ?= $(CORNERS)
+UTILIZATION ?= 40
+BLOCK_NAME := $(shell tclsh block/views.tcl name $(STAGES))
+$(if $(BLOCK_NAME),,$(error block/views.tcl read no block name from $(STAGES)))
+BLOCK_FOLDER := build/block/$(BLOCK_NAME)
+ifeq ($(STAGES),block/stages.tcl)
+BLOCK_VIEWS := block
+else
+BLOCK_VIEWS := $(BLOCK_FOLDER)/views
+$(BLOCK_VIEWS)/$(BLOCK_NAME).v $(BLOCK_VIEWS)/$(BLOCK_NAME).sdc $(BLOCK_VIEWS)/$(BLOCK_NAME).spice: $(STAGES) block/views.tcl $(GENERATOR)
+	tclsh block/views.tcl $(STAGES) $(BLOCK_VIEWS)/$(BLOCK_NAME).v $(BLOCK_VIEWS)/$(BLOCK_NAME).sdc $(BLOCK_VIEWS)/$(BLOCK_NAME).spice
+endif
+WRITTEN := $(BLOCK_VIEWS)/$(BLOCK_NAME).v
+ROUTED := $(BLOCK_FOLDER)/route/$(BLOCK_NAME)_routed.v
 BLOCK_CELLS := $(EQUAL) $(INTERFACE) $(STATIC) $(shell tclsh asqual/generate.tcl $(PDK) $(VIEWS) names tap fill)
 
-block: $(foreach cell,$(CELLS),lef/$(cell).lef mag/$(cell).mag) lef/$(SITE).lef $(MODELS) block/counter.v
-	tclsh block/route.tcl build/block/route
+block: $(foreach cell,$(CELLS),lef/$(cell).lef mag/$(cell).mag) lef/$(SITE).lef $(MODELS) $(WRITTEN)
+	tclsh block/route.tcl $(WRITTEN) $(BLOCK_FOLDER)/route $(UTILIZATION)
 
 # The picture in the counter's document, from the routed GDS
 block-picture: block
-	$(PYTHON_EXE) block/picture.py build/block/route/counter.gds $(LAYER_PROPERTIES) doc/block.png
+	$(PYTHON_EXE) block/picture.py build/block/counter/route/counter.gds $(LAYER_PROPERTIES) doc/block.png
 
 block-sim: block-gatesim block-spice
 
 block-gatesim: $(MODELS) block
-	tclsh block/gatesim.tcl block/counter.v build/block/gatesim/written
-	tclsh block/gatesim.tcl $(ROUTED) build/block/gatesim/routed
+	tclsh block/gatesim.tcl $(STAGES) $(WRITTEN) $(BLOCK_FOLDER)/gatesim/written
+	tclsh block/gatesim.tcl $(STAGES) $(ROUTED) $(BLOCK_FOLDER)/gatesim/routed
 
-block-spice: $(foreach netlist,written routed,$(foreach corner,$(CORNERS),block-spice-$(netlist)-$(corner)))
+block-spice: $(foreach netlist,written routed,$(foreach corner,$(BLOCK_CORNERS),block-spice-$(netlist)-$(corner)))
 
 define block_spice
-block-spice-$(1)-$(2): $(foreach cell,$(BLOCK_CELLS),build/extracted/$(cell).spice) $(if $(filter routed,$(1)),block)
-	tclsh block/spice.tcl $(if $(filter routed,$(1)),$(ROUTED),block/counter.v) $(2) build/block/spice/$(1)/$(2)
+block-spice-$(1)-$(2): $(foreach cell,$(BLOCK_CELLS),build/extracted/$(cell).spice) $(if $(filter routed,$(1)),block,$(WRITTEN))
+	tclsh block/spice.tcl $(STAGES) $(if $(filter routed,$(1)),$(ROUTED),$(WRITTEN)) $(2) $(BLOCK_FOLDER)/spice/$(1)/$(2)
 .PHONY: block-spice-$(1)-$(2)
 endef
-$(foreach netlist,written routed,$(foreach corner,$(CORNERS),$(eval $(call block_spice,$(netlist),$(corner)))))
+$(foreach netlist,written routed,$(foreach corner,$(CORNERS) $(EXTRA_CORNERS),$(eval $(call block_spice,$(netlist),$(corner)))))
 
-block-timing: $(MODELS) block/counter.sdc
-	@mkdir -p build/block/timing
-	TIMING_CORNER=tt TIMING_LIBERTY=lib/asqual__tt_027C_1v80.lib TIMING_NETLIST=block/counter.v \
-		TIMING_SDC=block/counter.sdc TIMING_REPORT=build/block/timing/tt.md sta -no_init -exit block/timing.tcl
-	TIMING_CORNER=ss_hot TIMING_LIBERTY=lib/asqual__ss_125C_1v80.lib TIMING_NETLIST=block/counter.v \
-		TIMING_SDC=block/counter.sdc TIMING_REPORT=build/block/timing/ss_hot.md sta -no_init -exit block/timing.tcl
-	@cat build/block/timing/tt.md build/block/timing/ss_hot.md
+block-timing: $(MODELS) $(WRITTEN)
+	@mkdir -p $(BLOCK_FOLDER)/timing
+	TIMING_CORNER=tt TIMING_LIBERTY=lib/asqual__tt_027C_1v80.lib TIMING_NETLIST=$(WRITTEN) TIMING_DESIGN=$(BLOCK_NAME) \
+		TIMING_SDC=$(BLOCK_VIEWS)/$(BLOCK_NAME).sdc TIMING_REPORT=$(BLOCK_FOLDER)/timing/tt.md sta -no_init -exit block/timing.tcl
+	TIMING_CORNER=ss_hot TIMING_LIBERTY=lib/asqual__ss_125C_1v80.lib TIMING_NETLIST=$(WRITTEN) TIMING_DESIGN=$(BLOCK_NAME) \
+		TIMING_SDC=$(BLOCK_VIEWS)/$(BLOCK_NAME).sdc TIMING_REPORT=$(BLOCK_FOLDER)/timing/ss_hot.md sta -no_init -exit block/timing.tcl
+	@cat $(BLOCK_FOLDER)/timing/tt.md $(BLOCK_FOLDER)/timing/ss_hot.md
+
+# The second block, a table of the tests' own, taken through the whole flow at tt so that the
+# flow can't quietly go back to serving the counter alone.
+block-bridge:
+	$(MAKE) block block-sim block-timing STAGES=tests/cases/bridge_stages.tcl BLOCK_CORNERS=tt
 
 signoff: views block
 	signoff run signoff/asqual.toml

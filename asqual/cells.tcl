@@ -54,6 +54,17 @@ proc ::asqual::cells::ports {row} {
     return $found
 }
 
+# Output ports, in the order of ports.
+proc ::asqual::cells::outputs {row} {
+    set found {}
+    foreach {port direction use} [ports $row] {
+        if {$direction eq "output"} {
+            lappend found $port
+        }
+    }
+    return $found
+}
+
 # A row may carry order (rule or copied) for the series-order study; the table never sets it.
 proc ::asqual::cells::devices {row} {
     set order [expr {[dict exists $row order] ? [dict get $row order] : "rule"}]

@@ -1,5 +1,5 @@
-# tclsh block/spice.tcl NETLIST CORNER FOLDER [CELLS]: the counter at transistor level on the cells'
-# netlists in CELLS, build/extracted unless given.
+# tclsh block/spice.tcl STAGES NETLIST CORNER FOLDER [CELLS]: a block at transistor level on the
+# cells' netlists in CELLS, build/extracted unless given, driven and read by its table's vectors.
 # tclsh block/spice.tcl signoff: the counter bench under signoff, on the routed layout extracted whole.
 # tclsh block/spice.tcl capacitance NETLIST FOLDER: the worst pair's capacitance checked in ngspice.
 
@@ -8,15 +8,10 @@ source [file join $root char corners.tcl]
 source [file join $root char char.tcl]
 source [file join $root bench bench.tcl]
 source [file join $root block sequence.tcl]
-source [file join $root block counter.tcl]
+source [file join $root block views.tcl]
 
 namespace eval ::asqual::spice {
     variable clocks {PC1 PC2 PC3 PC4}
-    variable input_ports {EN CLR}
-    # Each bit of the count: the e2s cell's pair on the output ports, then the state gate's pair.
-    variable bits $::asqual::counter::bits
-    variable output_ports [concat {*}[lmap nets [dict values $bits] {lrange $nets 0 1}]]
-    variable read_nets [concat $output_ports {*}[lmap nets [dict values $bits] {lrange $nets 2 3}]]
     variable supply_pins {VPWR vpwr VPB vpwr VGND 0 VNB 0}
     variable supply_nets {VPWR vpwr VGND 0}
     variable reserved {0 gnd vpwr}
@@ -356,41 +351,81 @@ proc ::asqual::spice::extracted {cells folder} {
     return $netlists
 }
 
-# The module's ports against what the deck drives and reads.
-proc ::asqual::spice::check_ports {design} {
+# The module's ports against what the harness drives and reads.
+proc ::asqual::spice::check_ports {design harness} {
     variable clocks
-    variable input_ports
-    variable output_ports
-    variable read_nets
     set ports [dict get $design ports]
-    foreach port [concat $clocks $input_ports] {
+    set module [dict get $design module]
+    set inputs [concat $clocks [input_nets $harness]]
+    foreach port $inputs {
         if {![dict exists $ports $port] || [dict get $ports $port] ne "input"} {
-            error "module [dict get $design module] has no input $port"
+            error "module $module has no input $port"
         }
     }
     dict for {port direction} $ports {
-        if {$direction eq "input" && $port ni [concat $clocks $input_ports]} {
-            error "input $port of module [dict get $design module] has no source in the deck"
+        if {$direction eq "input" && $port ni $inputs} {
+            error "input $port of module $module has no source in the deck"
         }
     }
-    foreach port $output_ports {
-        if {![dict exists $ports $port] || [dict get $ports $port] ne "output"} {
-            error "module [dict get $design module] has no output $port"
+    dict for {port output} [dict get $harness outputs] {
+        foreach net [dict get $output nets] {
+            if {![dict exists $ports $net] || [dict get $ports $net] ne "output"} {
+                error "module $module has no output $net"
+            }
         }
     }
     set nets [nets_of $design]
-    foreach net $read_nets {
+    foreach net [read_nets $harness] {
         if {$net ni $nets} {
-            error "module [dict get $design module] has no net $net"
+            error "module $module has no net $net"
         }
     }
 }
 
-# A step source for a port from its samples (0 or 1 for j = 1, 2, ...), each set at its input
-# time. The edges take 0.1 ns: they fall at PC4's minimum, where the input gates are in the
-# spacer, so their shape reaches only the static inverters.
-proc ::asqual::spice::input_source {port samples vdd} {
+# The nets of the harness's inputs: a dual-rail input's two rails, a static input's one.
+proc ::asqual::spice::input_nets {harness} {
+    set nets {}
+    dict for {port input} [dict get $harness inputs] {
+        lappend nets $port
+        if {[dict get $input kind] eq "pair"} {
+            lappend nets ${port}_N
+        }
+    }
+    return $nets
+}
+
+# Every net that the runs read: the outputs' nets, then their check pairs.
+proc ::asqual::spice::read_nets {harness} {
+    set nets {}
+    dict for {port output} [dict get $harness outputs] {
+        foreach net [concat [dict get $output nets] {*}[dict get $output checks]] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# The phase at which each read net is read, {NET PHASE ...}.
+proc ::asqual::spice::read_phases {harness} {
+    set phases {}
+    dict for {port output} [dict get $harness outputs] {
+        foreach net [concat [dict get $output nets] {*}[dict get $output checks]] {
+            dict set phases $net [dict get $output phase]
+        }
+    }
+    return $phases
+}
+
+# A step source from the values of j = 1, 2, ..., each set at its input time at the given phase.
+# The edges take 0.1 ns: they fall at that PC's minimum, where the gates that read the input are in
+# the spacer, so their shape reaches only the static inverters.
+proc ::asqual::spice::input_source {port samples vdd phase {node ""}} {
     variable edge_ns
+    if {$node eq ""} {
+        set node $port
+    }
     set level [format %g [expr {[lindex $samples 0] * $vdd}]]
     set points [list 0 $level]
     for {set j 2} {$j <= [llength $samples]} {incr j} {
@@ -398,45 +433,51 @@ proc ::asqual::spice::input_source {port samples vdd} {
         if {$next == $level} {
             continue
         }
-        set at [::asqual::counter::input_time $j]
+        set at [::asqual::sequence::input_time $phase $j]
         lappend points [format %.6gn $at] $level [format %.6gn [expr {$at + $edge_ns}]] $next
         set level $next
     }
-    return "V[string tolower $port] $port 0 PWL([join $points { }])"
+    return "V[string tolower $node] $node 0 PWL([join $points { }])"
 }
 
-# The block's supply and the sources of its inputs at a corner: inputs is the test sequence of
-# {EN CLR} samples.
-proc ::asqual::spice::stimulus {inputs vdd} {
-    foreach sample $inputs {
-        if {[llength $sample] != 2 || [lindex $sample 0] ni {0 1} || [lindex $sample 1] ni {0 1}} {
-            error "the sample '$sample' is no pair of EN and CLR levels"
-        }
-    }
+# The block's supply and the sources of its inputs: a static input steps between its levels, and
+# a dual-rail input is its phase's PC on the rail of its value and 0 on the other, as a
+# neighbouring gate gives it, from a step source of 0 or 1 on the node value_PORT.
+proc ::asqual::spice::stimulus {harness vectors vdd} {
     set lines [list "Vvpwr vpwr 0 {vdd}"]
     foreach phase {1 2 3 4} {
         lappend lines [::asqual::bench::clock_source $phase]
     }
-    lappend lines [input_source EN [lmap sample $inputs {lindex $sample 0}] $vdd] \
-        [input_source CLR [lmap sample $inputs {lindex $sample 1}] $vdd]
+    dict for {port input} [dict get $harness inputs] {
+        set phase [dict get $input phase]
+        set values [::asqual::sequence::input_values $vectors $port]
+        if {[dict get $input kind] eq "static"} {
+            lappend lines [input_source $port $values $vdd $phase]
+            continue
+        }
+        set value value_$port
+        lappend lines [input_source $port $values 1 $phase $value] \
+            "B[string tolower $port] $port 0 V=v(pc$phase)*v($value)" \
+            "B[string tolower $port]_n ${port}_N 0 V=v(pc$phase)*(1-v($value))"
+    }
     return $lines
 }
 
-# The rails read at each count and the energy of each source between reads, probes giving the
-# node of each read net.
-proc ::asqual::spice::measures {probes reads} {
-    variable read_nets
+# The nets read at each period's read time and the energy of each source from one PC4 peak to
+# the next, probes giving the node of each read net.
+proc ::asqual::spice::measures {probes harness periods} {
     variable sources
+    set phases [read_phases $harness]
     set measures {}
-    for {set j 1} {$j <= $reads} {incr j} {
-        set at [format %.6gn [::asqual::counter::read_time $j]]
-        foreach net $read_nets {
+    for {set j 1} {$j <= $periods} {incr j} {
+        dict for {net phase} $phases {
+            set at [format %.6gn [::asqual::sequence::read_time $phase $j]]
             lappend measures [list rail $net $j] "meas tran @ FIND v([dict get $probes $net]) AT=$at"
         }
     }
-    for {set j 1} {$j < $reads} {incr j} {
-        set from [format %.6gn [::asqual::counter::read_time $j]]
-        set to [format %.6gn [::asqual::counter::read_time [expr {$j + 1}]]]
+    for {set j 1} {$j < $periods} {incr j} {
+        set from [format %.6gn [::asqual::sequence::read_time 4 $j]]
+        set to [format %.6gn [::asqual::sequence::read_time 4 [expr {$j + 1}]]]
         foreach source $sources {
             set node [string tolower $source]
             lappend measures [list energy $source $j] [::asqual::char::energy @ v$node $node $from $to]
@@ -445,18 +486,28 @@ proc ::asqual::spice::measures {probes reads} {
     return $measures
 }
 
-proc ::asqual::spice::stop_ns {reads} {
+# The last reading, or the last PC4 peak that closes an energy period, and a tail.
+proc ::asqual::spice::stop_ns {harness periods} {
     variable tail_ns
-    return [expr {[::asqual::counter::read_time $reads] + $tail_ns}]
+    set last [::asqual::sequence::read_time 4 $periods]
+    dict for {port output} [dict get $harness outputs] {
+        set last [expr {max($last, [::asqual::sequence::read_time [dict get $output phase] $periods])}]
+    }
+    return [expr {$last + $tail_ns}]
 }
 
 # Deck lines, measures and stop time for the design at a corner, each instance its cell's
 # extracted netlist joined by ideal nodes.
-proc ::asqual::spice::deck {design corner netlists inputs reads title} {
+proc ::asqual::spice::deck {design corner netlists harness vectors title} {
     variable supply_pins
     set vdd [dict get [::asqual::char::corner $corner] vdd]
-    check_ports $design
+    check_ports $design $harness
     set nodes [nodes_of $design]
+    foreach port [dict keys [dict get $harness inputs]] {
+        if {[dict exists $nodes value_$port]} {
+            error "net value_$port would be the node of the source of port $port"
+        }
+    }
 
     set lines [list "* $title"]
     lappend lines {*}[::asqual::char::models $corner]
@@ -471,7 +522,7 @@ proc ::asqual::spice::deck {design corner netlists inputs reads title} {
             lappend lines ".include $path"
         }
     }
-    lappend lines {*}[stimulus $inputs $vdd]
+    lappend lines {*}[stimulus $harness $vectors $vdd]
 
     # Instances
     set ports {}
@@ -504,19 +555,21 @@ proc ::asqual::spice::deck {design corner netlists inputs reads title} {
         }
         lappend lines $text
     }
-    return [dict create lines $lines measures [measures $nodes $reads] stop [stop_ns $reads]]
+    set periods [llength [dict get $vectors rows]]
+    return [dict create lines $lines measures [measures $nodes $harness $periods] stop [stop_ns $harness $periods]]
 }
 
 # Deck lines, measures and stop time for the block extracted whole, its wires included: one
 # instance of the block's subcircuit, whose inner nets are read through the instance.
-proc ::asqual::spice::block_deck {block ports header netlist inputs reads vdd title} {
+proc ::asqual::spice::block_deck {block ports header netlist harness vectors vdd title} {
     variable clocks
-    variable input_ports
-    variable output_ports
-    variable read_nets
+    set outer [concat $clocks [input_nets $harness]]
+    dict for {port output} [dict get $harness outputs] {
+        lappend outer {*}[dict get $output nets]
+    }
     set bound {}
     foreach port $ports {
-        if {$port in [concat $clocks $input_ports $output_ports]} {
+        if {$port in $outer} {
             lappend bound $port
         } elseif {$port eq "VPWR"} {
             lappend bound vpwr
@@ -526,18 +579,19 @@ proc ::asqual::spice::block_deck {block ports header netlist inputs reads vdd ti
             error "port $port of $block has no node in the deck"
         }
     }
-    foreach port [concat $clocks $input_ports $output_ports VPWR VGND] {
+    foreach port [concat $outer VPWR VGND] {
         if {$port ni $ports} {
             error "$block has no port $port"
         }
     }
     set probes {}
-    foreach net $read_nets {
+    foreach net [read_nets $harness] {
         dict set probes $net [expr {$net in $ports ? $net : "xblock.$net"}]
     }
+    set periods [llength [dict get $vectors rows]]
     set lines [concat [list "* $title"] $header [list ".include [file normalize $netlist]"] \
-        [stimulus $inputs $vdd] [list "Xblock [join $bound { }] $block"]]
-    return [dict create lines $lines measures [measures $probes $reads] stop [stop_ns $reads]]
+        [stimulus $harness $vectors $vdd] [list "Xblock [join $bound { }] $block"]]
+    return [dict create lines $lines measures [measures $probes $harness $periods] stop [stop_ns $harness $periods]]
 }
 
 # Reading the run
@@ -555,75 +609,92 @@ proc ::asqual::spice::level {true complement vdd} {
     return x
 }
 
-# The count read at j: a bit is known where the e2s cell's pair and the state gate's pair are
-# both legal and agree.
-proc ::asqual::spice::count_at {values j vdd} {
-    variable bits
-    set count 0
-    dict for {bit nets} $bits {
-        set found {}
-        foreach {true complement} $nets {
-            lappend found [level [dict get $values [list rail $true $j]] [dict get $values [list rail $complement $j]] $vdd]
-        }
-        set value [lindex $found 0]
-        if {$value eq "x" || [lsort -unique $found] ne $value} {
-            return x
-        }
-        incr count [expr {$value << $bit}]
+# The value of a single static net: 1 above 80 % of the supply, 0 below 20 %, x between.
+proc ::asqual::spice::single_level {value vdd} {
+    if {$value > 0.8 * $vdd} {
+        return 1
     }
-    return $count
+    if {$value < 0.2 * $vdd} {
+        return 0
+    }
+    return x
 }
 
-# Messages for the periods whose count breaks the expected one: a number must be met exactly,
-# an x expected allows anything.
-proc ::asqual::spice::mismatches {counts expected} {
-    if {[llength $counts] != [llength $expected]} {
-        error "[llength $counts] counts were read where [llength $expected] are expected"
+proc ::asqual::spice::rail {values net j} {
+    if {![dict exists $values [list rail $net $j]]} {
+        error "the run has no reading of $net in period $j"
     }
-    set found {}
-    set j 0
-    foreach count $counts wanted $expected {
-        incr j
-        if {$wanted eq "x" || $count eq $wanted} {
-            continue
-        }
-        lappend found "period $j: the count is $count where $wanted is expected"
-    }
-    return $found
+    return [dict get $values [list rail $net $j]]
 }
 
-# The lowest state rail that should be high and the highest that should be low, at the read
-# times from j = first on where the count is known: {high {VOLTS NET J} low {VOLTS NET J}}.
-proc ::asqual::spice::worst_rails {values expected first} {
-    variable bits
+# An output's value in period j: known where its nets and every check pair are legal and agree.
+proc ::asqual::spice::output_value {values output j vdd} {
+    set nets [dict get $output nets]
+    if {[llength $nets] == 2} {
+        set found [list [level [rail $values [lindex $nets 0] $j] [rail $values [lindex $nets 1] $j] $vdd]]
+    } else {
+        set found [list [single_level [rail $values [lindex $nets 0] $j] $vdd]]
+    }
+    foreach pair [dict get $output checks] {
+        lassign $pair true complement
+        lappend found [level [rail $values $true $j] [rail $values $complement $j] $vdd]
+    }
+    set value [lindex $found 0]
+    if {$value eq "x" || [lsort -unique $found] ne $value} {
+        return x
+    }
+    return $value
+}
+
+# The readings of every period, a {PORT VALUE ...} each.
+proc ::asqual::spice::readings {values harness periods vdd} {
+    set reads {}
+    for {set j 1} {$j <= $periods} {incr j} {
+        set read {}
+        dict for {port output} [dict get $harness outputs] {
+            dict set read $port [output_value $values $output $j $vdd]
+        }
+        lappend reads $read
+    }
+    return $reads
+}
+
+# The EQUAL pairs that an output reads: its check pairs, and its own nets where it is a pair.
+proc ::asqual::spice::equal_pairs {output} {
+    set pairs [dict get $output checks]
+    if {[dict get $output kind] eq "pair"} {
+        lappend pairs [dict get $output nets]
+    }
+    return $pairs
+}
+
+# The lowest EQUAL rail that should be high and the highest that should be low, at the read
+# times from j = first on where an output is due: {high {VOLTS NET J} low {VOLTS NET J}}.
+proc ::asqual::spice::worst_rails {values harness vectors first} {
     set high {inf {} {}}
     set low {-inf {} {}}
-    for {set j $first} {$j <= [llength $expected]} {incr j} {
-        set wanted [lindex $expected $j-1]
-        if {$wanted eq "x"} {
-            continue
-        }
-        dict for {bit nets} $bits {
-            lassign [lrange $nets 2 3] true complement
-            if {($wanted >> $bit) & 1} {
-                set up $true
-                set down $complement
-            } else {
-                set up $complement
-                set down $true
+    set rows [dict get $vectors rows]
+    for {set j $first} {$j <= [llength $rows]} {incr j} {
+        dict for {port output} [dict get $harness outputs] {
+            set due [dict get [lindex $rows $j-1] outputs $port]
+            if {$due eq "x"} {
+                continue
             }
-            set value [dict get $values [list rail $up $j]]
-            if {$value < [lindex $high 0]} {
-                set high [list $value $up $j]
-            }
-            set value [dict get $values [list rail $down $j]]
-            if {$value > [lindex $low 0]} {
-                set low [list $value $down $j]
+            foreach pair [equal_pairs $output] {
+                lassign [expr {$due ? $pair : [lreverse $pair]}] up down
+                set value [rail $values $up $j]
+                if {$value < [lindex $high 0]} {
+                    set high [list $value $up $j]
+                }
+                set value [rail $values $down $j]
+                if {$value > [lindex $low 0]} {
+                    set low [list $value $down $j]
+                }
             }
         }
     }
     if {[lindex $high 1] eq ""} {
-        error "no known count from j = $first on to judge the rails by"
+        error "no EQUAL pair is due from j = $first on to judge the rails by"
     }
     return [dict create high $high low $low]
 }
@@ -662,11 +733,14 @@ proc ::asqual::spice::mean_energy {values periods} {
     return $means
 }
 
-# Periods j from 2 on whose count is known and that count: EN 1 and CLR 0 sampled at j.
-proc ::asqual::spice::counting_periods {inputs expected} {
+# The counter's counting periods: j from 2 on, before the last, whose count is due and whose
+# samples are EN 1 and CLR 0.
+proc ::asqual::spice::counting_periods {vectors} {
+    set rows [dict get $vectors rows]
     set found {}
-    for {set j 2} {$j < [llength $expected]} {incr j} {
-        if {[lindex $inputs $j-1] eq {1 0} && [lindex $expected $j-1] ne "x"} {
+    for {set j 2} {$j < [llength $rows]} {incr j} {
+        set row [lindex $rows $j-1]
+        if {[dict get $row inputs EN] == 1 && [dict get $row inputs CLR] == 0 && "x" ni [dict values [dict get $row outputs]]} {
             lappend found $j
         }
     }
@@ -694,19 +768,16 @@ proc ::asqual::spice::clock_ned {values periods} {
 }
 
 # The counter bench's figures: errors, energy_fj and vpwr_fj over the counting periods, pc_ned.
-proc ::asqual::spice::figures {values inputs expected vdd} {
+proc ::asqual::spice::figures {values harness vectors vdd} {
     variable sources
-    set counts {}
-    for {set j 1} {$j <= [llength $expected]} {incr j} {
-        lappend counts [count_at $values $j $vdd]
-    }
-    set periods [counting_periods $inputs $expected]
+    set reads [readings $values $harness [llength [dict get $vectors rows]] $vdd]
+    set periods [counting_periods $vectors]
     set means [mean_energy $values $periods]
     set total 0.0
     foreach source $sources {
         set total [expr {$total + [dict get $means $source]}]
     }
-    return [dict create errors [llength [mismatches $counts $expected]] energy_fj [expr {$total * 1e15}] \
+    return [dict create errors [llength [::asqual::sequence::mismatches $reads $vectors]] energy_fj [expr {$total * 1e15}] \
         vpwr_fj [expr {[dict get $means VPWR] * 1e15}] pc_ned [clock_ned $values $periods]]
 }
 
@@ -782,52 +853,62 @@ proc ::asqual::spice::pairs_of {stages} {
 }
 
 # The report's text and the failures found.
-proc ::asqual::spice::report {values inputs expected vdd title} {
+proc ::asqual::spice::report {values harness vectors vdd title} {
     variable sources
-    set reads [llength $expected]
-    set counts {}
-    for {set j 1} {$j <= $reads} {incr j} {
-        lappend counts [count_at $values $j $vdd]
-    }
-    set failures [mismatches $counts $expected]
+    set rows [dict get $vectors rows]
+    set periods [llength $rows]
+    set reads [readings $values $harness $periods $vdd]
+    set failures [::asqual::sequence::mismatches $reads $vectors]
+    set inputs [dict get $vectors inputs]
+    set outputs [dict get $vectors outputs]
 
     set lines [list "# Generated by block/spice.tcl; do not edit." $title ""]
-    lappend lines "Count at PC4's peak" [format "%4s %10s %4s %4s %6s %8s" j "read (ns)" EN CLR count expected]
-    for {set j 1} {$j <= $reads} {incr j} {
-        lassign [lindex $inputs $j-1] enable clear
-        set mark [expr {[lindex $expected $j-1] eq "x" || [lindex $counts $j-1] eq [lindex $expected $j-1] ? "" : "  wrong"}]
-        lappend lines [format "%4d %10.2f %4s %4s %6s %8s%s" $j [::asqual::counter::read_time $j] \
-            $enable $clear [lindex $counts $j-1] [lindex $expected $j-1] $mark]
+    set width [expr {max(4, [::tcl::mathfunc::max {*}[lmap name [concat $inputs $outputs] {string length $name}]])}]
+    set column "%${width}s"
+    lappend lines "Outputs at their phase's PC peak, read (expected)" \
+        [string trimright [format "%4s [join [lrepeat [llength $inputs] $column] { }] | [join [lrepeat [llength $outputs] "$column    "] { }]" \
+            j {*}$inputs {*}$outputs]]
+    set j 0
+    foreach row $rows read $reads {
+        incr j
+        set cells {}
+        set mark ""
+        foreach port $outputs {
+            set due [dict get $row outputs $port]
+            lappend cells [format "$column (%s)" [dict get $read $port] $due]
+            if {$due ne "x" && [dict get $read $port] ne $due} {
+                set mark "  wrong"
+            }
+        }
+        lappend lines [format "%4d [join [lrepeat [llength $inputs] $column] { }] | %s%s" $j \
+            {*}[lmap port $inputs {dict get $row inputs $port}] [join $cells { }] $mark]
     }
-    lappend lines "EN and CLR are those sampled at j, which decide count j + 1." ""
+    lappend lines "Inputs are those set for period j, outputs those read in it." ""
 
-    set worst [worst_rails $values $expected 2]
+    set worst [worst_rails $values $harness $vectors 2]
     lassign [dict get $worst high] value net j
-    lappend lines "State rails from j = 2 on (V)" [format "worst high %.4f  %s at j = %d" $value $net $j]
+    lappend lines "EQUAL rails read from j = 2 on (V)" [format "worst high %.4f  %s at j = %d" $value $net $j]
     lassign [dict get $worst low] value net j
     lappend lines [format "worst low  %.4f  %s at j = %d" $value $net $j] ""
 
     lappend lines "Energy from each PC4 peak to the next, with its sign (fJ)" \
         [format "%4s [join [lrepeat [llength $sources] %9s] { }]" j {*}$sources]
     set all {}
-    for {set j 1} {$j < $reads} {incr j} {
+    for {set j 1} {$j < $periods} {incr j} {
         lappend lines [format "%4d [join [lrepeat [llength $sources] %9.3f] { }]" $j \
             {*}[lmap source $sources {expr {[dict get $values [list energy $source $j]] * 1e15}}]]
         if {$j >= 2} {
             lappend all $j
         }
     }
-    set counting [counting_periods $inputs $expected]
-    foreach {label periods} [list "counting (EN 1, CLR 0)" $counting "all from j = 2" $all] {
-        set means [mean_energy $values $periods]
-        lappend lines "mean of the [llength $periods] periods $label: [join [lmap source $sources {format {%s %.3f} $source [expr {[dict get $means $source] * 1e15}]}] {, }]"
-    }
-    lappend lines "Period j runs from the read of count j to the read of count j + 1." ""
+    set means [mean_energy $values $all]
+    lappend lines "mean of the [llength $all] periods from j = 2: [join [lmap source $sources {format {%s %.3f} $source [expr {[dict get $means $source] * 1e15}]}] {, }]" \
+        "Period j runs from PC4's peak in period j to its peak in period j + 1." ""
 
     if {[llength $failures]} {
         lappend lines "FAIL" {*}$failures
     } else {
-        lappend lines "PASS: every known count as expected"
+        lappend lines "PASS: every output as its vector asks"
     }
     return [list [join $lines \n]\n $failures]
 }
@@ -838,23 +919,36 @@ proc ::asqual::spice::write_text {path text} {
     close $handle
 }
 
-# Run a deck of the counter in folder, keep its values there and return them.
-proc ::asqual::spice::simulate {folder bench} {
-    if {[::asqual::counter::period_ns] != [::asqual::bench::period_ns]} {
-        error "the sequence's period ([::asqual::counter::period_ns] ns) is not the bench's ([::asqual::bench::period_ns] ns)"
+# Run a deck of a block in folder, keep its values there and return them.
+proc ::asqual::spice::simulate {folder name bench} {
+    if {[::asqual::sequence::period_ns] != [::asqual::bench::period_ns]} {
+        error "the sequence's period ([::asqual::sequence::period_ns] ns) is not the bench's ([::asqual::bench::period_ns] ns)"
     }
     set deck [::asqual::char::assemble [dict get $bench lines] \
         [list [list {} [dict get $bench stop] [dict get $bench measures]]] $::asqual::bench::max_step_ns]
-    set values [::asqual::char::run $folder counter $deck]
+    set values [::asqual::char::run $folder $name $deck]
     write_text [file join $folder values.tcl] \
         "# Generated by block/spice.tcl; do not edit.\n[join [lmap {key value} $values {list $key $value}] \n]\n"
     return $values
 }
 
-proc ::asqual::spice::main {netlist corner folder {cells ""}} {
+# The harness and vectors of a stage table.
+proc ::asqual::spice::plan {stages} {
+    set table [::asqual::stages::load $stages]
+    set harness [::asqual::stages::harness $table]
+    set vectors [::asqual::sequence::read_vectors [dict get $table vectors] $harness]
+    return [list $table $harness $vectors]
+}
+
+proc ::asqual::spice::main {stages netlist corner folder {cells ""}} {
+    lassign [plan $stages] table harness vectors
     set vdd [dict get [::asqual::char::corner $corner] vdd]
     set design [read_verilog $netlist]
-    set title "[dict get $design module] from [file tail $netlist] at $corner"
+    set module [dict get $design module]
+    if {$module ne [dict get $table module]} {
+        error "[file tail $netlist] holds module $module, but the stage table's block is [dict get $table module]"
+    }
+    set title "$module from [file tail $netlist] at $corner"
     if {$cells eq ""} {
         set netlists [extracted [cells_of $design] [file join $::root build extracted]]
         append title ", extracted cells"
@@ -862,20 +956,18 @@ proc ::asqual::spice::main {netlist corner folder {cells ""}} {
         set netlists [extracted [cells_of $design] $cells]
         append title ", cells from $cells"
     }
-    set inputs $::asqual::counter::inputs
-    set expected [::asqual::counter::expected $inputs]
-    set values [simulate $folder [deck $design $corner $netlists $inputs [llength $expected] \
+    set values [simulate $folder $module [deck $design $corner $netlists $harness $vectors \
         "Generated by block/spice.tcl: $title; do not edit."]]
-    lassign [report $values $inputs $expected $vdd $title] text failures
+    lassign [report $values $harness $vectors $vdd $title] text failures
     write_text [file join $folder report.txt] $text
     puts -nonewline $text
     if {[llength $failures]} {
-        error "the counter failed at [llength $failures] periods, the first: [lindex $failures 0]"
+        error "the block $module failed at [llength $failures] readings, the first: [lindex $failures 0]"
     }
 }
 
 # The counter bench under signoff, on the netlist of the routed layout that signoff extracts: the
-# sequence of the ideal-wire run, and the figures of the counter's specification rows.
+# vectors of the ideal-wire run, and the figures of the counter's specification rows.
 proc ::asqual::spice::signoff_bench {} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {
@@ -885,21 +977,21 @@ proc ::asqual::spice::signoff_bench {} {
     set netlist $::env(SIGNOFF_NETLIST)
     set folder $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
-    set block $::asqual::counter::module
-    set rows [::asqual::table::read [file join $::root cells.tcl]]
-    set stages [::asqual::counter::check [::asqual::counter::read_stages [file join $::root block stages.tcl]] $rows]
+    lassign [plan [file join $::root block stages.tcl]] table harness vectors
+    set block [dict get $table module]
 
-    set inputs $::asqual::counter::inputs
-    set expected [::asqual::counter::expected $inputs]
     set title "$block extracted from its routed layout at $::env(SIGNOFF_CORNER)"
-    set values [simulate $folder [block_deck $block [::asqual::char::ports_of $netlist $block] \
-        [list ".include $::env(SIGNOFF_HEADER)"] $netlist $inputs [llength $expected] $vdd \
+    set values [simulate $folder $block [block_deck $block [::asqual::char::ports_of $netlist $block] \
+        [list ".include $::env(SIGNOFF_HEADER)"] $netlist $harness $vectors $vdd \
         "Generated by block/spice.tcl: $title; do not edit."]]
-    lassign [report $values $inputs $expected $vdd $title] text failures
-    set figures [figures $values $inputs $expected $vdd]
+    lassign [report $values $harness $vectors $vdd $title] text failures
+    set figures [figures $values $harness $vectors $vdd]
+    set counting [counting_periods $vectors]
+    set means [mean_energy $values $counting]
+    append text "mean of the [llength $counting] counting periods (EN 1, CLR 0): [join [lmap source $::asqual::spice::sources {format {%s %.3f} $source [expr {[dict get $means $source] * 1e15}]}] {, }]\n"
 
     set totals [net_capacitances [read_file $netlist] [file tail $netlist]]
-    lassign [pair_mismatch $totals [pairs_of $stages]] mismatch true complement first second
+    lassign [pair_mismatch $totals [pairs_of [dict get $table gates]]] mismatch true complement first second
     append text [format "Largest capacitance mismatch of a rail pair: %s %.3f fF, %s %.3f fF, %.4f\n" \
         $true [expr {$first * 1e15}] $complement [expr {$second * 1e15}] $mismatch]
     write_text [file join $folder report.txt] $text
@@ -947,10 +1039,9 @@ proc ::asqual::spice::measured_capacitance {netlist net folder} {
 # The capacitance of both rails of the worst pair, from the netlist's capacitors and from ngspice,
 # must agree within 5 %.
 proc ::asqual::spice::capacitance_check {netlist folder} {
-    set rows [::asqual::table::read [file join $::root cells.tcl]]
-    set stages [::asqual::counter::check [::asqual::counter::read_stages [file join $::root block stages.tcl]] $rows]
+    set table [::asqual::stages::load [file join $::root block stages.tcl]]
     set totals [net_capacitances [read_file $netlist] [file tail $netlist]]
-    lassign [pair_mismatch $totals [pairs_of $stages]] mismatch true complement
+    lassign [pair_mismatch $totals [pairs_of [dict get $table gates]]] mismatch true complement
     set problems {}
     foreach net [list $true $complement] {
         set summed [dict get $totals [string tolower $net]]
@@ -980,8 +1071,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 ::asqual::spice::capacitance_check [lindex $argv 1] [lindex $argv 2]
             }
             default {
-                if {[llength $argv] ni {3 4}} {
-                    error "usage: tclsh block/spice.tcl NETLIST CORNER FOLDER \[CELLS\] | signoff | capacitance NETLIST FOLDER"
+                if {[llength $argv] ni {4 5}} {
+                    error "usage: tclsh block/spice.tcl STAGES NETLIST CORNER FOLDER \[CELLS\] | signoff | capacitance NETLIST FOLDER"
                 }
                 ::asqual::spice::main {*}$argv
             }

@@ -1,15 +1,17 @@
 # Stages of the counter: Q0' = !CLR & (Q0 ^ EN), Q1' = !CLR & (Q1 ^ (Q0 & EN)), one EQUAL gate a
-# stage, four stages a period. A source is a gate (its Y and Y_N on a pin and its complement, or
-# swapped, its complement of the function, with a ! before the name), a rail of a gate (s0.Y, for
-# a static cell's input), a constant 0 or 1 (from the tie cell), or a static port (port:EN,
-# port:!CLR), whose complement comes from an inverter. The phase-4 input gates are s2e cells,
-# which take a static level and make its complement themselves; keep reads !CLR through an
-# inverter. Static and e2s cells take phase -. A static cell that reads a port is an input buffer:
-# it drives the net of its name, which an s2e cell reads by that name and nothing else may read,
-# and some gate must read it. A static cell that reads a rail drives the port of its name. An e2s
-# cell reads the pair of an EQUAL gate of any phase and drives the ports of its name, X to NAME and
-# X_N to NAME_N. No two names differ only in case, since SPICE would join them. A gate that drives
-# two gates, or the inputs of an X2 gate, is X2, but for the s2e cells, which come at X1 only.
+# stage, four stages a period. The syntax and the rules are those of doc "The counter", section
+# "Your own block". EN and CLR enter on phase 4 through s2e cells; keep reads !CLR through an
+# inverter. A gate that drives two gates, or the inputs of an X2 gate, is X2, but for the s2e
+# cells, which come at X1 only, and s0, since oa3 has no X2 yet.
+block   counter
+vectors counter.vectors
+
+#      name  direction  kind    phase
+port   EN    input      static  4
+port   CLR   input      static  4
+port   Q0    output     static  4
+port   Q1    output     static  4
+
 #      name  phase  cell            inputs
 gate   en_in  -     asqual__sbuf_1  {A port:EN}
 gate   enable 4     asqual__s2e_1   {D en_in}

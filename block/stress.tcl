@@ -61,16 +61,6 @@ proc ::asqual::block::input_groups {row} {
     return $pairs
 }
 
-proc ::asqual::block::output_pins {row} {
-    set outputs {}
-    foreach {port direction use} [::asqual::cells::ports $row] {
-        if {$direction eq "output"} {
-            lappend outputs $port
-        }
-    }
-    return $outputs
-}
-
 # The logic cells in an order in which every ordered pair of them follows once: the de Bruijn
 # cycle, laid out copies times and closed by its first cell.
 proc ::asqual::block::sequence {cells copies} {
@@ -384,7 +374,7 @@ proc ::asqual::block::stress {folder options} {
                 lappend logic $name
                 set ports [lmap {port direction use} [::asqual::cells::ports $row] {set port}]
                 dict set groups $name [dict create inputs [input_groups $row] PC [lsearch -all -inline $ports PC]]
-                dict set outputs $name [output_pins $row]
+                dict set outputs $name [::asqual::cells::outputs $row]
                 foreach {port direction use} [::asqual::cells::ports $row] {
                     dict set directions $port $direction
                 }

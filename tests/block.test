@@ -601,11 +601,11 @@ test block-magic-first "the first of two error lines is named" -body {
 } -result "Couldn't open output file counter.gds"
 
 # The counter's stage table
-source [file join $root block counter.tcl]
+source [file join $root block views.tcl]
 source [file join $root block gatesim.tcl]
 
 proc stages_of {path} {
-    ::asqual::counter::check [::asqual::counter::read_stages $path] [::asqual::table::read [file join $::root cells.tcl]]
+    ::asqual::stages::check [::asqual::stages::read_stages $path] [::asqual::table::read [file join $::root cells.tcl]]
 }
 
 proc instances_in {text} {
@@ -613,13 +613,13 @@ proc instances_in {text} {
 }
 
 test block-stages-counter "the counter's table reads each state pair through an e2s cell and EN through an input buffer" -body {
-    set text [::asqual::counter::verilog [stages_of [file join $::root block stages.tcl]]]
+    set text [::asqual::stages::verilog [stages_of [file join $::root block stages.tcl]]]
     list [regexp -inline -line {^module .*$} $text] [regexp -inline -line {^  wire en_in;$} $text] \
         [lsearch -all -inline -regexp [instances_in $text] { (i_|o_|g_enable )}]
 } -result {{{module counter (PC1, PC2, PC3, PC4, EN, CLR, Q0, Q0_N, Q1, Q1_N);}} {{  wire en_in;}} {{asqual__s2e_1 g_enable (.PC(PC4), .D(en_in), .Y(enable), .Y_N(enable_N))} {asqual__sbuf_1 i_en_in (.A(EN), .X(en_in))} {asqual__e2s_1 o_Q0 (.A(s0), .A_N(s0_N), .X(Q0), .X_N(Q0_N))} {asqual__e2s_1 o_Q1 (.A(s1), .A_N(s1_N), .X(Q1), .X_N(Q1_N))}}}
 
 test block-stages-every-cell "the counter holds every logic cell of the table, the s2e and e2s cells too" -body {
-    set text [::asqual::counter::verilog [stages_of [file join $::root block stages.tcl]]]
+    set text [::asqual::stages::verilog [stages_of [file join $::root block stages.tcl]]]
     set missing {}
     foreach row [::asqual::table::read [file join $::root cells.tcl]] {
         if {[dict get $row kind] in {equal wcs s2e e2s static} && ![regexp "\n  [dict get $row name] " $text]} {
@@ -630,19 +630,19 @@ test block-stages-every-cell "the counter holds every logic cell of the table, t
 } -result {}
 
 test block-stages-sdc "the counter's outputs are the e2s outputs, and the e2s and input buffer keep their arcs" -body {
-    set text [::asqual::counter::sdc [stages_of [file join $::root block stages.tcl]]]
+    set text [::asqual::stages::sdc [stages_of [file join $::root block stages.tcl]]]
     list [regexp -inline -line {^set_output_delay .*$} $text] [regexp -inline -line {^set_input_delay .*$} $text] \
         [regexp -all -line {^set_disable_timing .*get_cells (o_|i_)} $text]
 } -result {{{set_output_delay 18.4375 -clock PC4 -clock_fall [get_ports {Q0 Q0_N Q1 Q1_N}]}} {{set_input_delay 18.4375 -clock PC4 -clock_fall [get_ports {EN CLR}]}} 0}
 
 test block-stages-schematic "the e2s cell takes its pair and its two outputs in its subcircuit's port order" -body {
     set rows [::asqual::table::read [file join $::root cells.tcl]]
-    set text [::asqual::counter::schematic [stages_of [file join $::root block stages.tcl]] $rows]
+    set text [::asqual::stages::schematic [stages_of [file join $::root block stages.tcl]] $rows]
     list [regexp -inline -line {^Xo_Q1 .*$} $text] [regexp -inline -line {^Xi_en_in .*$} $text]
 } -result {{{Xo_Q1 s1 s1_N VGND VGND VPWR VPWR Q1 Q1_N asqual__e2s_1}} {{Xi_en_in EN VGND VGND VPWR VPWR en_in asqual__sbuf_1}}}
 
 test block-stages-swapped "an e2s cell reads a pair of any phase, swapped too, and an s2e cell reads an input buffer" -body {
-    instances_in [::asqual::counter::verilog [stages_of [file join $cases stages_e2s_good.tcl]]]
+    instances_in [::asqual::stages::verilog [stages_of [file join $cases stages_e2s_good.tcl]]]
 } -result {{asqual__s2e_1 g_a (.PC(PC4), .D(en_in), .Y(a), .Y_N(a_N))} {asqual__buf_1 g_b (.PC(PC1), .A(a), .A_N(a_N), .Y(b), .Y_N(b_N))} {asqual__sbuf_1 i_en_in (.A(EN), .X(en_in))} {asqual__e2s_1 o_Q (.A(b_N), .A_N(b), .X(Q), .X_N(Q_N))}}
 
 test block-stages-e2s-port "an e2s cell that reads a static port is refused" -body {
@@ -677,7 +677,7 @@ foreach {name title table message} {
     "gate b: pin A reads the static gate en_in"
 } {
     test block-stages-$name $title -setup {
-        makeFile [subst -nocommands -novariables $table] stages_$name.tcl
+        makeFile "block pipe\nport EN input static 4\n[subst -nocommands -novariables $table]" stages_$name.tcl
     } -body {
         stages_of [file join [temporaryDirectory] stages_$name.tcl]
     } -cleanup {
@@ -685,23 +685,22 @@ foreach {name title table message} {
     } -returnCodes error -result $message
 }
 
-# The runs' reading of the count
+# The runs' reading of the counter
 
-test block-bits "each bit the runs read is an e2s cell of the table, its ports and the state pair it reads" -body {
-    set stages [stages_of [file join $::root block stages.tcl]]
-    set found {}
-    dict for {bit nets} $::asqual::counter::bits {
-        lassign $nets true complement state state_complement
-        set terms [lindex [lsearch -inline -index 1 [dict get [::asqual::counter::netlist $stages] instances] o_$true] 2]
-        lappend found [expr {[dict get $stages $true kind] eq "e2s" && $terms eq [list A $state A_N $state_complement X $true X_N $complement]}]
-    }
-    set found
-} -result {1 1}
+test block-harness "the runs read each output of the counter with the state pair that its e2s cell follows" -body {
+    dict get [::asqual::stages::harness [stages_of [file join $::root block stages.tcl]]] outputs
+} -result {Q0 {kind static phase 4 nets {Q0 Q0_N} checks {{s0 s0_N}}} Q1 {kind static phase 4 nets {Q1 Q1_N} checks {{s1 s1_N}}}}
 
-test block-gatesim-both-pairs "the gate-level run counts a bit only where its e2s pair and state pair are legal and agree" -body {
-    set text [::asqual::gatesim::testbench $::asqual::counter::inputs]
-    regexp -inline {  wire legal = [^;]*;} $text
-} -result {{  wire legal = ((Q0 ^ Q0_N) === 1'b1) && ((dut.s0 ^ dut.s0_N) === 1'b1) && (Q0 === dut.s0) &&
-    ((Q1 ^ Q1_N) === 1'b1) && ((dut.s1 ^ dut.s1_N) === 1'b1) && (Q1 === dut.s1);}}
+test block-gatesim-both-pairs "the gate-level run reads an output only where its e2s pair and state pair are legal and agree" -body {
+    set harness [::asqual::stages::harness [stages_of [file join $::root block stages.tcl]]]
+    set vectors [::asqual::sequence::read_vectors $::asqual::counter::vectors $harness]
+    regexp -all -inline -line {^  wire legal_.*$} [::asqual::gatesim::testbench $harness $vectors case]
+} -result {{  wire legal_Q0 = ((Q0 ^ Q0_N) === 1'b1) && ((dut.s0 ^ dut.s0_N) === 1'b1) && (dut.s0 === Q0);} {  wire legal_Q1 = ((Q1 ^ Q1_N) === 1'b1) && ((dut.s1 ^ dut.s1_N) === 1'b1) && (dut.s1 === Q1);}}
+
+test block-gatesim-dual "the gate-level run drives a dual-rail input as its PC on the rail of its value" -body {
+    set harness [::asqual::stages::harness [stages_of [file join $::cases bridge_stages.tcl]]]
+    set vectors [::asqual::sequence::read_vectors [file join $::cases bridge.vectors] $harness]
+    regexp -all -inline -line {^  assign .*$} [::asqual::gatesim::testbench $harness $vectors case]
+} -result {{  assign D = PC4 & D_value;} {  assign D_N = PC4 & ~D_value;}}
 
 cleanupTests

@@ -4,40 +4,60 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root block gatesim.tcl]
 
-# Simulator output for the sequence, with the counts given and every other line as it should be.
-proc output_with {counts {tail done}} {
-    set expected [::asqual::counter::expected $::asqual::counter::inputs]
+set cases [file join $root tests cases]
+
+proc bridge {} {
+    set table [::asqual::stages::load [file join $::cases bridge_stages.tcl]]
+    ::asqual::sequence::read_vectors [dict get $table vectors] [::asqual::stages::harness $table]
+}
+
+# Simulator output for the bridge's vectors, with the readings given, a {Q V y V} a period, and
+# every other line as it should be.
+proc output_with {reads {tail done}} {
     set lines {}
-    foreach count $counts {
-        lappend lines "period [expr {[llength $lines] + 1}] count $count expected [lindex $expected [llength $lines]]"
+    set j 0
+    foreach read $reads {
+        incr j
+        dict for {port value} $read {
+            lappend lines "period $j $port $value"
+        }
     }
     return [join [concat $lines [list $tail "testbench.v:1: \$finish called at 1 (1ps)"]] \n]
 }
 
-set good [lmap due [::asqual::counter::expected $::asqual::counter::inputs] {expr {$due eq "x" ? 0 : $due}}]
+set good [lmap row [dict get [bridge] rows] {dict map {port due} [dict get $row outputs] {expr {$due eq "x" ? 0 : $due}}}]
 
-test gatesim-check-good "counts as expected pass, and x is allowed where the count is unknown" -body {
-    ::asqual::gatesim::check [output_with [lreplace $good 0 0 x]] $::asqual::counter::inputs
-} -result [lreplace $good 0 0 x]
+test gatesim-check-good "readings as due pass, and x is allowed where nothing is due" -body {
+    ::asqual::gatesim::check [output_with [lreplace $good 0 0 {Q x y x}]] [bridge]
+} -result [lreplace $good 0 0 {Q x y x}]
 
-test gatesim-check-wrong "a count one off fails with its period" -body {
-    ::asqual::gatesim::check [output_with [lreplace $good 5 5 [expr {([lindex $good 5] + 1) % 4}]]] $::asqual::counter::inputs
-} -returnCodes error -result "period 6: count 3, expected 2"
+test gatesim-check-wrong "a wrong reading fails with its period and port, in either output" -body {
+    list [catch {::asqual::gatesim::check [output_with [lreplace $good 3 3 {Q 0 y 0}]] [bridge]} first] $first \
+        [catch {::asqual::gatesim::check [output_with [lreplace $good 3 3 {Q 1 y 1}]] [bridge]} second] $second
+} -result {1 {period 4: Q is 0 where 1 is due (1 readings wrong)} 1 {period 4: y is 1 where 0 is due (1 readings wrong)}}
 
-test gatesim-check-x "x where a count is due fails" -body {
-    ::asqual::gatesim::check [output_with [lreplace $good 1 1 x]] $::asqual::counter::inputs
-} -returnCodes error -result "period 2: count x, expected 0"
+test gatesim-check-x "x where a value is due fails" -body {
+    ::asqual::gatesim::check [output_with [lreplace $good 1 1 {Q x y 1}]] [bridge]
+} -returnCodes error -result "period 2: Q is x where 0 is due (1 readings wrong)"
 
 test gatesim-check-missing "a missing period fails" -body {
-    ::asqual::gatesim::check [output_with [lrange $good 0 end-1]] $::asqual::counter::inputs
-} -returnCodes error -result "the simulation read 15 of 16 periods"
+    ::asqual::gatesim::check [output_with [lrange $good 0 end-1]] [bridge]
+} -returnCodes error -result "the simulation gave no reading of Q in period 10"
+
+test gatesim-check-twice "a port read twice in a period fails" -body {
+    ::asqual::gatesim::check [string map {"period 3 Q 1" "period 3 Q 1\nperiod 3 Q 0"} [output_with $good]] [bridge]
+} -returnCodes error -result "period 3: Q is read twice"
+
+test gatesim-check-stranger "a reading of a port or period that no vector has fails" -body {
+    ::asqual::gatesim::check "[output_with $good]\nperiod 11 Q 0" [bridge]
+} -returnCodes error -result "a reading that no vector asks for: period 11 Q 0"
 
 test gatesim-check-garbled "a garbled period line fails" -body {
-    ::asqual::gatesim::check [string map {"period 3 count 0" "period 3 count zero"} [output_with $good]] $::asqual::counter::inputs
-} -returnCodes error -match glob -result "unreadable line: period 3 count zero*"
+    ::asqual::gatesim::check [string map {"period 3 Q 1" "period 3 Q one"} [output_with $good]] [bridge]
+} -returnCodes error -match glob -result "unreadable line: period 3 Q one*"
 
 test gatesim-check-unfinished "output without the closing line fails" -body {
-    ::asqual::gatesim::check [output_with $good ""] $::asqual::counter::inputs
+    ::asqual::gatesim::check [output_with $good ""] [bridge]
 } -returnCodes error -result "the simulation did not finish"
 
 test gatesim-clock-start "at t = 0 PC3 is high and PC4 rises, the others low" -body {
@@ -47,10 +67,18 @@ test gatesim-clock-start "at t = 0 PC3 is high and PC4 rises, the others low" -b
 test gatesim-counter "the counter counts in Icarus Verilog with the cells' models" -setup {
     set folder [makeDirectory gatesim_run]
 } -body {
-    ::asqual::gatesim::run [file join $::root block counter.v] $folder
+    llength [::asqual::gatesim::run [file join $::root block stages.tcl] [file join $::root block counter.v] $folder]
 } -cleanup {
     removeDirectory gatesim_run
-} -result [lreplace $good 0 0 0]
+} -result 16
+
+test gatesim-module "a netlist of another module than the table's fails to elaborate" -setup {
+    set folder [makeDirectory gatesim_other]
+} -body {
+    ::asqual::gatesim::run [file join $::cases bridge_stages.tcl] [file join $::root block counter.v] $folder
+} -cleanup {
+    removeDirectory gatesim_other
+} -returnCodes error -match glob -result "*Unknown module type: bridge*"
 
 # The models
 

@@ -49,7 +49,7 @@ test kit-counter-spread-empty "no periods give no spread" -body {
 # Counting periods
 
 test kit-counter-counting "the counter's sequence counts at edges 4 to 8, 11, 12, 14 and 15" -body {
-    set samples $::asqual::counter::inputs
+    set samples [::asqual::counter::samples]
     ::asqual::kit_counter::counting_periods $samples [::asqual::counter::expected $samples]
 } -result {4 5 6 7 8 11 12 14 15}
 
@@ -61,8 +61,12 @@ test kit-counter-counting-unknown "an edge with EN high from an unknown count is
 # Counts
 
 test kit-counter-wrong-count "a wrong count is a failure, a count where x is expected is not" -body {
-    ::asqual::spice::mismatches {3 0 1 1} {x 0 2 1}
+    ::asqual::kit_counter::mismatches {3 0 1 1} {x 0 2 1}
 } -result {{period 3: the count is 1 where 2 is expected}}
+
+test kit-counter-count-length "fewer counts than expected fail" -body {
+    ::asqual::kit_counter::mismatches {x 0 1} {x 0 1 2}
+} -returnCodes error -result "3 counts were read where 4 are expected"
 
 test kit-counter-middle "an output between 20 and 80 % of the supply reads as unknown" -body {
     ::asqual::kit_counter::count_at {{level Q0 1} 1.79 {level Q1 1} 0.9} 1 1.8

@@ -9,12 +9,36 @@ proc case_design {} {
     return [::asqual::spice::read_verilog [file join $::cases spice_counter.v]]
 }
 
+# What the runs drive and read on the case's counter: EN and CLR on phase 4, and each bit the
+# pair on its ports and the state pair inside.
+proc case_harness {} {
+    return {module counter inputs {EN {kind static phase 4} CLR {kind static phase 4}} outputs {
+        Q0 {kind static phase 4 nets {Q0 Q0_N} checks {{s0 s0_N}}}
+        Q1 {kind static phase 4 nets {Q1 Q1_N} checks {{s1 s1_N}}}}}
+}
+
+# Vectors of {EN CLR} samples and the counts due, x where any count will do.
+proc case_vectors {samples counts} {
+    set rows {}
+    foreach sample $samples count $counts {
+        lassign $sample enable clear
+        if {$count eq "x"} {
+            set outputs {Q0 x Q1 x}
+        } else {
+            set outputs [list Q0 [expr {$count & 1}] Q1 [expr {($count >> 1) & 1}]]
+        }
+        lappend rows [dict create inputs [list EN $enable CLR $clear] outputs $outputs]
+    }
+    return [dict create inputs {EN CLR} outputs {Q0 Q1} rows $rows]
+}
+
 proc case_deck {design {corner tt}} {
     set netlists {}
     foreach cell [::asqual::spice::cells_of $design] {
         dict set netlists $cell [file join $::cases spice_cells.spice]
     }
-    return [::asqual::spice::deck $design $corner $netlists {{0 1} {1 0} {1 0} {0 0}} 4 "case"]
+    return [::asqual::spice::deck $design $corner $netlists [case_harness] \
+        [case_vectors {{0 1} {1 0} {1 0} {0 0}} {x x x x}] "case"]
 }
 
 proc instance_of {design name} {
@@ -136,13 +160,13 @@ test spice-deck-corner "an unknown corner fails" -body {
 } -returnCodes error -match glob -result {unknown corner 'nokit'*}
 
 test spice-command-corner "the command with an unknown corner exits with an error before any run" -body {
-    list [catch {exec tclsh [file join $root block spice.tcl] [file join $cases spice_counter.v] nokit \
+    list [catch {exec tclsh [file join $root block spice.tcl] [file join $root block stages.tcl] [file join $cases spice_counter.v] nokit \
         [file join [temporaryDirectory] spice_nokit]} problem] [string match "spice: unknown corner 'nokit'*" $problem] \
         [file exists [file join [temporaryDirectory] spice_nokit]]
 } -result {1 1 0}
 
 test spice-command-cells "the command takes the cells' netlists from the folder given after the run's folder" -body {
-    list [catch {exec tclsh [file join $root block spice.tcl] [file join $cases spice_counter.v] tt \
+    list [catch {exec tclsh [file join $root block spice.tcl] [file join $root block stages.tcl] [file join $cases spice_counter.v] tt \
         [file join [temporaryDirectory] spice_cells] $cases} problem] \
         [string match "spice: no extracted netlist in $cases for asqual__buf_1, *" $problem]
 } -result {1 1}
@@ -172,40 +196,36 @@ test spice-level-illegal "both rails on one side, or one at half the supply, rea
     lmap pair {{0.9001 0.9001} {0.8999 0.8999} {0.9 0} {1.8 1.8}} {::asqual::spice::level {*}$pair 1.8}
 } -result {x x x x}
 
-test spice-count "Q1 high and Q0 low with the state rails agreeing read 2" -body {
-    ::asqual::spice::count_at [readings {2}] 1 1.8
-} -result 2
+test spice-output "Q1 high and Q0 low with the state rails agreeing read 1 and 0" -body {
+    set harness [case_harness]
+    lmap port {Q0 Q1} {::asqual::spice::output_value [readings {2}] [dict get $harness outputs $port] 1 1.8}
+} -result {0 1}
 
-test spice-count-disagree "a state pair that disagrees with its output pair reads x" -body {
+test spice-output-disagree "a state pair that disagrees with its output pair reads x" -body {
     set values [readings {2}]
     dict set values {rail s0 1} 1.8
     dict set values {rail s0_N 1} 0.0
-    ::asqual::spice::count_at $values 1 1.8
+    ::asqual::spice::output_value $values [dict get [case_harness] outputs Q0] 1 1.8
 } -result x
 
-test spice-count-illegal "an output pair with both rails low reads x" -body {
+test spice-output-illegal "an output pair with both rails low reads x" -body {
     set values [readings {3}]
     dict set values {rail Q1 1} 0.5
-    ::asqual::spice::count_at $values 1 1.8
+    ::asqual::spice::output_value $values [dict get [case_harness] outputs Q1] 1 1.8
 } -result x
 
-# Against the expected count
+test spice-output-single "a single static output reads 1 above 80 % of the supply and 0 below 20 %, x between" -body {
+    set output {kind static phase 1 nets Q checks {}}
+    lmap volts {1.4401 1.4399 0.3601 0.3599} {::asqual::spice::output_value [list {rail Q 1} $volts] $output 1 1.8}
+} -result {1 x x 0}
 
-test spice-compare-x-allowed "where x is expected any count passes" -body {
-    list [::asqual::spice::mismatches {x 0 1} {x 0 1}] [::asqual::spice::mismatches {3 0 1} {x 0 1}]
-} -result {{} {}}
+test spice-output-missing "a net that the run did not read fails" -body {
+    ::asqual::spice::output_value {{rail Q0 1} 1.8} [dict get [case_harness] outputs Q0] 1 1.8
+} -returnCodes error -result "the run has no reading of Q0_N in period 1"
 
-test spice-compare-mismatch "a count other than the expected number fails with its period" -body {
-    ::asqual::spice::mismatches {x 0 2} {x 0 1}
-} -result {{period 3: the count is 2 where 1 is expected}}
-
-test spice-compare-x-due "an x where a number is expected fails with its period" -body {
-    ::asqual::spice::mismatches {x x 1} {x 0 1}
-} -result {{period 2: the count is x where 0 is expected}}
-
-test spice-compare-length "a run that read fewer counts than expected fails" -body {
-    ::asqual::spice::mismatches {x 0} {x 0 1}
-} -returnCodes error -result {2 counts were read where 3 are expected}
+test spice-readings "every period's readings by port" -body {
+    ::asqual::spice::readings [readings {x 1 2}] [case_harness] 3 1.8
+} -result {{Q0 x Q1 x} {Q0 1 Q1 0} {Q0 0 Q1 1}}
 
 # Figures of the report
 
@@ -213,12 +233,23 @@ test spice-worst-rails "the worst state rails from j = 2 on are judged by the ex
     set values [readings {x 1 2}]
     dict set values {rail s1_N 2} 1.79
     dict set values {rail s1_N 3} 0.02
-    ::asqual::spice::worst_rails $values {x 1 2} 2
+    ::asqual::spice::worst_rails $values [case_harness] [case_vectors {{0 1} {1 0} {1 0}} {x 1 2}] 2
 } -result {high {1.79 s1_N 2} low {0.02 s1_N 3}}
 
-test spice-worst-rails-unknown "no known count to judge the rails by fails" -body {
-    ::asqual::spice::worst_rails [readings {x x}] {x x} 2
-} -returnCodes error -result {no known count from j = 2 on to judge the rails by}
+test spice-worst-rails-order "the worst rail wins in either period order" -body {
+    set values [readings {x 1 1}]
+    dict set values {rail s0 2} 1.70
+    dict set values {rail s0 3} 1.75
+    set first [dict get [::asqual::spice::worst_rails $values [case_harness] [case_vectors {{0 1} {1 0} {1 0}} {x 1 1}] 2] high]
+    set values [readings {x 1 1}]
+    dict set values {rail s0 2} 1.75
+    dict set values {rail s0 3} 1.70
+    list $first [dict get [::asqual::spice::worst_rails $values [case_harness] [case_vectors {{0 1} {1 0} {1 0}} {x 1 1}] 2] high]
+} -result {{1.70 s0 2} {1.70 s0 3}}
+
+test spice-worst-rails-unknown "no output due to judge the rails by fails" -body {
+    ::asqual::spice::worst_rails [readings {x x}] [case_harness] [case_vectors {{0 1} {1 0}} {x x}] 2
+} -returnCodes error -result {no EQUAL pair is due from j = 2 on to judge the rails by}
 
 test spice-mean-energy "each source's mean over the periods named" -body {
     set values [readings {x 0 1 2}]
@@ -227,38 +258,40 @@ test spice-mean-energy "each source's mean over the periods named" -body {
 } -result {PC1 2.5 PC2 1 PC3 1 PC4 1 VPWR 1}
 
 test spice-report-fail "a wrong count is marked in the report and named among the failures" -body {
-    lassign [::asqual::spice::report [readings {x 0 0}] {{0 1} {1 0}} {x 0 1} 1.8 "case"] text failures
+    lassign [::asqual::spice::report [readings {x 0 0}] [case_harness] [case_vectors {{0 1} {1 0} {1 0}} {x 0 1}] 1.8 "case"] text failures
     list $failures [llength [regexp -all -inline -line {^.*wrong$} $text]] [regexp -line {^FAIL$} $text] \
         [string match "# Generated by block/spice.tcl*" $text]
-} -result {{{period 3: the count is 0 where 1 is expected}} 1 1 1}
+} -result {{{period 3: Q0 is 0 where 1 is due}} 1 1 1}
 
 test spice-report-sections "a passing report has the counts, the worst rails and the energy means" -body {
-    lassign [::asqual::spice::report [readings {x 0 1}] {{0 1} {1 0}} {x 0 1} 1.8 "case"] text failures
-    list $failures [regexp -all -line {^(Count at|State rails|Energy from|mean of the|PASS)} $text]
-} -result {{} 6}
+    lassign [::asqual::spice::report [readings {x 0 1}] [case_harness] [case_vectors {{0 1} {1 0} {1 0}} {x 0 1}] 1.8 "case"] text failures
+    list $failures [regexp -all -line {^(Outputs at|EQUAL rails|Energy from|mean of the|PASS)} $text]
+} -result {{} 5}
 
 # The counter bench's figures
 
 test spice-counting-periods "periods from 2 on that count and whose count is known" -body {
-    ::asqual::spice::counting_periods {{0 1} {1 0} {1 0} {0 0} {1 0}} {x 0 1 2 2 3}
+    ::asqual::spice::counting_periods [case_vectors {{0 1} {1 0} {1 0} {0 0} {1 0} {1 0}} {x 0 1 2 2 3}]
 } -result {2 3 5}
 
 test spice-figures "errors, the mean energy of every source and of VPWR, and the NED of the power-clocks" -body {
     set values [readings {x 0 1 2 3}]
     dict set values {energy PC1 3} 3e-15
     dict set values {energy VPWR 4} 5e-15
-    set figures [::asqual::spice::figures $values {{0 1} {1 0} {1 0} {1 0}} {x 0 1 2 3} 1.8]
+    set figures [::asqual::spice::figures $values [case_harness] [case_vectors {{0 1} {1 0} {1 0} {1 0} {1 0}} {x 0 1 2 3}] 1.8]
     dict map {name value} $figures {format %.4g $value}
 } -result {errors 0 energy_fj 7 vpwr_fj 2.333 pc_ned 0.3333}
 
-test spice-figures-errors "a wrong count and an unknown one where a number is due are both errors" -body {
-    dict get [::asqual::spice::figures [readings {x 0 2 x 3}] {{0 1} {1 0} {1 0} {1 0}} {x 0 1 2 3} 1.8] errors
-} -result 2
+test spice-figures-errors "each wrong reading is an error, and so is an unknown one where a value is due" -body {
+    set vectors [case_vectors {{0 1} {1 0} {1 0} {1 0} {1 0}} {x 0 1 2 3}]
+    list [dict get [::asqual::spice::figures [readings {x 0 1 x 3}] [case_harness] $vectors 1.8] errors] \
+        [dict get [::asqual::spice::figures [readings {x 0 2 2 3}] [case_harness] $vectors 1.8] errors]
+} -result {2 2}
 
 test spice-energy-missing-period "an energy table with a period missing fails with the period" -body {
     set values [readings {x 0 1 2 3}]
     dict unset values {energy PC3 3}
-    ::asqual::spice::figures $values {{0 1} {1 0} {1 0} {1 0}} {x 0 1 2 3} 1.8
+    ::asqual::spice::figures $values [case_harness] [case_vectors {{0 1} {1 0} {1 0} {1 0} {1 0}} {x 0 1 2 3}] 1.8
 } -returnCodes error -result "the run has no energy of PC3 for period 3"
 
 test spice-clock-ned-order "the NED of the power-clocks takes the greatest and least period in either order" -body {
@@ -299,13 +332,22 @@ test spice-pair-missing "a rail with no capacitor fails with its name" -body {
 } -returnCodes error -result "the extracted netlist has no capacitance on d"
 
 test spice-pairs-equal "the rail pairs of the counter's table are its EQUAL gates', not the e2s cells' static outputs" -body {
-    set rows [::asqual::table::read [file join $::root cells.tcl]]
-    ::asqual::spice::pairs_of [::asqual::counter::check [::asqual::counter::read_stages [file join $::root block stages.tcl]] $rows]
+    ::asqual::spice::pairs_of [dict get [::asqual::stages::load [file join $::root block stages.tcl]] gates]
 } -result {enable enable_N keep keep_N x0 x0_N c c_N d1 d1_N keep1 keep1_N x1 x1_N n0 n0_N keep2 keep2_N n1 n1_N m0 m0_N s1 s1_N s0 s0_N}
 
-test spice-read-nets "the run reads each bit's e2s pair on the ports and the state pair inside" -body {
-    list $::asqual::spice::output_ports $::asqual::spice::read_nets
-} -result {{Q0 Q0_N Q1 Q1_N} {Q0 Q0_N Q1 Q1_N s0 s0_N s1 s1_N}}
+test spice-read-nets "the run reads each output's pair on the ports and the state pair inside" -body {
+    ::asqual::spice::read_nets [case_harness]
+} -result {Q0 Q0_N s0 s0_N Q1 Q1_N s1 s1_N}
+
+test spice-dual-source "a dual-rail input is its PC on the rail of its value, from a step of 0 or 1" -body {
+    set harness {module m inputs {D {kind pair phase 4}} outputs {}}
+    set vectors {inputs D outputs {} rows {{inputs {D 0} outputs {}} {inputs {D 1} outputs {}}}}
+    lrange [::asqual::spice::stimulus $harness $vectors 1.8] 5 end
+} -result {{Vvalue_d value_D 0 PWL(0 0 129.056n 0 129.156n 1)} {Bd D 0 V=v(pc4)*v(value_D)} {Bd_n D_N 0 V=v(pc4)*(1-v(value_D))}}
+
+test spice-static-phase "a static input of phase 2 steps at PC2's minimum" -body {
+    ::asqual::spice::input_source F {1 0} 1.8 2
+} -result {Vf F 0 PWL(0 1.8 92.1829n 1.8 92.2829n 0)}
 
 test spice-capacitance-garbled "a capacitor whose value can't be read fails with its line" -body {
     ::asqual::spice::net_capacitances "* block\nC0 a VGND 6e-15\nC1 a a_N 2f\n" case.spice
@@ -334,7 +376,8 @@ test spice-capacitance-second "ngspice's charge on a and on b agrees with the su
 
 test spice-block-deck "the block is one instance, its inner nets read through it" -body {
     set bench [::asqual::spice::block_deck counter {PC1 PC2 PC3 PC4 EN CLR Q0 Q0_N Q1 Q1_N VGND VPWR} \
-        {".include header.spice"} [file join $::cases counter_capacitance.spice] {{0 1} {1 0}} 3 1.8 case]
+        {".include header.spice"} [file join $::cases counter_capacitance.spice] [case_harness] \
+        [case_vectors {{0 1} {1 0} {1 0}} {x x x}] 1.8 case]
     list [lindex [dict get $bench lines] end] \
         [llength [lsearch -all -inline [dict get $bench measures] "*v(xblock.s0_N)*"]] \
         [llength [lsearch -all -inline [dict get $bench measures] "*v(Q0_N)*"]]
@@ -342,7 +385,7 @@ test spice-block-deck "the block is one instance, its inner nets read through it
 
 test spice-block-deck-port "a block without one of the ports the deck drives fails" -body {
     ::asqual::spice::block_deck counter {PC1 PC2 PC3 PC4 EN Q0 Q0_N Q1 Q1_N VGND VPWR} {} \
-        [file join $::cases counter_capacitance.spice] {{0 1} {1 0}} 3 1.8 case
+        [file join $::cases counter_capacitance.spice] [case_harness] [case_vectors {{0 1} {1 0} {1 0}} {x x x}] 1.8 case
 } -returnCodes error -result "counter has no port CLR"
 
 cleanupTests

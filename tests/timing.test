@@ -5,14 +5,14 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
 # Run the timing script at tt; returns {status report-text message}.
-proc timing {sdc {netlist ""}} {
+proc timing {sdc {netlist ""} {design counter}} {
     set folder [makeDirectory timing_run]
     set report [file join $folder report.md]
     file delete $report
     set saved [array get ::env TIMING_*]
     array set ::env [list TIMING_CORNER tt TIMING_LIBERTY [file join $::root lib asqual__tt_027C_1v80.lib] \
         TIMING_NETLIST [expr {$netlist eq "" ? [file join $::root block counter.v] : $netlist}] \
-        TIMING_SDC $sdc TIMING_REPORT $report]
+        TIMING_DESIGN $design TIMING_SDC $sdc TIMING_REPORT $report]
     set status [catch {exec sta -no_init -exit [file join $::root block timing.tcl] 2>@1} message]
     foreach name [array names ::env TIMING_*] {
         unset ::env($name)
@@ -59,6 +59,32 @@ test timing-missing "a missing netlist fails" -body {
     lassign [timing [file join $::root block counter.sdc] [file join $::cases no_such_counter.v]] status text message
     list $status [string match "*no file*no_such_counter.v*" $message]
 } -cleanup {
+    removeDirectory timing_run
+} -result {1 1}
+
+test timing-bridge "the bridge's dual-rail input, its inputs of two phases and its outputs of two phases are timed" -setup {
+    set views [makeDirectory timing_bridge]
+    exec tclsh [file join $::root block views.tcl] [file join $::cases bridge_stages.tcl] \
+        [file join $views bridge.v] [file join $views bridge.sdc]
+} -body {
+    lassign [timing [file join $views bridge.sdc] [file join $views bridge.v] bridge] status text
+    list $status [regexp -all -line {^\| (D, D_N to PC1|F to PC2|E to PC4|E to PC1|PC1 to PC1 \(outputs Q, Q_N\)|PC2 to PC2 \(outputs y, y_N\)) \| [0-9.]+ } $text] \
+        [regexp -line {^\| PC2 to PC3 \| none } $text]
+} -cleanup {
+    removeDirectory timing_run
+    removeDirectory timing_bridge
+} -result {0 6 1}
+
+test timing-unread-constraint "a port delay the script can't read fails" -setup {
+    set handle [open [file join $::root block counter.sdc] r]
+    set text [read $handle]
+    close $handle
+    makeFile [string map {"-clock PC4 -clock_fall \[get_ports {EN CLR}\]" "-clock_fall -clock PC4 \[get_ports {EN CLR}\]"} $text] timing_unread.sdc
+} -body {
+    lassign [timing [file join [temporaryDirectory] timing_unread.sdc]] status text message
+    list $status [string match "*unread line of *timing_unread.sdc: set_input_delay 18.4375 -clock_fall -clock PC4*" $message]
+} -cleanup {
+    removeFile timing_unread.sdc
     removeDirectory timing_run
 } -result {1 1}
 

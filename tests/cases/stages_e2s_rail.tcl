@@ -1,3 +1,6 @@
 # Stage table whose e2s cell reads one rail of a gate.
+block  pipe
+port   EN    input      static  4
+port   Q     output     static  4
 gate   a     4      asqual__s2e_1   {D port:EN}
 gate   Q     -      asqual__e2s_1   {A a.Y}

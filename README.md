@@ -11,7 +11,8 @@ cell's function, drive and device sizes; `asqual/` turns a row into an xschem sc
 a Magic layout and a LEF abstract, and spice/asqual.spice holds every cell's xschem netlist as a
 subcircuit for a user's own LVS; `char/` characterises the extracted cell in ngspice for the
 Liberty files in lib/ and the Verilog models in verilog/. The library's block, a four-phase 2-bit
-counter, is written from a stage table in block/ and simulated at gate and transistor level. The
+counter, is written from a stage table in block/ and simulated at gate and transistor level; the
+same flow takes a user's own stage table from its gates to a routed and simulated layout. The
 asqual specification in doc/ holds the row template, the models and the figures measured so far,
 "The counter" the block, and the Design review the review of the plan. doc/cells/ has a one-page
 datasheet of every cell, with an index in doc/cells/README.md.
@@ -22,14 +23,15 @@ datasheet of every cell, with an index in doc/cells/README.md.
 |---|---|
 | `make` | builds every view under build/views (schematics, layouts, LEF, the extraction that signoff writes, the characterisation, Liberty and Verilog) and copies the ones that changed into xschem/, mag/, lef/, lib/ and verilog/ |
 | `make stress` | routes five stress blocks that together put every ordered pair of logic cells side by side, each pin on its own net, with OpenROAD, and fails on any router violation (study "Pin access") |
-| `make block` | places and routes the counter (doc "The counter") with block/flow.tcl in OpenROAD, writes its GDS with Magic and checks the routed netlist against the written one |
-| `make block-sim` | the counter in Icarus Verilog with the cells' models and in ngspice on the extracted cells at tt and ss_hot, each on the written and the routed netlist; fails on a wrong count |
+| `make block` | places and routes the counter (doc "The counter") with block/flow.tcl in OpenROAD, writes its GDS with Magic and checks the routed netlist against the written one; `STAGES=FILE` takes another stage table through the same flow, `UTILIZATION=N` sets the core's fill in percent (doc "The counter", section "Your own block") |
+| `make block-sim` | the block in Icarus Verilog with the cells' models and in ngspice on the extracted cells at tt and ss_hot (`BLOCK_CORNERS=...` for others), each on the written and the routed netlist, driven and read by the vectors that its stage table names; fails on a wrong output |
 | `make counter-signoff` | `signoff run signoff/counter.toml`: the routed counter as one layout, its DRC, LVS and extraction with the wires, and its bench at tt, ss_hot and ff_cold on the extracted netlist (doc "The counter", section "After extraction"); then the capacitance of its worst rail pair measured again in ngspice |
-| `make block-timing` | the counter's static timing in OpenSTA at tt and ss_hot; fails on a negative slack, an unconstrained endpoint or a path between phases that are not neighbours |
+| `make block-timing` | the block's static timing in OpenSTA at tt and ss_hot; fails on a negative slack, an unconstrained endpoint or a path between phases that are not neighbours |
+| `make block-bridge` | the bridge, the tests' own stage table (tests/cases/bridge_stages.tcl), through `make block block-sim block-timing` at tt |
 | `make corners` | characterises every cell at ss and ff at -40 C and ff at 125 C, writes their Liberty files into lib/, and runs `signoff run signoff/corners.toml`: every check at all five corners, with a mismatch score of 30 samples at tt and ss_hot; not run in CI |
 | `make figures [SIGNOFF_RUN=... CORNERS_RUN=...]` | writes doc/cells/figures.csv from the run folders of `signoff run signoff/asqual.toml` and `signoff/corners.toml` (build/signoff/asqual and build/signoff/corners unless named) and the Liberty files, each figure with the commit of its run |
 | `make datasheets` | writes the cell pages and index in doc/cells/ from doc/cells/figures.csv, with a picture of each layout drawn by KLayout |
-| `make test` | runs the unit tests (`tclsh tests/all.tcl`), the stress block, the counter's place and route, simulations and timing, checks that the committed corner Liberty files record the current inputs (`make digests`), rebuilds the views, runs `signoff run signoff/asqual.toml` and `make counter-signoff`, and checks the library run's tt and ss_hot figures against doc/cells/figures.csv within 1 % |
+| `make test` | runs the unit tests (`tclsh tests/all.tcl`), the stress block, the counter's place and route, simulations and timing, the same for the bridge, checks that the committed corner Liberty files record the current inputs (`make digests`), rebuilds the views, runs `signoff run signoff/asqual.toml` and `make counter-signoff`, and checks the library run's tt and ss_hot figures against doc/cells/figures.csv within 1 % |
 
 Make runs as many jobs as `nproc` reports; set `JOBS` to change that.
 

@@ -23,14 +23,15 @@ tie cell's constants or static inputs.
 
 ## Stages
 
-block/stages.tcl is the stage table and block/counter.tcl writes block/counter.v, the
-constraints block/counter.sdc and the SPICE schematic block/counter.spice from it. A gate reads
+block/stages.tcl is the stage table, and block/views.tcl writes block/counter.v, the
+constraints block/counter.sdc and the SPICE schematic block/counter.spice from it. The table
+names the block, its vectors (block/counter.vectors), its ports with their phases and its gates;
+section "Your own block" gives the syntax and the rules, which any block follows. When the
+generator was made to take any table, the counter's three views changed in their first line and
+in the constraints' comments alone, and its routed DEF and netlists came out byte for byte the
+same (`make block` on the trees before and after). A gate reads
 a source's two rails on its pin and the pin's complement, or swapped with a ! before the name
-(`!m0`), which costs nothing in dual-rail logic. The generator refuses a gate that reads a gate of another
-phase than the one before its own, an EQUAL input pair joined to a single rail, a static input
-joined to a pair, an e2s cell that reads anything but an EQUAL pair, an input buffer that no s2e
-cell reads, and two nets whose names differ only in case, since SPICE, Magic and netgen would
-join them.
+(`!m0`), which costs nothing in dual-rail logic.
 
 | phase | gate | cell | function |
 |---|---|---|---|
@@ -105,7 +106,7 @@ unbalance the pair and draw energy from VPWR that depends on the data. Every net
 dont_touch before placement as a second guard.
 
 route.tcl fails where the router leaves a violation. Magic then draws the routed DEF with the
-cells' own layouts and writes the GDS (build/block/route/counter.gds), and block/netcheck.tcl
+cells' own layouts and writes the GDS (build/block/counter/route/counter.gds), and block/netcheck.tcl
 compares OpenROAD's routed Verilog, written with its supply pins, with the written netlist: the
 same instances with the same cells and signal connections, tap and fill cells with supply pins
 alone besides, every supply pin on its own supply net, and every pin on a power-clock net a PC
@@ -177,12 +178,12 @@ cell to PC4's peak.
 ## Simulations
 
 Both simulations run on the written netlist and on OpenROAD's routed one, whose extra tap and
-fill instances have no signal pins. They run the sequence of block/sequence.tcl: EN and CLR are set at PC4's minimum and
-the count is read at PC4's peak, once a period. CLR is held for three periods from the start, the
+fill instances have no signal pins. They run the vectors of block/counter.vectors: EN and CLR are
+set at PC4's minimum and the count is read at PC4's peak, once a period. CLR is held for three periods from the start, the
 counter counts through 3 and wraps to 0, holds for two periods with EN low, counts to 3 again and
 is cleared there with EN low, where it would otherwise hold, and counts twice more. The reference
 count follows Q0' and Q1' from the inputs sampled a period before, and is unknown until the clear
-decides it.
+decides it; tests/stages.test checks the vectors against the equations.
 
 | period | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -193,13 +194,13 @@ decides it.
 
 `make block-gatesim` runs block/gatesim.tcl: Icarus Verilog with the cells' models and their
 specify delays, four digital power-clocks high while the sinusoids are above half their swing,
-and a testbench that prints the count at every read. `make block-spice` runs block/spice.tcl:
+and a testbench that prints every output at every read. `make block-spice` runs block/spice.tcl:
 one ngspice session a corner, each instance the cell's netlist from `signoff extract`, the four
-sinusoidal power-clocks of the four-phase bench, and VPWR at 1.8 V; a bit counts only where its
-output cell's pair and the state gate's pair are both legal and agree, at gate level as at
+sinusoidal power-clocks of the four-phase bench, and VPWR at 1.8 V; an output reads only where
+its e2s cell's pair and the state gate's pair are both legal and agree, at gate level as at
 transistor level, since the e2s cell holds its value and its outputs alone would not show a state
-gate that failed to evaluate. Either fails on a count
-that differs from the reference, or x where the reference has a number.
+gate that failed to evaluate. Either fails on an output that differs from its vector, or x where
+the vector has a value.
 
 From the transistor-level runs on the working tree of the commit that added the EQUAL-to-static
 cell: the state rails that should be high stayed at or above 1.800 V at every read from period 2
@@ -234,7 +235,7 @@ own capacitance is not in it. The next section takes the routed layout whole.
 signoff/counter.toml takes the routed counter to signoff as one layout of kind analog, with the
 specification's rows in the locked signoff/counter.limits.toml at tt, ss_hot and ff_cold. Its
 layout is the GDS that `make block` writes and its schematic is block/counter.spice, which
-block/counter.tcl writes from the stage table on the library's subcircuits in spice/asqual.spice,
+block/views.tcl writes from the stage table on the library's subcircuits in spice/asqual.spice,
 never from the layout. signoff's DRC, LVS and extraction take the whole routed layout, wires
 included, and its bench `counter` runs `tclsh block/spice.tcl signoff` once a corner on the
 netlist that signoff extracts: the sequence above, with the block as one instance whose state
@@ -242,7 +243,7 @@ rails are read inside it. The bench prints these figures:
 
 | figure | meaning |
 |---|---|
-| errors | periods whose count differs from the reference, or is x where the reference has a number |
+| errors | readings of Q0 or Q1 that differ from their vector, or are x where the vector has a value |
 | energy_fj | mean energy a period over the nine counting periods, PC1 to PC4 and VPWR with their signs |
 | vpwr_fj | the same for VPWR alone |
 | pc_ned | (Emax - Emin) / Emax of the four power-clocks' summed energy over the counting periods |
@@ -357,3 +358,182 @@ periods, since the filler only moved a value on by a phase. The stage table's ch
 a table, and the timing check finds the path from PC2 to PC4, so it is caught before any
 simulation. At transistor level the power-up state left Q1 at 0, so the clear that misses Q1 is
 seen only at the second clear, with the count at 3.
+
+## Your own block
+
+`make block STAGES=FILE` takes any stage table through the counter's flow: block/views.tcl writes
+the structural Verilog, the constraints and the SPICE schematic under build/block/NAME/views,
+block/route.tcl places and routes the netlist with block/flow.tcl, writes the GDS and checks the
+routed netlist, and `make block-sim` and `make block-timing` with the same STAGES simulate and
+time it. NAME is the table's block name, and everything the flow writes goes under
+build/block/NAME. Without STAGES the flow builds the counter, whose views are committed in block/.
+The bridge below, tests/cases/bridge_stages.tcl, is our own example; `make block-bridge` takes it
+through the whole flow at tt in `make test`, so that the flow cannot quietly serve the counter
+alone.
+
+### The stage table
+
+One statement a line; a # starts a comment.
+
+| line | meaning |
+|---|---|
+| `block NAME` | the module's name; once, and required |
+| `vectors FILE` | the simulations' vector file, a path from the table's folder |
+| `port NAME input static K` | a static level, set at the minimum of PC of phase K |
+| `port NAME input pair K` | a dual-rail pair NAME and NAME_N from a neighbouring block's gate of phase K |
+| `port NAME output static K` | the output of the e2s cell or output buffer named NAME, whose input is of phase K; an e2s cell drives NAME_N as well |
+| `port NAME output pair K` | the rails NAME and NAME_N of the EQUAL gate named NAME, of phase K, for a neighbouring block's gate of phase K + 1 |
+| `gate NAME PHASE CELL {PIN SOURCE ...}` | an instance of CELL; PHASE 1 to 4, or - for a static or e2s cell; a source for each true input pin |
+
+The module's ports are PC1 to PC4, then the inputs and the outputs in the order of their lines.
+A source is one of these:
+
+| source | the pin reads | who may read it |
+|---|---|---|
+| `g` | gate g's Y on PIN and Y_N on PIN_N | an EQUAL gate of the phase after g's; an e2s cell |
+| `!g` | the same swapped, the complement of g at no cost | the same |
+| `g.Y`, `g.Y_N` | one rail of g | a static output buffer, which drives the output port of its own name |
+| `0`, `1` | the tie cell's constant on the true rail and its complement on the other | an EQUAL gate; an s2e cell |
+| `port:P`, `port:!P`, P static | the level, its complement from an asqual__sinv_1 | an EQUAL gate or s2e cell of P's phase; a static input buffer, which drives the net of its own name |
+| `port:P`, `port:!P`, P a pair | P and P_N, swapped with the ! | an EQUAL gate of the phase after P's; an e2s cell |
+| `b`, b an input buffer | the buffer's level | an s2e cell of its port's phase |
+
+block/views.tcl refuses, each with a message that names the gate or port: a gate that reads a
+gate or a pair port of another phase than the one before its own, a static port read at another
+phase than its own, an EQUAL input pair joined to a single rail, a static input joined to a pair,
+a static cell or s2e cell that reads a pair port, an e2s cell that reads anything but a pair, an
+input buffer that no s2e cell reads, an input port that no gate reads, an output port without the
+gate of its name, of the right kind and phase, an e2s cell or output buffer whose port the table
+does not declare, a name of the block's own (PC1 to PC4, VPWR, VGND, VPB, VNB, tie_hi, tie_lo),
+and two nets whose names differ only in case, since SPICE, Magic and netgen would join them.
+tests/stages.test holds a case for each, and for a garbled line.
+
+### Rules
+
+- **Phases.** A gate of phase k reads gates and pair ports of phase k - 1, phase 1 reading phase
+  4 of the period before. A value that must wait goes through buffers, one a phase, as keep1 and
+  keep2 do in the counter.
+- **Drive.** A gate that drives two gates, or the inputs of an X2 gate, should be X2; an e2s cell
+  is one load. The s2e cell comes at X1 only, and oa3, xor2 and the X4 drives are not built yet,
+  so the counter's enable and s0 drive two gates at X1. The generator does not check drive: the
+  transistor-level run on the extracted cells is the test, and a pair output is unloaded there,
+  where the neighbour's gate would load it.
+- **Static inputs.** The s2e cell is the way in: its output is a pair with a spacer like any
+  gate's, charged from its power-clock. An EQUAL gate may read a static port directly, as the
+  bridge's F: the level and its complement from the inverter then sit on the gate's inputs all
+  period, as a constant does, and the charge of those inputs comes from the port's driver and
+  from VPWR, by the data. Either way a static port of phase K changes only at the minimum of PC of
+  phase K, so that no gate of phase K is evaluating or holding, and the constraints put its input
+  delay a quarter period after that PC falls. A static port whose gates are of two phases needs
+  two ports.
+- **Outputs.** A block may end on any phase. An output of phase K is valid from PC of phase K's
+  rise through half its swing until it falls, and is read at that PC's peak; an e2s cell's output
+  holds from that rise to the next one. A neighbouring block's gate of phase K + 1 reads a pair
+  output, and the constraints put each output's delay a quarter period before its own PC falls.
+- **Secrets.** An e2s cell draws from VPWR by whether its value changed, so only values that may
+  be public should leave the EQUAL domain through it (section "Beside the kit's counter").
+
+### Vectors and times
+
+Period j is the pipeline's j-th trip; PC of phase k rises through half its swing at
+(j - 1 + k / 4) T, T = 73.75 ns. In period j an input of phase k is set a quarter period before
+its PC rises (at t = 0 for j = 1) and an output of phase k is read a quarter period after, at its
+PC's peak. A gate of phase k + 1 reads the phase-k value of the same period, and a gate of phase 1
+reads phase 4 of the period before, so an input of phase 4 reaches the outputs in the next
+period. The vector file has a ports line and then one vector a period:
+
+```
+ports   D E F / Q y
+vector  0 0 1 / x x
+vector  0 1 1 / 0 1
+```
+
+Inputs take 0 or 1, outputs 0, 1 or x, where x allows any reading. Both simulations drive a static
+input as a step of 0.1 ns at its input time and a pair input as its phase's PC on the rail of its
+value and 0 on the other, as a neighbouring gate gives it (in ngspice an ideal source whose
+energy is not counted). They read a pair output as legal where one rail is above half the supply
+and the other below, a single static output as 1 above 80 % of the supply and 0 below 20 %, and
+the output of an e2s cell or output buffer together with the pair it follows, both legal and in
+agreement, so that a gate that failed to evaluate is seen even where the output cell holds. A
+reading that breaks its vector fails the run. The transistor-level report gives every source's
+energy from one PC4 peak to the next.
+
+### The flow's settings
+
+| make variable | default | meaning |
+|---|---|---|
+| STAGES | block/stages.tcl | the stage table |
+| UTILIZATION | 40 | the share of the core that the cells fill, in percent |
+| BLOCK_CORNERS | tt ss_hot | the corners of `make block-spice`: tt, ss_hot, ss_cold, ff_cold, ff_hot |
+
+block/route.tcl writes the settings of block/flow.tcl, a file of key and value lines that
+FLOW_SETTINGS names (build/block/NAME/route/flow.settings):
+
+| key | default | meaning |
+|---|---|---|
+| design | none | the module to link |
+| verilog | none | the written netlist |
+| folder | none | the output folder, which must lie under build/ |
+| liberty | none | Liberty files to read; block/route.tcl gives the tt one |
+| lef | lef/ | the folder of the cells' LEF files |
+| utilization | 40 | the core's fill in percent, with an aspect ratio of 1 |
+| droute_end_iter | 20 | the detailed router's last iteration |
+| threads | 1 | OpenROAD's threads; one repeats a run byte for byte |
+| allow_congestion | 0 | 1 lets global routing finish over its estimate (the stress blocks) |
+| placement | none | a file of `size ROWS SITES` and `place INSTANCE CELL ROW SITE ORIENTATION` lines that fixes every instance instead of placing them |
+
+| output | under build/block/NAME |
+|---|---|
+| views/NAME.v, .sdc, .spice | the written views (block/ for the counter) |
+| route/NAME.def, .odb, .gds, NAME_routed.v | the routed block; summary.txt has its die, cells and wire length |
+| gatesim/written, gatesim/routed | Icarus Verilog's testbench and output |
+| spice/written/CORNER, spice/routed/CORNER | the ngspice deck, values and report.txt |
+| timing/tt.md, timing/ss_hot.md | the OpenSTA reports |
+
+`make block-timing` reads the constraints' port delays for its rows: each phase to the next,
+each output group from its PC, and each input group to every PC it reaches. A phase that hands
+nothing on gives an empty row; any path between phases that are not neighbours fails, but for a
+static input's path to the gates of its own phase.
+
+### The bridge
+
+The bridge sits between two EQUAL neighbours. It takes the pair D from a neighbour's phase-4 gate,
+the static E through an s2e cell and the static F straight into a phase-2 gate, hands
+y = F & (D -> E) on to the next neighbour as a pair of phase 2, and gives D ^ E out as a static
+level through an e2s cell. It uses a swapped pair port (`port:!D`), a swapped gate (`!x`) and both
+ways in for a static port.
+
+```
+block   bridge
+vectors bridge.vectors
+port   D     input      pair    4
+port   E     input      static  4
+port   F     input      static  2
+port   Q     output     static  1
+port   y     output     pair    2
+gate   held  4      asqual__s2e_1   {D port:E}
+gate   x     1      asqual__xor2_1  {A port:D B held}
+gate   a     1      asqual__and2_1  {A port:!D B held}
+gate   y     2      asqual__oa3_1   {A1 !x A2 a B1 port:F}
+gate   Q     -      asqual__e2s_1   {A x}
+```
+
+D and E set for period j reach x and a in period j + 1, so Q and y are read a period after the D
+and E that decide them, y with the F of its own period. Its ten vectors give every pair of D and
+E to y with F high, and y with F low. From `make block-bridge` on the working tree of the commit
+that added this section:
+
+| figure | value |
+|---|---|
+| die | 26.91 um by 30.63 um |
+| instances | 61: 6 logic cells (s2e_1, xor2_1, and2_1, oa3_1, e2s_1, and F's sinv_1), 3 taps, 52 fillers |
+| wire length | met1 2 um, met2 147 um, met3 139 um |
+| router violations, netlist check | 0, passed |
+| gate level, written and routed | every reading as its vector asks |
+| transistor level at tt, written and routed | every reading as its vector asks; EQUAL rails at or above 1.7998 V high and at or below 0.1 mV low |
+| energy a period at tt, periods 2 to 9 | PC1 8.72 fJ, PC2 2.99 fJ, PC3 0, PC4 -2.07 fJ, VPWR 25.43 fJ |
+| least slack at tt | setup 16.45 ns (Q_N), hold 18.79 ns (y_N) |
+
+PC4's energy is negative for the reason of the s2e cell's own bench (specification, "Interface
+cells"): its static input keeps the input device on through PC4's low half, and the phase-1
+gates hand charge back through it. VPWR is the e2s cell's flips and F's inverter.
