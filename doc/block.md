@@ -347,17 +347,18 @@ faults check applies to a copy, runs both simulations on at tt, and expects to f
 
 | case | gate level | transistor level | timing |
 |---|---|---|---|
-| the phase-3 filler m0 with Y and Y_N crossed | fails at period 2 (count 1) | fails at period 2 (count 1) | |
+| the phase-3 filler m0 with Y and Y_N crossed | fails at period 2 (Q0 1 where 0 is due) | fails at period 2 (Q0 1 where 0 is due) | |
 | m0 dropped, s0 reading n0 of phase 2 | passes: a miss | passes: a miss | fails: a path from PC2 to PC4 |
-| the clear reaching Q0 only (n1 takes a constant 1 for keep2) | fails at period 2 (x) | fails at period 14 (count 2) | |
+| the clear reaching Q0 only (n1 takes a constant 1 for keep2) | fails at period 2 (Q1 x) | fails at period 2 (Q1 1 where 0 is due) | |
 
-The dropped stage is a miss of both simulations, listed in signoff/pending. s0 evaluates while
+The figures are from the CI run of the commit that made the flow take any table. The dropped
+stage is a miss of both simulations, listed in signoff/pending. s0 evaluates while
 PC4 rises from its minimum at 0.75 T, and n0 holds its value until PC2 falls through half its
 swing at T, so s0 still sees a valid input and the count is right; the loop keeps its length in
 periods, since the filler only moved a value on by a phase. The stage table's check refuses such
 a table, and the timing check finds the path from PC2 to PC4, so it is caught before any
-simulation. At transistor level the power-up state left Q1 at 0, so the clear that misses Q1 is
-seen only at the second clear, with the count at 3.
+simulation. At transistor level the power-up state leaves Q1 at 1, and the clear that misses Q1
+never resets it.
 
 ## Your own block
 
