@@ -149,12 +149,25 @@ CORNER ?= tt
 BENCH_NETLISTS ?= build/extracted/$(CELL).spice build/extracted/asqual__buf_1.spice
 STUDY := build/study
 
-.PHONY: bench spacer-cycles kit-nand2 kit-counter interface-study series-order balance compare s2e-window
+.PHONY: bench margin-loads spacer-cycles kit-nand2 kit-counter interface-study series-order balance compare s2e-window
 
 LOADS ?=
 bench: $(BENCH_NETLISTS)
 	tclsh bench/run.tcl study $(CELL) $(CORNER) $(STUDY)/bench/$(CELL)/$(CORNER)$(if $(LOADS),/loads$(LOADS)) \
 		$(BENCH_NETLISTS) $(if $(LOADS),loads=$(LOADS))
+
+# The load study (study "Margin"): every EQUAL cell's bench with one, two and four load chains at
+# tt and ss_hot, and its table.
+MARGIN_LOADS := 1 2 4
+define margin_run
+$(STUDY)/bench/$(1)/$(2)/loads$(3)/values.tcl: build/extracted/$(1).spice build/extracted/asqual__buf_1.spice bench/run.tcl bench/bench.tcl
+	tclsh bench/run.tcl study $(1) $(2) $(STUDY)/bench/$(1)/$(2)/loads$(3) build/extracted/$(1).spice build/extracted/asqual__buf_1.spice loads=$(3) > /dev/null
+endef
+$(foreach cell,$(EQUAL),$(foreach corner,tt ss_hot,$(foreach loads,$(MARGIN_LOADS),$(eval $(call margin_run,$(cell),$(corner),$(loads))))))
+margin-loads: $(foreach cell,$(EQUAL),$(foreach corner,tt ss_hot,$(foreach loads,$(MARGIN_LOADS),$(STUDY)/bench/$(cell)/$(corner)/loads$(loads)/values.tcl)))
+	@mkdir -p $(STUDY)/margin
+	tclsh bench/margin.tcl loads $(STUDY)/bench $(EQUAL) > $(STUDY)/margin/loads.md
+	cat $(STUDY)/margin/loads.md
 
 spacer-cycles: $(BENCH_NETLISTS)
 	tclsh bench/spacer.tcl $(CELL) $(CORNER) $(STUDY)/spacer/$(CELL)/$(CORNER) $(BENCH_NETLISTS)

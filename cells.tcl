@@ -12,12 +12,12 @@
 #    name  kind   function   drive  nfet_w  pfet_w  length  trim  variant
 row  buf   equal  {A}        1      0.42    0.42    0.15    0     1
 row  and2  equal  {A & B}    1      0.42    0.42    0.15    12    1
-row  or2   equal  {A | B}    1      0.42    0.42    0.15    -4    6
-row  xor2  equal  {A ^ B}    1      0.42    0.42    0.15    14    0
-row  oa3   equal  {(A1 | A2) & B1}  1  0.42  0.42    0.15    12    3
+row  or2   equal  {A | B}    1      0.42    0.42    0.18    -2    6
+row  xor2  equal  {A ^ B}    1      0.42    0.42    0.18    14    0
+row  oa3   equal  {(A1 | A2) & B1}  1  0.42  0.42    0.18    12    3
 row  buf   equal  {A}        2      0.84    0.84    0.15    -12   0
 row  and2  equal  {A & B}    2      0.84    0.84    0.15    20    1
-row  or2   equal  {A | B}    2      0.84    0.84    0.15    8     2
+row  or2   equal  {A | B}    2      0.84    0.84    0.18    8     2
 row  wcsand2 wcs  {A & B}    1      0.42    0.42    0.15    8     4
 row  s2e   s2e    {D}        1      0.42    0.42    0.15    0     0
 row  e2s   e2s    {X = A}    1      0.42    0.42    {0.15 0.3 4.0}  -  -

@@ -21,7 +21,11 @@ puts "|---|---|---|---|---|---|---|---|"
 foreach trim $trims {
     set folder [file join $root build study balance $cell v${variant}trim$trim]
     file delete -force $folder
-    ::asqual::cells::draw [dict replace $row trim $trim variant $variant] $folder
+    # A trim whose met1 finds too few free nodes is not drawn; the table says so and goes on.
+    if {[catch {::asqual::cells::draw [dict replace $row trim $trim variant $variant] $folder} problem]} {
+        puts "| $variant | $trim | not drawn: [regsub {^asqual__[a-z0-9_]+: } $problem {}] | | | | | |"
+        continue
+    }
     set extracted [::asqual::bench::extract_variant $folder $cell [file join $root build netlist]]
     set netlists [list $extracted [file join $root build extracted asqual__buf_1.spice]]
     set cells [list $variant $trim]

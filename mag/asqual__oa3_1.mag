@@ -7,109 +7,109 @@ rect -38 460 1382 704
 << pwell >>
 rect 0 0 1344 460
 << nmos >>
-rect 321 291 351 375
-rect 417 291 447 375
-rect 513 291 543 375
-rect 801 291 831 375
-rect 897 291 927 375
-rect 993 291 1023 375
-rect 129 69 159 153
-rect 321 69 351 153
-rect 417 69 447 153
-rect 513 69 543 153
-rect 801 69 831 153
-rect 897 69 927 153
-rect 993 69 1023 153
-rect 1185 69 1215 153
+rect 318 291 354 375
+rect 414 291 450 375
+rect 510 291 546 375
+rect 798 291 834 375
+rect 894 291 930 375
+rect 990 291 1026 375
+rect 126 69 162 153
+rect 318 69 354 153
+rect 414 69 450 153
+rect 510 69 546 153
+rect 798 69 834 153
+rect 894 69 930 153
+rect 990 69 1026 153
+rect 1182 69 1218 153
 << pmos >>
-rect 129 513 159 597
-rect 1185 513 1215 597
+rect 126 513 162 597
+rect 1182 513 1218 597
 << ndiff >>
-rect 259 350 321 375
+rect 259 350 318 375
 rect 259 316 271 350
-rect 305 316 321 350
-rect 259 291 321 316
-rect 351 350 417 375
-rect 351 316 367 350
-rect 401 316 417 350
-rect 351 291 417 316
-rect 447 350 513 375
-rect 447 316 463 350
-rect 497 316 513 350
-rect 447 291 513 316
-rect 543 350 605 375
-rect 543 316 559 350
+rect 305 316 318 350
+rect 259 291 318 316
+rect 354 350 414 375
+rect 354 316 367 350
+rect 401 316 414 350
+rect 354 291 414 316
+rect 450 350 510 375
+rect 450 316 463 350
+rect 497 316 510 350
+rect 450 291 510 316
+rect 546 350 605 375
+rect 546 316 559 350
 rect 593 316 605 350
-rect 543 291 605 316
-rect 739 350 801 375
+rect 546 291 605 316
+rect 739 350 798 375
 rect 739 316 751 350
-rect 785 316 801 350
-rect 739 291 801 316
-rect 831 291 897 375
-rect 927 350 993 375
-rect 927 316 943 350
-rect 977 316 993 350
-rect 927 291 993 316
-rect 1023 350 1085 375
-rect 1023 316 1039 350
+rect 785 316 798 350
+rect 739 291 798 316
+rect 834 291 894 375
+rect 930 350 990 375
+rect 930 316 943 350
+rect 977 316 990 350
+rect 930 291 990 316
+rect 1026 350 1085 375
+rect 1026 316 1039 350
 rect 1073 316 1085 350
-rect 1023 291 1085 316
-rect 67 128 129 153
+rect 1026 291 1085 316
+rect 67 128 126 153
 rect 67 94 79 128
-rect 113 94 129 128
-rect 67 69 129 94
-rect 159 128 321 153
-rect 159 94 175 128
+rect 113 94 126 128
+rect 67 69 126 94
+rect 162 128 318 153
+rect 162 94 175 128
 rect 209 94 271 128
-rect 305 94 321 128
-rect 159 69 321 94
-rect 351 128 417 153
-rect 351 94 367 128
-rect 401 94 417 128
-rect 351 69 417 94
-rect 447 128 513 153
-rect 447 94 463 128
-rect 497 94 513 128
-rect 447 69 513 94
-rect 543 128 605 153
-rect 543 94 559 128
+rect 305 94 318 128
+rect 162 69 318 94
+rect 354 128 414 153
+rect 354 94 367 128
+rect 401 94 414 128
+rect 354 69 414 94
+rect 450 128 510 153
+rect 450 94 463 128
+rect 497 94 510 128
+rect 450 69 510 94
+rect 546 128 605 153
+rect 546 94 559 128
 rect 593 94 605 128
-rect 543 69 605 94
-rect 739 128 801 153
+rect 546 69 605 94
+rect 739 128 798 153
 rect 739 94 751 128
-rect 785 94 801 128
-rect 739 69 801 94
-rect 831 69 897 153
-rect 927 128 993 153
-rect 927 94 943 128
-rect 977 94 993 128
-rect 927 69 993 94
-rect 1023 128 1185 153
-rect 1023 94 1039 128
+rect 785 94 798 128
+rect 739 69 798 94
+rect 834 69 894 153
+rect 930 128 990 153
+rect 930 94 943 128
+rect 977 94 990 128
+rect 930 69 990 94
+rect 1026 128 1182 153
+rect 1026 94 1039 128
 rect 1073 94 1135 128
-rect 1169 94 1185 128
-rect 1023 69 1185 94
-rect 1215 128 1277 153
-rect 1215 94 1231 128
+rect 1169 94 1182 128
+rect 1026 69 1182 94
+rect 1218 128 1277 153
+rect 1218 94 1231 128
 rect 1265 94 1277 128
-rect 1215 69 1277 94
+rect 1218 69 1277 94
 << pdiff >>
-rect 67 572 129 597
+rect 67 572 126 597
 rect 67 538 79 572
-rect 113 538 129 572
-rect 67 513 129 538
-rect 159 572 221 597
-rect 159 538 175 572
+rect 113 538 126 572
+rect 67 513 126 538
+rect 162 572 221 597
+rect 162 538 175 572
 rect 209 538 221 572
-rect 159 513 221 538
-rect 1123 572 1185 597
+rect 162 513 221 538
+rect 1123 572 1182 597
 rect 1123 538 1135 572
-rect 1169 538 1185 572
-rect 1123 513 1185 538
-rect 1215 572 1277 597
-rect 1215 538 1231 572
+rect 1169 538 1182 572
+rect 1123 513 1182 538
+rect 1218 572 1277 597
+rect 1218 538 1231 572
 rect 1265 538 1277 572
-rect 1215 513 1277 538
+rect 1218 513 1277 538
 << ndiffc >>
 rect 271 316 305 350
 rect 367 316 401 350
@@ -135,9 +135,9 @@ rect 175 538 209 572
 rect 1135 538 1169 572
 rect 1231 538 1265 572
 << poly >>
-rect 129 597 159 623
-rect 1185 597 1215 623
-rect 129 366 159 513
+rect 126 597 162 623
+rect 1182 597 1218 623
+rect 126 366 162 513
 rect 309 498 363 514
 rect 309 464 319 498
 rect 353 464 363 498
@@ -162,37 +162,37 @@ rect 981 498 1035 514
 rect 981 464 991 498
 rect 1025 464 1035 498
 rect 981 448 1035 464
-rect 321 375 351 448
-rect 417 375 447 448
-rect 513 375 543 448
-rect 801 375 831 448
-rect 897 375 927 448
-rect 993 375 1023 448
+rect 318 375 354 448
+rect 414 375 450 448
+rect 510 375 546 448
+rect 798 375 834 448
+rect 894 375 930 448
+rect 990 375 1026 448
 rect 117 350 171 366
 rect 117 316 127 350
 rect 161 316 171 350
 rect 117 300 171 316
-rect 129 153 159 300
-rect 1185 366 1215 513
+rect 126 153 162 300
+rect 1182 366 1218 513
 rect 1173 350 1227 366
 rect 1173 316 1183 350
 rect 1217 316 1227 350
 rect 1173 300 1227 316
-rect 321 153 351 291
-rect 417 153 447 291
-rect 513 153 543 291
-rect 801 153 831 291
-rect 897 153 927 291
-rect 993 153 1023 291
-rect 1185 153 1215 300
-rect 129 43 159 69
-rect 321 43 351 69
-rect 417 43 447 69
-rect 513 43 543 69
-rect 801 43 831 69
-rect 897 43 927 69
-rect 993 43 1023 69
-rect 1185 43 1215 69
+rect 318 153 354 291
+rect 414 153 450 291
+rect 510 153 546 291
+rect 798 153 834 291
+rect 894 153 930 291
+rect 990 153 1026 291
+rect 1182 153 1218 300
+rect 126 43 162 69
+rect 318 43 354 69
+rect 414 43 450 69
+rect 510 43 546 69
+rect 798 43 834 69
+rect 894 43 930 69
+rect 990 43 1026 69
+rect 1182 43 1218 69
 << polycont >>
 rect 319 464 353 498
 rect 415 464 449 498

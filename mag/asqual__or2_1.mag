@@ -7,81 +7,81 @@ rect -38 460 998 704
 << pwell >>
 rect 0 0 960 460
 << nmos >>
-rect 321 291 351 375
-rect 417 291 447 375
-rect 513 291 543 375
-rect 609 291 639 375
-rect 129 69 159 153
-rect 321 69 351 153
-rect 417 69 447 153
-rect 513 69 543 153
-rect 609 69 639 153
-rect 801 69 831 153
+rect 318 291 354 375
+rect 414 291 450 375
+rect 510 291 546 375
+rect 606 291 642 375
+rect 126 69 162 153
+rect 318 69 354 153
+rect 414 69 450 153
+rect 510 69 546 153
+rect 606 69 642 153
+rect 798 69 834 153
 << pmos >>
-rect 129 513 159 597
-rect 801 513 831 597
+rect 126 513 162 597
+rect 798 513 834 597
 << ndiff >>
-rect 259 350 321 375
+rect 259 350 318 375
 rect 259 316 271 350
-rect 305 316 321 350
-rect 259 291 321 316
-rect 351 291 417 375
-rect 447 350 513 375
-rect 447 316 463 350
-rect 497 316 513 350
-rect 447 291 513 316
-rect 543 350 609 375
-rect 543 316 559 350
-rect 593 316 609 350
-rect 543 291 609 316
-rect 639 350 701 375
-rect 639 316 655 350
+rect 305 316 318 350
+rect 259 291 318 316
+rect 354 291 414 375
+rect 450 350 510 375
+rect 450 316 463 350
+rect 497 316 510 350
+rect 450 291 510 316
+rect 546 350 606 375
+rect 546 316 559 350
+rect 593 316 606 350
+rect 546 291 606 316
+rect 642 350 701 375
+rect 642 316 655 350
 rect 689 316 701 350
-rect 639 291 701 316
-rect 67 128 129 153
+rect 642 291 701 316
+rect 67 128 126 153
 rect 67 94 79 128
-rect 113 94 129 128
-rect 67 69 129 94
-rect 159 128 321 153
-rect 159 94 175 128
+rect 113 94 126 128
+rect 67 69 126 94
+rect 162 128 318 153
+rect 162 94 175 128
 rect 209 94 271 128
-rect 305 94 321 128
-rect 159 69 321 94
-rect 351 69 417 153
-rect 447 128 513 153
-rect 447 94 463 128
-rect 497 94 513 128
-rect 447 69 513 94
-rect 543 128 609 153
-rect 543 94 559 128
-rect 593 94 609 128
-rect 543 69 609 94
-rect 639 128 801 153
-rect 639 94 655 128
+rect 305 94 318 128
+rect 162 69 318 94
+rect 354 69 414 153
+rect 450 128 510 153
+rect 450 94 463 128
+rect 497 94 510 128
+rect 450 69 510 94
+rect 546 128 606 153
+rect 546 94 559 128
+rect 593 94 606 128
+rect 546 69 606 94
+rect 642 128 798 153
+rect 642 94 655 128
 rect 689 94 751 128
-rect 785 94 801 128
-rect 639 69 801 94
-rect 831 128 893 153
-rect 831 94 847 128
+rect 785 94 798 128
+rect 642 69 798 94
+rect 834 128 893 153
+rect 834 94 847 128
 rect 881 94 893 128
-rect 831 69 893 94
+rect 834 69 893 94
 << pdiff >>
-rect 67 572 129 597
+rect 67 572 126 597
 rect 67 538 79 572
-rect 113 538 129 572
-rect 67 513 129 538
-rect 159 572 221 597
-rect 159 538 175 572
+rect 113 538 126 572
+rect 67 513 126 538
+rect 162 572 221 597
+rect 162 538 175 572
 rect 209 538 221 572
-rect 159 513 221 538
-rect 739 572 801 597
+rect 162 513 221 538
+rect 739 572 798 597
 rect 739 538 751 572
-rect 785 538 801 572
-rect 739 513 801 538
-rect 831 572 893 597
-rect 831 538 847 572
+rect 785 538 798 572
+rect 739 513 798 538
+rect 834 572 893 597
+rect 834 538 847 572
 rect 881 538 893 572
-rect 831 513 893 538
+rect 834 513 893 538
 << ndiffc >>
 rect 271 316 305 350
 rect 463 316 497 350
@@ -101,9 +101,9 @@ rect 175 538 209 572
 rect 751 538 785 572
 rect 847 538 881 572
 << poly >>
-rect 129 597 159 623
-rect 801 597 831 623
-rect 129 366 159 513
+rect 126 597 162 623
+rect 798 597 834 623
+rect 126 366 162 513
 rect 309 498 363 514
 rect 309 464 319 498
 rect 353 464 363 498
@@ -120,31 +120,31 @@ rect 597 498 651 514
 rect 597 464 607 498
 rect 641 464 651 498
 rect 597 448 651 464
-rect 321 375 351 448
-rect 417 375 447 448
-rect 513 375 543 448
-rect 609 375 639 448
+rect 318 375 354 448
+rect 414 375 450 448
+rect 510 375 546 448
+rect 606 375 642 448
 rect 117 350 171 366
 rect 117 316 127 350
 rect 161 316 171 350
 rect 117 300 171 316
-rect 129 153 159 300
-rect 801 366 831 513
+rect 126 153 162 300
+rect 798 366 834 513
 rect 789 350 843 366
 rect 789 316 799 350
 rect 833 316 843 350
 rect 789 300 843 316
-rect 321 153 351 291
-rect 417 153 447 291
-rect 513 153 543 291
-rect 609 153 639 291
-rect 801 153 831 300
-rect 129 43 159 69
-rect 321 43 351 69
-rect 417 43 447 69
-rect 513 43 543 69
-rect 609 43 639 69
-rect 801 43 831 69
+rect 318 153 354 291
+rect 414 153 450 291
+rect 510 153 546 291
+rect 606 153 642 291
+rect 798 153 834 300
+rect 126 43 162 69
+rect 318 43 354 69
+rect 414 43 450 69
+rect 510 43 546 69
+rect 606 43 642 69
+rect 798 43 834 69
 << polycont >>
 rect 319 464 353 498
 rect 415 464 449 498
@@ -245,7 +245,6 @@ rect 607 649 641 683
 rect 703 649 737 683
 rect 799 649 833 683
 rect 895 649 929 683
-rect 79 538 113 572
 rect 175 427 209 461
 rect 319 464 353 498
 rect 415 464 449 498
@@ -284,10 +283,6 @@ rect 833 649 895 683
 rect 929 649 983 683
 rect -23 643 983 649
 rect 0 618 960 643
-rect 67 572 167 578
-rect 67 538 79 572
-rect 113 538 167 572
-rect 67 532 167 538
 rect 739 535 797 541
 rect 310 507 362 513
 rect 163 461 221 467

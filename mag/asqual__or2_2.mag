@@ -7,135 +7,135 @@ rect -38 460 1574 704
 << pwell >>
 rect 0 0 1536 460
 << nmos >>
-rect 417 291 447 375
-rect 513 291 543 375
-rect 609 291 639 375
-rect 705 291 735 375
-rect 801 291 831 375
-rect 897 291 927 375
-rect 993 291 1023 375
-rect 1089 291 1119 375
-rect 129 69 159 153
-rect 225 69 255 153
-rect 417 69 447 153
-rect 513 69 543 153
-rect 609 69 639 153
-rect 705 69 735 153
-rect 801 69 831 153
-rect 897 69 927 153
-rect 993 69 1023 153
-rect 1089 69 1119 153
-rect 1281 69 1311 153
-rect 1377 69 1407 153
+rect 414 291 450 375
+rect 510 291 546 375
+rect 606 291 642 375
+rect 702 291 738 375
+rect 798 291 834 375
+rect 894 291 930 375
+rect 990 291 1026 375
+rect 1086 291 1122 375
+rect 126 69 162 153
+rect 222 69 258 153
+rect 414 69 450 153
+rect 510 69 546 153
+rect 606 69 642 153
+rect 702 69 738 153
+rect 798 69 834 153
+rect 894 69 930 153
+rect 990 69 1026 153
+rect 1086 69 1122 153
+rect 1278 69 1314 153
+rect 1374 69 1410 153
 << pmos >>
-rect 129 513 159 597
-rect 225 513 255 597
-rect 1281 513 1311 597
-rect 1377 513 1407 597
+rect 126 513 162 597
+rect 222 513 258 597
+rect 1278 513 1314 597
+rect 1374 513 1410 597
 << ndiff >>
-rect 355 350 417 375
+rect 355 350 414 375
 rect 355 316 367 350
-rect 401 316 417 350
-rect 355 291 417 316
-rect 447 350 513 375
-rect 447 316 463 350
-rect 497 316 513 350
-rect 447 291 513 316
-rect 543 350 609 375
-rect 543 316 559 350
-rect 593 316 609 350
-rect 543 291 609 316
-rect 639 350 705 375
-rect 639 316 655 350
-rect 689 316 705 350
-rect 639 291 705 316
-rect 735 350 801 375
-rect 735 316 751 350
-rect 785 316 801 350
-rect 735 291 801 316
-rect 831 291 897 375
-rect 927 350 993 375
-rect 927 316 943 350
-rect 977 316 993 350
-rect 927 291 993 316
-rect 1023 291 1089 375
-rect 1119 350 1181 375
-rect 1119 316 1135 350
+rect 401 316 414 350
+rect 355 291 414 316
+rect 450 350 510 375
+rect 450 316 463 350
+rect 497 316 510 350
+rect 450 291 510 316
+rect 546 350 606 375
+rect 546 316 559 350
+rect 593 316 606 350
+rect 546 291 606 316
+rect 642 350 702 375
+rect 642 316 655 350
+rect 689 316 702 350
+rect 642 291 702 316
+rect 738 350 798 375
+rect 738 316 751 350
+rect 785 316 798 350
+rect 738 291 798 316
+rect 834 291 894 375
+rect 930 350 990 375
+rect 930 316 943 350
+rect 977 316 990 350
+rect 930 291 990 316
+rect 1026 291 1086 375
+rect 1122 350 1181 375
+rect 1122 316 1135 350
 rect 1169 316 1181 350
-rect 1119 291 1181 316
-rect 67 128 129 153
+rect 1122 291 1181 316
+rect 67 128 126 153
 rect 67 94 79 128
-rect 113 94 129 128
-rect 67 69 129 94
-rect 159 128 225 153
-rect 159 94 175 128
-rect 209 94 225 128
-rect 159 69 225 94
-rect 255 128 417 153
-rect 255 94 271 128
+rect 113 94 126 128
+rect 67 69 126 94
+rect 162 128 222 153
+rect 162 94 175 128
+rect 209 94 222 128
+rect 162 69 222 94
+rect 258 128 414 153
+rect 258 94 271 128
 rect 305 94 367 128
-rect 401 94 417 128
-rect 255 69 417 94
-rect 447 128 513 153
-rect 447 94 463 128
-rect 497 94 513 128
-rect 447 69 513 94
-rect 543 128 609 153
-rect 543 94 559 128
-rect 593 94 609 128
-rect 543 69 609 94
-rect 639 128 705 153
-rect 639 94 655 128
-rect 689 94 705 128
-rect 639 69 705 94
-rect 735 128 801 153
-rect 735 94 751 128
-rect 785 94 801 128
-rect 735 69 801 94
-rect 831 69 897 153
-rect 927 128 993 153
-rect 927 94 943 128
-rect 977 94 993 128
-rect 927 69 993 94
-rect 1023 69 1089 153
-rect 1119 128 1281 153
-rect 1119 94 1135 128
+rect 401 94 414 128
+rect 258 69 414 94
+rect 450 128 510 153
+rect 450 94 463 128
+rect 497 94 510 128
+rect 450 69 510 94
+rect 546 128 606 153
+rect 546 94 559 128
+rect 593 94 606 128
+rect 546 69 606 94
+rect 642 128 702 153
+rect 642 94 655 128
+rect 689 94 702 128
+rect 642 69 702 94
+rect 738 128 798 153
+rect 738 94 751 128
+rect 785 94 798 128
+rect 738 69 798 94
+rect 834 69 894 153
+rect 930 128 990 153
+rect 930 94 943 128
+rect 977 94 990 128
+rect 930 69 990 94
+rect 1026 69 1086 153
+rect 1122 128 1278 153
+rect 1122 94 1135 128
 rect 1169 94 1231 128
-rect 1265 94 1281 128
-rect 1119 69 1281 94
-rect 1311 128 1377 153
-rect 1311 94 1327 128
-rect 1361 94 1377 128
-rect 1311 69 1377 94
-rect 1407 128 1469 153
-rect 1407 94 1423 128
+rect 1265 94 1278 128
+rect 1122 69 1278 94
+rect 1314 128 1374 153
+rect 1314 94 1327 128
+rect 1361 94 1374 128
+rect 1314 69 1374 94
+rect 1410 128 1469 153
+rect 1410 94 1423 128
 rect 1457 94 1469 128
-rect 1407 69 1469 94
+rect 1410 69 1469 94
 << pdiff >>
-rect 67 572 129 597
+rect 67 572 126 597
 rect 67 538 79 572
-rect 113 538 129 572
-rect 67 513 129 538
-rect 159 572 225 597
-rect 159 538 175 572
-rect 209 538 225 572
-rect 159 513 225 538
-rect 255 572 317 597
-rect 255 538 271 572
+rect 113 538 126 572
+rect 67 513 126 538
+rect 162 572 222 597
+rect 162 538 175 572
+rect 209 538 222 572
+rect 162 513 222 538
+rect 258 572 317 597
+rect 258 538 271 572
 rect 305 538 317 572
-rect 255 513 317 538
-rect 1219 572 1281 597
+rect 258 513 317 538
+rect 1219 572 1278 597
 rect 1219 538 1231 572
-rect 1265 538 1281 572
-rect 1219 513 1281 538
-rect 1311 572 1377 597
-rect 1311 538 1327 572
-rect 1361 538 1377 572
-rect 1311 513 1377 538
-rect 1407 572 1469 597
-rect 1407 538 1423 572
+rect 1265 538 1278 572
+rect 1219 513 1278 538
+rect 1314 572 1374 597
+rect 1314 538 1327 572
+rect 1361 538 1374 572
+rect 1314 513 1374 538
+rect 1410 572 1469 597
+rect 1410 538 1423 572
 rect 1457 538 1469 572
-rect 1407 513 1469 538
+rect 1410 513 1469 538
 << ndiffc >>
 rect 367 316 401 350
 rect 463 316 497 350
@@ -165,12 +165,12 @@ rect 1231 538 1265 572
 rect 1327 538 1361 572
 rect 1423 538 1457 572
 << poly >>
-rect 129 597 159 623
-rect 225 597 255 623
-rect 1281 597 1311 623
-rect 1377 597 1407 623
-rect 129 366 159 513
-rect 225 366 255 513
+rect 126 597 162 623
+rect 222 597 258 623
+rect 1278 597 1314 623
+rect 1374 597 1410 623
+rect 126 366 162 513
+rect 222 366 258 513
 rect 405 498 555 514
 rect 405 464 415 498
 rect 449 464 555 498
@@ -191,48 +191,48 @@ rect 1077 498 1131 514
 rect 1077 464 1087 498
 rect 1121 464 1131 498
 rect 1077 448 1131 464
-rect 417 375 447 448
-rect 513 375 543 448
-rect 609 375 639 448
-rect 705 375 735 448
-rect 801 375 831 448
-rect 897 375 927 448
-rect 993 375 1023 448
-rect 1089 375 1119 448
+rect 414 375 450 448
+rect 510 375 546 448
+rect 606 375 642 448
+rect 702 375 738 448
+rect 798 375 834 448
+rect 894 375 930 448
+rect 990 375 1026 448
+rect 1086 375 1122 448
 rect 117 350 267 366
 rect 117 316 127 350
 rect 161 316 267 350
 rect 117 300 267 316
-rect 129 153 159 300
-rect 225 153 255 300
-rect 1281 366 1311 513
-rect 1377 366 1407 513
+rect 126 153 162 300
+rect 222 153 258 300
+rect 1278 366 1314 513
+rect 1374 366 1410 513
 rect 1269 350 1419 366
 rect 1269 316 1279 350
 rect 1313 316 1419 350
 rect 1269 300 1419 316
-rect 417 153 447 291
-rect 513 153 543 291
-rect 609 153 639 291
-rect 705 153 735 291
-rect 801 153 831 291
-rect 897 153 927 291
-rect 993 153 1023 291
-rect 1089 153 1119 291
-rect 1281 153 1311 300
-rect 1377 153 1407 300
-rect 129 43 159 69
-rect 225 43 255 69
-rect 417 43 447 69
-rect 513 43 543 69
-rect 609 43 639 69
-rect 705 43 735 69
-rect 801 43 831 69
-rect 897 43 927 69
-rect 993 43 1023 69
-rect 1089 43 1119 69
-rect 1281 43 1311 69
-rect 1377 43 1407 69
+rect 414 153 450 291
+rect 510 153 546 291
+rect 606 153 642 291
+rect 702 153 738 291
+rect 798 153 834 291
+rect 894 153 930 291
+rect 990 153 1026 291
+rect 1086 153 1122 291
+rect 1278 153 1314 300
+rect 1374 153 1410 300
+rect 126 43 162 69
+rect 222 43 258 69
+rect 414 43 450 69
+rect 510 43 546 69
+rect 606 43 642 69
+rect 702 43 738 69
+rect 798 43 834 69
+rect 894 43 930 69
+rect 990 43 1026 69
+rect 1086 43 1122 69
+rect 1278 43 1314 69
+rect 1374 43 1410 69
 << polycont >>
 rect 415 464 449 498
 rect 607 464 641 498

@@ -41,6 +41,8 @@ runs outside sign-off for studies:
 | command | what it does |
 |---|---|
 | `make bench CELL=... CORNER=... BENCH_NETLISTS="..." [LOADS=N]` | the bench on any netlists that define the cell and asqual__buf_1, with N load chains in place of one a unit of the cell's drive |
+| `make margin-loads` | every EQUAL cell's bench with one, two and four load chains at tt and ss_hot, with the own PC's split by the rail driven high (study "Margin under mismatch and load") |
+| `tclsh bench/margin.tcl candidate FOLDER CELL:length=L ...` | a copy of the project with table rows changed, the cells drawn, extracted, run through the mismatch score at tt and ss_hot and characterised (same study) |
 | `make series-order` | both orders of and2's stacks, schematic and extracted (study "Series order of and2") |
 | `make balance CELL=... TRIMS="..." [VARIANT=...]` | the output trim study (study "Output balance and trim"), at the table's variant or another; several may run at once on different trims |
 | `make spacer-cycles CELL=... CORNER=...` | three spacer cycles after a valid symbol |

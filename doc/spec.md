@@ -697,6 +697,9 @@ PC transition of 21.8 ns, on the working tree of the commit that added the X2 ce
 | asqual__or2_1 | 1.841 / 1.581 | 0.339 / 0.381 | 233 / 265 | 415 / 489 |
 | asqual__or2_2 | 3.946 / 3.585 | 0.198 / 0.214 | 174 / 193 | 269 / 309 |
 
+or2 was drawn at 0.15 um then; section "Load" gives or2_1 at 0.18 um with two chains, and the
+study "Margin under mismatch and load" or2_2.
+
 With one load chain (`make bench ... LOADS=1`) the X2 cells took 2.803 / 2.490 fJ (buf_2), 4.268 /
 3.969 fJ (and2_2) and 4.420 / 4.130 fJ (or2_2), at NED 0.051 / 0.056, 0.170 / 0.198 and 0.145 /
 0.171. An X2 cell costs 2.1 to 2.7 times the energy of its X1 cell at the same load at tt (2.3 to
@@ -705,10 +708,40 @@ outputs' own capacitance doubled, keeps the load's share of the imbalance smalle
 trimmed for one chain miss the specification's NED at ss_hot (0.30) with two, and none of the X2
 cells does. X2 halves the delay's growth with load, to 60 to 65 % of X1's delay at 10 fF.
 
-A second load chain lowers the energy an X1 cell takes from PC1 (buf_1: 1.330 fJ with one chain,
-0.835 fJ with two, at tt), and a second X2 chain lowers it for X2 as well; we have not separated
-the cause on the bench. The load buffers' gates on Y and Y_N couple to PC2, which rises while the
-cell holds, so part of the charge on the outputs can come from PC2 rather than PC1.
+A second load chain lowers the energy an X1 cell takes from PC1, and a second X2 chain lowers it
+for X2 as well: each load gate hands charge back to the PC of the gate that drives it (next
+section and study "Margin under mismatch and load").
+
+### Load
+
+Every X1 EQUAL cell with one, two and four load chains on the four-phase bench, its own PC and the
+sum of the bench's four PCs, from `make margin-loads` (`make bench CELL=... CORNER=... LOADS=N`
+for each) on the working tree of the commit that drew or2, oa3 and xor2 at 0.18 um; energies in
+fJ, each figure for one / two / four chains:
+
+| cell | corner | own PC | NED | NSD | four PCs | NED | NSD |
+|---|---|---|---|---|---|---|---|
+| asqual__buf_1 | tt | 1.330 / 0.835 / -0.060 | 0.073 / 0.249 / 2.436 | 0.0315 / 0.1004 / -3.7414 | 5.973 / 8.661 / 14.112 | 0.058 / 0.054 / 0.052 | 0.0243 / 0.0227 / 0.0217 |
+| asqual__buf_1 | ss_hot | 1.125 / 0.563 / -0.458 | 0.088 / 0.343 / -4.076 | 0.0371 / 0.1455 / -0.4864 | 5.193 / 7.474 / 12.123 | 0.069 / 0.065 / 0.060 | 0.0287 / 0.0269 / 0.0256 |
+| asqual__and2_1 | tt | 2.238 / 1.708 / 0.742 | 0.161 / 0.253 / 0.718 | 0.0478 / 0.0803 / 0.3261 | 8.614 / 11.281 / 16.690 | 0.070 / 0.053 / 0.053 | 0.0231 / 0.0178 / 0.0148 |
+| asqual__and2_1 | ss_hot | 2.045 / 1.449 / 0.359 | 0.188 / 0.319 / 1.061 | 0.0583 / 0.1050 / 0.7227 | 7.624 / 9.888 / 14.504 | 0.086 / 0.067 / 0.064 | 0.0281 / 0.0218 / 0.0181 |
+| asqual__or2_1 | tt | 2.729 / 2.394 / 1.827 | 0.176 / 0.259 / 0.462 | 0.0503 / 0.0780 / 0.1641 | 9.068 / 11.856 / 17.513 | 0.100 / 0.082 / 0.065 | 0.0343 / 0.0268 / 0.0199 |
+| asqual__or2_1 | ss_hot | 2.426 / 1.990 / 1.227 | 0.195 / 0.303 / 0.628 | 0.0591 / 0.0952 / 0.2441 | 7.937 / 10.287 / 15.077 | 0.123 / 0.104 / 0.084 | 0.0418 / 0.0332 / 0.0249 |
+| asqual__xor2_1 | tt | 5.155 / 4.817 / 4.248 | 0.184 / 0.171 / 0.224 | 0.0616 / 0.0647 / 0.0822 | 11.119 / 13.916 / 19.592 | 0.164 / 0.141 / 0.114 | 0.0524 / 0.0446 / 0.0359 |
+| asqual__xor2_1 | ss_hot | 4.907 / 4.475 / 3.724 | 0.196 / 0.187 / 0.252 | 0.0660 / 0.0704 / 0.0933 | 9.916 / 12.285 / 17.119 | 0.183 / 0.159 / 0.130 | 0.0589 / 0.0505 / 0.0410 |
+| asqual__oa3_1 | tt | 3.958 / 3.573 / 2.907 | 0.202 / 0.237 / 0.365 | 0.0587 / 0.0650 / 0.1005 | 12.089 / 14.865 / 20.496 | 0.122 / 0.100 / 0.081 | 0.0365 / 0.0309 / 0.0251 |
+| asqual__oa3_1 | ss_hot | 3.679 / 3.197 / 2.342 | 0.233 / 0.284 / 0.466 | 0.0689 / 0.0800 / 0.1356 | 10.759 / 13.105 / 17.888 | 0.143 / 0.121 / 0.098 | 0.0434 / 0.0370 / 0.0304 |
+| asqual__wcsand2_1 | tt | 3.668 / 3.156 / 2.224 | 0.159 / 0.211 / 0.370 | 0.0743 / 0.0876 / 0.1442 | 9.860 / 12.533 / 17.955 | 0.093 / 0.068 / 0.046 | 0.0347 / 0.0264 / 0.0188 |
+| asqual__wcsand2_1 | ss_hot | 3.519 / 2.944 / 1.896 | 0.182 / 0.250 / 0.455 | 0.0869 / 0.1062 / 0.1899 | 8.821 / 11.093 / 15.729 | 0.111 / 0.085 / 0.059 | 0.0434 / 0.0334 / 0.0238 |
+
+The cell's own PC gives less with every chain, by 0.33 to 0.57 fJ at tt, because each load gate
+hands about that much back to the PC of the gate that drives it; its NED and NSD grow until, with
+four chains, buf_1 draws less than nothing from PC1 and its NED and NSD lose their meaning. The
+four PCs' sum grows by what the added gates dissipate, and its NED stays flat or falls. The
+specification's rows hold each cell at its own drive's load, so a gate keeps its balance by the
+drive rule: an X1 gate drives one X1 input pair, an X2 gate two (doc "The counter", section "Your
+own block"). What a power-clock shows an attacker is the sum over its gates, as in the four-PC
+columns.
 
 ### Energy beside the kit's nand2
 
