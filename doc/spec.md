@@ -69,7 +69,9 @@ The template is set once in asqual/template.tcl, which the generator reads. Leng
 | asqual__fill_1 | | 0 | 1 | 1.598 |
 | asqual__fill_2 | | 0 | 2 | 3.197 |
 
-The EQUAL cells' devices are nfet_01v8 of W = 0.42 and pfet_01v8 of W = 0.42, all with L = 0.15.
+The EQUAL cells' devices are nfet_01v8 of W = 0.42 and pfet_01v8 of W = 0.42, with L = 0.15 but
+in or2 and in the X1 oa3 and xor2, whose devices have L = 0.18 for their NED margin under mismatch
+(study "Margin under mismatch and load"); the cells' widths stayed as they were.
 The areas are signoff's CELL.area_um2 from `signoff run signoff/asqual.toml`: buf_1, and2_1,
 tap_1, fill_1 and fill_2 in .ci/run on a clean clone of commit 2008d1c, the others in the run of
 the commit that added them, where every cell passed drc, abutment, lvs, pex, lef, original and
@@ -538,8 +540,9 @@ every cell. The row still catches a rail that was not discharged, whose residue 
 From `signoff run signoff/asqual.toml` on the working tree of the commit that gave the cells their
 met2 pins, whose trims and variants were chosen again in the study "Output balance and trim";
 the X2 rows from the run on the working tree of the commit that added them, on the bench with two
-load chains, and the WCS-QuAL reference's from that of the commit that added it. All nine cells
-pass every row at both corners.
+load chains, and the WCS-QuAL reference's from that of the commit that added it; or2_1, or2_2,
+oa3_1 and xor2_1 from the run on a clean clone of commit 8890ae6, which drew them at L = 0.18 um
+(study "Margin under mismatch and load"). All nine cells pass every row at both corners.
 
 | cell | corner | energy (fJ) | NED | NSD | high (V) | low (mV) | spacer (V) | errors |
 |---|---|---|---|---|---|---|---|---|
@@ -547,18 +550,18 @@ pass every row at both corners.
 | asqual__buf_1 | ss_hot | 1.125 | 0.0876 | 0.0371 | 1.800 | 0.009 | 0.1785 | 0 |
 | asqual__and2_1 | tt | 2.238 | 0.161 | 0.0478 | 1.800 | 0.003 | 0.1795 | 0 |
 | asqual__and2_1 | ss_hot | 2.045 | 0.188 | 0.0583 | 1.800 | 0.002 | 0.1792 | 0 |
-| asqual__or2_1 | tt | 2.275 | 0.216 | 0.0674 | 1.800 | 0.004 | 0.1796 | 0 |
-| asqual__or2_1 | ss_hot | 2.080 | 0.232 | 0.0762 | 1.800 | 0.004 | 0.1792 | 0 |
-| asqual__xor2_1 | tt | 4.496 | 0.203 | 0.0702 | 1.800 | -0.036 | 0.1778 | 0 |
-| asqual__xor2_1 | ss_hot | 4.362 | 0.211 | 0.0732 | 1.800 | -0.064 | 0.1762 | 0 |
-| asqual__oa3_1 | tt | 3.380 | 0.228 | 0.0682 | 1.800 | 0.003 | 0.1794 | 0 |
-| asqual__oa3_1 | ss_hot | 3.214 | 0.256 | 0.0776 | 1.800 | 0.004 | 0.1789 | 0 |
+| asqual__or2_1 | tt | 2.729 | 0.176 | 0.0503 | 1.800 | -0.003 | 0.1795 | 0 |
+| asqual__or2_1 | ss_hot | 2.426 | 0.195 | 0.0591 | 1.800 | -0.009 | 0.1791 | 0 |
+| asqual__xor2_1 | tt | 5.155 | 0.184 | 0.0616 | 1.800 | -0.057 | 0.1774 | 0 |
+| asqual__xor2_1 | ss_hot | 4.907 | 0.196 | 0.0660 | 1.800 | -0.101 | 0.1756 | 0 |
+| asqual__oa3_1 | tt | 3.958 | 0.202 | 0.0587 | 1.800 | -0.003 | 0.1793 | 0 |
+| asqual__oa3_1 | ss_hot | 3.679 | 0.233 | 0.0689 | 1.800 | -0.009 | 0.1787 | 0 |
 | asqual__buf_2 | tt | 2.267 | 0.138 | 0.0537 | 1.800 | 0.012 | 0.1793 | 0 |
 | asqual__buf_2 | ss_hot | 1.882 | 0.163 | 0.0645 | 1.800 | 0.016 | 0.1788 | 0 |
 | asqual__and2_2 | tt | 3.698 | 0.199 | 0.0597 | 1.800 | 0.002 | 0.1796 | 0 |
 | asqual__and2_2 | ss_hot | 3.329 | 0.238 | 0.0722 | 1.800 | 0.000 | 0.1793 | 0 |
-| asqual__or2_2 | tt | 3.946 | 0.198 | 0.0600 | 1.800 | 0.003 | 0.1796 | 0 |
-| asqual__or2_2 | ss_hot | 3.585 | 0.214 | 0.0693 | 1.800 | 0.001 | 0.1794 | 0 |
+| asqual__or2_2 | tt | 4.807 | 0.163 | 0.0480 | 1.800 | -0.004 | 0.1796 | 0 |
+| asqual__or2_2 | ss_hot | 4.246 | 0.181 | 0.0574 | 1.800 | -0.012 | 0.1793 | 0 |
 | asqual__wcsand2_1 | tt | 3.668 | 0.159 | 0.0743 | 1.800 | -0.111 | 0.1790 | 0 |
 | asqual__wcsand2_1 | ss_hot | 3.519 | 0.182 | 0.0869 | 1.800 | -0.189 | 0.1783 | 0 |
 
@@ -566,7 +569,7 @@ The low rail sits within 0.2 mV of ground at every peak, far inside the specific
 because the rail of E3 or E4 that holds it conducts to VGND through the whole evaluation.
 
 Every cell meets NED only with its variant and output trim (study "Output balance and trim"), and
-oa3 only on a placement whose inner nodes are short; its NED at ss_hot is 0.044 under the
+oa3 only on a placement whose inner nodes are short; its NED at ss_hot is 0.067 under the
 specification's 0.30. The study "Series order of and2" compares the two orders of its stacks.
 
 ### Five corners and mismatch
@@ -580,7 +583,9 @@ logic and arcs included. It took 32 min 12 s of wall time and 161.6 processor-mi
 machine's 8 cores, with CI's run of the same commit beside it; the characterisation of the three
 corners and signoff's run of 21 min 30 s and 169.4 processor-minutes on the working tree before,
 with nothing beside them, gave the same figures. It is not part of CI. The figures below are from
-the clean clone; tt and ss_hot are in the table above, the other three:
+the clean clone, and those of or2_1, or2_2, oa3_1 and xor2_1 from `make corners` on a clean clone
+of commit 8890ae6 (SIGNOFF OPEN: only the rows in signoff/pending fail); tt and ss_hot are in the
+table above, the other three:
 
 | cell | corner | energy (fJ) | NED | NSD | high (V) | low (mV) | spacer (V) | errors |
 |---|---|---|---|---|---|---|---|---|
@@ -590,31 +595,32 @@ the clean clone; tt and ss_hot are in the table above, the other three:
 | asqual__and2_1 | ss_cold | 3.073 | 0.118 | 0.0348 | 1.800 | 0.015 | 0.1795 | 0 |
 | asqual__and2_1 | ff_cold | 2.313 | 0.148 | 0.0425 | 1.800 | 0.003 | 0.1797 | 0 |
 | asqual__and2_1 | ff_hot | 1.967 | 0.229 | 0.0675 | 1.800 | 0.022 | 0.1796 | 0 |
-| asqual__or2_1 | ss_cold | 3.113 | 0.154 | 0.0444 | 1.800 | 0.021 | 0.1795 | 0 |
-| asqual__or2_1 | ff_cold | 2.349 | 0.212 | 0.0633 | 1.800 | 0.005 | 0.1797 | 0 |
-| asqual__or2_1 | ff_hot | 2.003 | 0.259 | 0.0748 | 1.800 | 0.023 | 0.1796 | 0 |
-| asqual__xor2_1 | ss_cold | 5.203 | 0.216 | 0.0690 | 1.800 | 0.006 | 0.1773 | 0 |
-| asqual__xor2_1 | ff_cold | 4.512 | 0.199 | 0.0689 | 1.800 | -0.022 | 0.1785 | 0 |
-| asqual__xor2_1 | ff_hot | 4.379 | 0.224 | 0.0708 | 1.800 | -0.024 | 0.1779 | 0 |
-| asqual__oa3_1 | ss_cold | 4.196 | 0.172 | 0.0501 | 1.800 | 0.015 | 0.1793 | 0 |
-| asqual__oa3_1 | ff_cold | 3.417 | 0.213 | 0.0628 | 1.800 | 0.004 | 0.1797 | 0 |
-| asqual__oa3_1 | ff_hot | 3.141 | 0.279 | 0.0815 | 1.800 | 0.023 | 0.1795 | 0 |
+| asqual__or2_1 | ss_cold | 3.497 | 0.125 | 0.0357 | 1.800 | 0.019 | 0.1795 | 0 |
+| asqual__or2_1 | ff_cold | 2.943 | 0.165 | 0.0449 | 1.800 | 0.000 | 0.1797 | 0 |
+| asqual__or2_1 | ff_hot | 2.131 | 0.243 | 0.0658 | 1.800 | -0.004 | 0.1795 | 0 |
+| asqual__xor2_1 | ss_cold | 5.783 | 0.194 | 0.0610 | 1.800 | 0.001 | 0.1772 | 0 |
+| asqual__xor2_1 | ff_cold | 5.337 | 0.174 | 0.0585 | 1.800 | -0.034 | 0.1784 | 0 |
+| asqual__xor2_1 | ff_hot | 4.690 | 0.213 | 0.0666 | 1.800 | -0.075 | 0.1774 | 0 |
+| asqual__oa3_1 | ss_cold | 4.703 | 0.156 | 0.0457 | 1.800 | 0.013 | 0.1792 | 0 |
+| asqual__oa3_1 | ff_cold | 4.152 | 0.182 | 0.0520 | 1.800 | -0.001 | 0.1796 | 0 |
+| asqual__oa3_1 | ff_hot | 3.382 | 0.261 | 0.0751 | 1.800 | -0.004 | 0.1793 | 0 |
 | asqual__buf_2 | ss_cold | 3.754 | 0.086 | 0.0319 | 1.800 | 0.024 | 0.1791 | 0 |
 | asqual__buf_2 | ff_cold | 2.462 | 0.128 | 0.0498 | 1.800 | 0.010 | 0.1795 | 0 |
 | asqual__buf_2 | ff_hot | 1.853 | 0.200 | 0.0830 | 1.800 | 0.031 | 0.1793 | 0 |
 | asqual__and2_2 | ss_cold | 5.137 | 0.149 | 0.0440 | 1.800 | 0.014 | 0.1795 | 0 |
 | asqual__and2_2 | ff_cold | 3.863 | 0.181 | 0.0537 | 1.800 | 0.003 | 0.1797 | 0 |
 | asqual__and2_2 | ff_hot | 3.338 | 0.271 | 0.0775 | 1.800 | 0.021 | 0.1796 | 0 |
-| asqual__or2_2 | ss_cold | 5.335 | 0.147 | 0.0410 | 1.800 | 0.020 | 0.1795 | 0 |
-| asqual__or2_2 | ff_cold | 4.107 | 0.193 | 0.0562 | 1.800 | 0.004 | 0.1798 | 0 |
-| asqual__or2_2 | ff_hot | 3.617 | 0.240 | 0.0722 | 1.800 | 0.021 | 0.1796 | 0 |
+| asqual__or2_2 | ss_cold | 6.089 | 0.126 | 0.0361 | 1.800 | 0.018 | 0.1795 | 0 |
+| asqual__or2_2 | ff_cold | 5.226 | 0.152 | 0.0426 | 1.800 | -0.000 | 0.1797 | 0 |
+| asqual__or2_2 | ff_hot | 3.813 | 0.228 | 0.0670 | 1.800 | -0.006 | 0.1796 | 0 |
 | asqual__wcsand2_1 | ss_cold | 4.250 | 0.145 | 0.0554 | 1.800 | -0.028 | 0.1788 | 0 |
 | asqual__wcsand2_1 | ff_cold | 3.707 | 0.143 | 0.0652 | 1.800 | -0.073 | 0.1794 | 0 |
 | asqual__wcsand2_1 | ff_hot | 3.572 | 0.187 | 0.0805 | 1.800 | -0.110 | 0.1791 | 0 |
 
-NED rises with temperature and is highest at ff_hot, where oa3_1 leaves 0.021 to the
-specification's 0.30 and and2_2 0.029; ss_cold gives the least for every cell. On an independent
-bench oa3_1 had given 0.299 at ff_hot (issue "make corners"); ours gives 0.279.
+NED rises with temperature and is highest at ff_hot, where and2_2 leaves 0.029 to the
+specification's 0.30 and oa3_1 0.039; ss_cold gives the least for every cell but xor2_1, whose
+least is at ff_cold. On an independent bench oa3_1 had given 0.299 at ff_hot (issue "make
+corners"); ours gave 0.279 at L = 0.15 um and gives 0.261 at 0.18 um.
 
 CI can't rebuild these three files, so each Liberty file records on its second line a sha256 over
 what it was characterised from: every cell's LEF, the extracted netlists that `signoff extract`
@@ -636,50 +642,63 @@ above; past the specification's limit in bold.
 | asqual__buf_1 | ss_hot | 0.233 (28) | 0.124 | 0.100 (28) | 0.051 |
 | asqual__and2_1 | tt | 0.248 (1) | 0.185 | 0.081 (1) | 0.058 |
 | asqual__and2_1 | ss_hot | 0.275 (1) | 0.210 | 0.090 (1) | 0.067 |
-| asqual__or2_1 | tt | 0.295 (23) | 0.225 | 0.090 (23) | 0.072 |
-| asqual__or2_1 | ss_hot | **0.312 (23)** | 0.241 | 0.099 (23) | 0.081 |
-| asqual__xor2_1 | tt | 0.294 (30) | 0.214 | 0.108 (30) | 0.075 |
-| asqual__xor2_1 | ss_hot | **0.3003 (30)** | 0.220 | 0.110 (30) | 0.078 |
-| asqual__oa3_1 | tt | **0.316 (21)** | 0.249 | 0.089 (21) | 0.073 |
-| asqual__oa3_1 | ss_hot | **0.333 (21)** | 0.273 | 0.099 (21) | 0.082 |
+| asqual__or2_1 | tt | 0.259 (19) | 0.180 | 0.075 (19) | 0.055 |
+| asqual__or2_1 | ss_hot | 0.280 (19) | 0.199 | 0.083 (19) | 0.063 |
+| asqual__xor2_1 | tt | 0.246 (30) | 0.185 | 0.085 (30) | 0.063 |
+| asqual__xor2_1 | ss_hot | 0.256 (30) | 0.196 | 0.088 (30) | 0.067 |
+| asqual__oa3_1 | tt | 0.255 (10) | 0.213 | 0.071 (8) | 0.061 |
+| asqual__oa3_1 | ss_hot | 0.277 (10) | 0.240 | 0.079 (10) | 0.070 |
 | asqual__buf_2 | tt | 0.252 (17) | 0.157 | 0.117 (17) | 0.068 |
 | asqual__buf_2 | ss_hot | 0.286 (17) | 0.179 | **0.133 (17)** | 0.077 |
 | asqual__and2_2 | tt | 0.257 (27) | 0.217 | 0.083 (27) | 0.066 |
 | asqual__and2_2 | ss_hot | 0.293 (27) | 0.252 | 0.095 (27) | 0.077 |
-| asqual__or2_2 | tt | 0.263 (22) | 0.205 | 0.081 (8) | 0.063 |
-| asqual__or2_2 | ss_hot | 0.289 (22) | 0.229 | 0.091 (8) | 0.073 |
+| asqual__or2_2 | tt | 0.228 (4) | 0.168 | 0.071 (4) | 0.051 |
+| asqual__or2_2 | ss_hot | 0.255 (4) | 0.193 | 0.079 (4) | 0.060 |
 | asqual__wcsand2_1 | tt | 0.247 (10) | 0.187 | 0.088 (10) | 0.075 |
 | asqual__wcsand2_1 | ss_hot | 0.264 (10) | 0.208 | 0.098 (10) | 0.087 |
 
-Four cells have a worst sample past the specification's limit, each listed in signoff/pending:
-oa3_1's NED (0.316 at tt and 0.333 at ss_hot, seed 21), or2_1's NED (0.312 at ss_hot, seed 23),
-xor2_1's NED (0.3003 at ss_hot, seed 30) and buf_2's NSD (0.133 at ss_hot, seed 17). No cell's
-mean is past a limit. signoff's own note on each row gives the same worst sample and mean as we
-take from its values (and2_1 at ss_hot: 0.2749 and 0.2098). The worst sample of each cell is the same seed at both corners, so it is
-that draw of the devices, not the corner, that sets it; we have not yet found which device's
-mismatch moves each figure. An 8-sample trial of and2_1 at tt on an independent bench had spread
+With or2_1, or2_2, oa3_1 and xor2_1 at L = 0.18 um, buf_2's NSD at ss_hot (0.133, seed 17) is the
+only worst sample past the specification's limit, listed in signoff/pending; no cell's mean is
+past a limit. At 0.15 um oa3_1's NED had reached 0.316 at tt and 0.333 at ss_hot (seed 21), or2_1's
+0.312 at ss_hot (seed 23) and xor2_1's 0.3003 at ss_hot (seed 30); the study "Margin under
+mismatch and load" gives the candidates and the choice. signoff's own note on each row gives the
+same worst sample and mean as we take from its values (and2_1 at ss_hot: 0.2749 and 0.2098). The
+worst sample of each cell is the same seed at both corners, so it is that draw of the devices,
+not the corner, that sets it. An 8-sample trial of and2_1 at tt on an independent bench had spread
 its NED from 0.16 to 0.26 about 0.18 (issue "make corners"); ours gives 0.146 to 0.248 about 0.185.
+
+The margin's cost, the energy a cycle on the bench at each cell's own load, at L = 0.15 um from the
+runs named with the rows above and at 0.18 um from those of 8890ae6:
+
+| cell | tt, 0.15 um (fJ) | tt, 0.18 um (fJ) | more | ss_hot, 0.15 um (fJ) | ss_hot, 0.18 um (fJ) | more |
+|---|---|---|---|---|---|---|
+| asqual__or2_1 | 2.275 | 2.729 | 20.0 % | 2.080 | 2.426 | 16.6 % |
+| asqual__or2_2 | 3.946 | 4.807 | 21.8 % | 3.585 | 4.246 | 18.4 % |
+| asqual__oa3_1 | 3.380 | 3.958 | 17.1 % | 3.214 | 3.679 | 14.5 % |
+| asqual__xor2_1 | 4.496 | 5.155 | 14.7 % | 4.362 | 4.907 | 12.5 % |
 
 A second draw of 30 samples at ss_hot, `signoff sim signoff/corners.toml BENCH... --corner ss_hot
 --samples 30 --seed 4242` on the extracted cells of the working tree of commit 32a8f2c with the
-specification revision's lock (samples 42420001 to 42420030), gave the same picture:
+specification revision's lock (samples 42420001 to 42420030), gave the same picture; the rows of
+or2_1, xor2_1, oa3_1 and or2_2 are the same draw at L = 0.18 um, on the extracted cells of the
+working tree of commit 8890ae6 (3 min 18 s of wall time, 18.0 processor-minutes for the four):
 
 | cell | NED worst (sample) | past 0.30 | NED mean | NSD worst (sample) | past 0.12 | NSD mean |
 |---|---|---|---|---|---|---|
 | asqual__buf_1 | 0.267 (42420004) | 0 | 0.141 | 0.1195 (42420028) | 0 | 0.059 |
 | asqual__and2_1 | 0.264 (42420005) | 0 | 0.211 | 0.082 (42420005) | 0 | 0.067 |
-| asqual__or2_1 | **0.324 (42420005)** | 3 | 0.243 | 0.100 (42420028) | 0 | 0.080 |
-| asqual__xor2_1 | 0.287 (42420008) | 0 | 0.221 | 0.108 (42420008) | 0 | 0.077 |
-| asqual__oa3_1 | **0.311 (42420009)** | 3 | 0.270 | 0.095 (42420009) | 0 | 0.081 |
+| asqual__or2_1 | 0.258 (42420008) | 0 | 0.194 | 0.082 (42420007) | 0 | 0.062 |
+| asqual__xor2_1 | 0.266 (42420003) | 0 | 0.206 | 0.095 (42420003) | 0 | 0.070 |
+| asqual__oa3_1 | 0.271 (42420006) | 0 | 0.240 | 0.079 (42420024) | 0 | 0.071 |
 | asqual__buf_2 | 0.283 (42420003) | 0 | 0.168 | **0.145 (42420003)** | 1 | 0.072 |
 | asqual__and2_2 | 0.282 (42420009) | 0 | 0.249 | 0.090 (42420017) | 0 | 0.076 |
-| asqual__or2_2 | 0.284 (42420001) | 0 | 0.226 | 0.090 (42420006) | 0 | 0.073 |
+| asqual__or2_2 | 0.237 (42420017) | 0 | 0.186 | 0.076 (42420017) | 0 | 0.059 |
 | asqual__wcsand2_1 | 0.246 (42420020) | 0 | 0.208 | 0.101 (42420018) | 0 | 0.088 |
 
-or2_1, oa3_1 and buf_2 miss again, each listed in signoff/pending beside the first draw's figure,
-and the means move by less than 0.01 between the draws, so the misses are a tail of a spread that
-both draws share, not one unlucky seed. xor2_1 stays in signoff/pending on the first draw's
-0.3003. buf_1's NSD comes within 0.0005 of its limit at one sample. The draw took 19 min 55 s of
+buf_2 misses again, listed in signoff/pending beside the first draw's figure, and the means move
+by less than 0.01 between the draws, so its miss is a tail of a spread that both draws share, not
+one unlucky seed; at 0.15 um or2_1 and oa3_1 had missed again too (0.324 and 0.311, three samples
+of thirty each). buf_1's NSD comes within 0.0005 of its limit at one sample. The draw took 19 min 55 s of
 wall time and 55 processor-minutes on three cores.
 
 ### X1 against X2

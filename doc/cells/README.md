@@ -7,12 +7,12 @@ One page a cell, with the figures of its sign-off runs and a picture of its layo
 |---|---|---|---|---|---|
 | [asqual__buf_1](asqual__buf_1.md) | A | 1 | 12.787 | 1.330 | 0.073 |
 | [asqual__and2_1](asqual__and2_1.md) | A & B | 1 | 15.984 | 2.238 | 0.161 |
-| [asqual__or2_1](asqual__or2_1.md) | A \| B | 1 | 15.984 | 2.275 | 0.216 |
-| [asqual__xor2_1](asqual__xor2_1.md) | A ^ B | 1 | 23.976 | 4.496 | 0.203 |
-| [asqual__oa3_1](asqual__oa3_1.md) | (A1 \| A2) & B1 | 1 | 22.378 | 3.380 | 0.228 |
+| [asqual__or2_1](asqual__or2_1.md) | A \| B | 1 | 15.984 | 2.729 | 0.176 |
+| [asqual__xor2_1](asqual__xor2_1.md) | A ^ B | 1 | 23.976 | 5.155 | 0.184 |
+| [asqual__oa3_1](asqual__oa3_1.md) | (A1 \| A2) & B1 | 1 | 22.378 | 3.958 | 0.202 |
 | [asqual__buf_2](asqual__buf_2.md) | A | 2 | 19.181 | 2.267 | 0.138 |
 | [asqual__and2_2](asqual__and2_2.md) | A & B | 2 | 25.574 | 3.698 | 0.199 |
-| [asqual__or2_2](asqual__or2_2.md) | A \| B | 2 | 25.574 | 3.946 | 0.198 |
+| [asqual__or2_2](asqual__or2_2.md) | A \| B | 2 | 25.574 | 4.807 | 0.163 |
 | [asqual__wcsand2_1](asqual__wcsand2_1.md) | A & B (WCS-QuAL reference) | 1 | 22.378 | 3.668 | 0.159 |
 | [asqual__s2e_1](asqual__s2e_1.md) | D | 1 | 17.582 | -0.885 |  |
 | [asqual__e2s_1](asqual__e2s_1.md) | X = A | 1 | 33.566 | 47.1 a flip |  |

@@ -20,19 +20,19 @@ An EQUAL gate of drive 1: Y = PC & ((A1 | A2) & B1) and Y_N its complement while
 
 ![layout of asqual__oa3_1](asqual__oa3_1.png)
 
-The picture shows mag/asqual__oa3_1.mag with sha256 5c4876acda85dcf895d9f1669fde138524b1a827f1d7aec2d290344d78e8a392. Area from signoff/asqual.toml, the working tree on 9d510c4.
+The picture shows mag/asqual__oa3_1.mag with sha256 8c66efa4cb1856a67c2dc7bdd0a43b54ae314a3a8dca799c0cab17fee5e1ebec. Area from signoff/asqual.toml, the working tree on 8890ae6.
 
 ## Pins
 
 | pin | direction | use | capacitance tt / ss_hot (fF) |
 |---|---|---|---|
-| A1 | input | signal | 1.811 / 1.795 |
-| A1_N | input | signal | 1.795 / 1.778 |
-| A2 | input | signal | 1.785 / 1.768 |
-| A2_N | input | signal | 1.760 / 1.743 |
-| B1 | input | signal | 1.711 / 1.694 |
-| B1_N | input | signal | 1.706 / 1.689 |
-| PC | input | clock | 9.315 / 9.692 |
+| A1 | input | signal | 1.994 / 1.980 |
+| A1_N | input | signal | 1.977 / 1.962 |
+| A2 | input | signal | 1.964 / 1.949 |
+| A2_N | input | signal | 1.940 / 1.925 |
+| B1 | input | signal | 1.890 / 1.875 |
+| B1_N | input | signal | 1.885 / 1.870 |
+| PC | input | clock | 9.630 / 10.015 |
 | VGND | inout | ground |  |
 | VNB | inout | ground |  |
 | VPB | inout | power |  |
@@ -44,37 +44,37 @@ The picture shows mag/asqual__oa3_1.mag with sha256 5c4876acda85dcf895d9f1669fde
 
 | figure | tt | ss_hot |
 |---|---|---|
-| PC to Y rise / fall at 3 fF (ps) | 401 / 432 | 414 / 427 |
-| PC to Y rise / fall at 10 fF (ps) | 667 / 719 | 694 / 711 |
-| PC to Y_N rise / fall at 3 fF (ps) | 431 / 498 | 447 / 504 |
-| PC to Y_N rise / fall at 10 fF (ps) | 694 / 775 | 723 / 776 |
+| PC to Y rise / fall at 3 fF (ps) | 528 / 600 | 481 / 500 |
+| PC to Y rise / fall at 10 fF (ps) | 860 / 958 | 790 / 822 |
+| PC to Y_N rise / fall at 3 fF (ps) | 565 / 675 | 517 / 571 |
+| PC to Y_N rise / fall at 10 fF (ps) | 893 / 1017 | 823 / 883 |
 | setup / hold of A1 (ns) | -16 / -18 | -16 / -17 |
 | setup / hold of A1_N (ns) | -16 / -18 | -16 / -17 |
 | setup / hold of A2 (ns) | -16 / -17 | -16 / -17 |
 | setup / hold of A2_N (ns) | -16 / -17 | -16 / -17 |
-| setup / hold of B1 (ns) | -16 / -17 | -16 / -17 |
-| setup / hold of B1_N (ns) | -16 / -17 | -16 / -17 |
-| leakage (pW) | 65.8 | 1009.3 |
+| setup / hold of B1 (ns) | -16 / -17 | -16 / -18 |
+| setup / hold of B1_N (ns) | -16 / -17 | -16 / -18 |
+| leakage (pW) | 47.6 | 488.5 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 9d510c4 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
 | corner | energy per cycle (fJ) | NED | NSD |
 |---|---|---|---|
-| tt | 3.380 | 0.228 | 0.0682 |
-| ss_hot | 3.214 | 0.256 | 0.0776 |
-| ss_cold | 4.196 | 0.172 | 0.0501 |
-| ff_cold | 3.417 | 0.213 | 0.0628 |
-| ff_hot | 3.141 | 0.279 | 0.0815 |
+| tt | 3.958 | 0.202 | 0.0587 |
+| ss_hot | 3.679 | 0.233 | 0.0689 |
+| ss_cold | 4.703 | 0.156 | 0.0457 |
+| ff_cold | 4.152 | 0.182 | 0.0520 |
+| ff_hot | 3.382 | 0.261 | 0.0751 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 9d510c4, the others from signoff/corners.toml, the working tree on 9d510c4. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
 | corner | NED worst / mean | NSD worst / mean |
 |---|---|---|
-| tt | 0.316 / 0.249 | 0.089 / 0.073 |
-| ss_hot | 0.333 / 0.273 | 0.099 / 0.082 |
+| tt | 0.255 / 0.213 | 0.071 / 0.061 |
+| ss_hot | 0.277 / 0.240 | 0.079 / 0.070 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 9d510c4.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.

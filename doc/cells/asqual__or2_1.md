@@ -16,17 +16,17 @@ An EQUAL gate of drive 1: Y = PC & (A | B) and Y_N its complement while PC is hi
 
 ![layout of asqual__or2_1](asqual__or2_1.png)
 
-The picture shows mag/asqual__or2_1.mag with sha256 3c2b7ef62bfa5fe7d0ad8fa2e0aaf847ac00eefb189c321b67702826f3c6915b. Area from signoff/asqual.toml, the working tree on 9d510c4.
+The picture shows mag/asqual__or2_1.mag with sha256 1d12a1696d1068cce99e2a00cde5e7bb7b57f684aa1dd44a57f393a6f5dd71ed. Area from signoff/asqual.toml, the working tree on 8890ae6.
 
 ## Pins
 
 | pin | direction | use | capacitance tt / ss_hot (fF) |
 |---|---|---|---|
-| A | input | signal | 2.046 / 2.029 |
-| A_N | input | signal | 2.042 / 2.025 |
-| B | input | signal | 1.730 / 1.713 |
-| B_N | input | signal | 1.724 / 1.707 |
-| PC | input | clock | 7.233 / 7.516 |
+| A | input | signal | 2.235 / 2.220 |
+| A_N | input | signal | 2.231 / 2.216 |
+| B | input | signal | 1.910 / 1.895 |
+| B_N | input | signal | 1.903 / 1.889 |
+| PC | input | clock | 7.439 / 7.727 |
 | VGND | inout | ground |  |
 | VNB | inout | ground |  |
 | VPB | inout | power |  |
@@ -38,35 +38,35 @@ The picture shows mag/asqual__or2_1.mag with sha256 3c2b7ef62bfa5fe7d0ad8fa2e0aa
 
 | figure | tt | ss_hot |
 |---|---|---|
-| PC to Y rise / fall at 3 fF (ps) | 233 / 265 | 269 / 292 |
-| PC to Y rise / fall at 10 fF (ps) | 415 / 489 | 477 / 527 |
-| PC to Y_N rise / fall at 3 fF (ps) | 336 / 356 | 345 / 347 |
-| PC to Y_N rise / fall at 10 fF (ps) | 608 / 650 | 629 / 635 |
-| setup / hold of A (ns) | -17 / -16 | -16 / -16 |
-| setup / hold of A_N (ns) | -17 / -16 | -16 / -16 |
+| PC to Y rise / fall at 3 fF (ps) | 276 / 336 | 286 / 314 |
+| PC to Y rise / fall at 10 fF (ps) | 484 / 609 | 500 / 565 |
+| PC to Y_N rise / fall at 3 fF (ps) | 441 / 496 | 399 / 409 |
+| PC to Y_N rise / fall at 10 fF (ps) | 781 / 870 | 714 / 736 |
+| setup / hold of A (ns) | -17 / -16 | -16 / -17 |
+| setup / hold of A_N (ns) | -17 / -16 | -16 / -17 |
 | setup / hold of B (ns) | -16 / -17 | -16 / -17 |
 | setup / hold of B_N (ns) | -16 / -17 | -16 / -17 |
-| leakage (pW) | 56.0 | 964.9 |
+| leakage (pW) | 38.0 | 446.0 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 9d510c4 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
 | corner | energy per cycle (fJ) | NED | NSD |
 |---|---|---|---|
-| tt | 2.275 | 0.216 | 0.0674 |
-| ss_hot | 2.080 | 0.232 | 0.0762 |
-| ss_cold | 3.113 | 0.154 | 0.0444 |
-| ff_cold | 2.349 | 0.212 | 0.0633 |
-| ff_hot | 2.003 | 0.259 | 0.0748 |
+| tt | 2.729 | 0.176 | 0.0503 |
+| ss_hot | 2.426 | 0.195 | 0.0591 |
+| ss_cold | 3.497 | 0.125 | 0.0357 |
+| ff_cold | 2.943 | 0.165 | 0.0449 |
+| ff_hot | 2.131 | 0.243 | 0.0658 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 9d510c4, the others from signoff/corners.toml, the working tree on 9d510c4. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
 | corner | NED worst / mean | NSD worst / mean |
 |---|---|---|
-| tt | 0.295 / 0.225 | 0.090 / 0.072 |
-| ss_hot | 0.312 / 0.241 | 0.099 / 0.081 |
+| tt | 0.259 / 0.180 | 0.075 / 0.055 |
+| ss_hot | 0.280 / 0.199 | 0.083 / 0.063 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 9d510c4.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.

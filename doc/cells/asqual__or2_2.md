@@ -16,17 +16,17 @@ An EQUAL gate of drive 2: Y = PC & (A | B) and Y_N its complement while PC is hi
 
 ![layout of asqual__or2_2](asqual__or2_2.png)
 
-The picture shows mag/asqual__or2_2.mag with sha256 ab543a5f860ef90e17e993baf2db10ec4711e54d19e8449f80714d29544e39ef. Area from signoff/asqual.toml, the working tree on 9d510c4.
+The picture shows mag/asqual__or2_2.mag with sha256 7581eb89146edb1ebc29a179755ad1225f5a819a625e23fdf6de570f854698d9. Area from signoff/asqual.toml, the working tree on 8890ae6.
 
 ## Pins
 
 | pin | direction | use | capacitance tt / ss_hot (fF) |
 |---|---|---|---|
-| A | input | signal | 2.947 / 2.913 |
-| A_N | input | signal | 3.491 / 3.457 |
-| B | input | signal | 2.960 / 2.926 |
-| B_N | input | signal | 3.050 / 3.016 |
-| PC | input | clock | 12.553 / 13.019 |
+| A | input | signal | 3.301 / 3.271 |
+| A_N | input | signal | 3.853 / 3.824 |
+| B | input | signal | 3.316 / 3.286 |
+| B_N | input | signal | 3.405 / 3.375 |
+| PC | input | clock | 13.058 / 13.535 |
 | VGND | inout | ground |  |
 | VNB | inout | ground |  |
 | VPB | inout | power |  |
@@ -38,35 +38,35 @@ The picture shows mag/asqual__or2_2.mag with sha256 ab543a5f860ef90e17e993baf2db
 
 | figure | tt | ss_hot |
 |---|---|---|
-| PC to Y rise / fall at 3 fF (ps) | 174 / 193 | 200 / 215 |
-| PC to Y rise / fall at 10 fF (ps) | 269 / 309 | 309 / 337 |
-| PC to Y_N rise / fall at 3 fF (ps) | 251 / 264 | 255 / 256 |
-| PC to Y_N rise / fall at 10 fF (ps) | 396 / 421 | 405 / 408 |
+| PC to Y rise / fall at 3 fF (ps) | 210 / 249 | 216 / 235 |
+| PC to Y rise / fall at 10 fF (ps) | 319 / 393 | 328 / 364 |
+| PC to Y_N rise / fall at 3 fF (ps) | 335 / 374 | 299 / 306 |
+| PC to Y_N rise / fall at 10 fF (ps) | 516 / 580 | 465 / 478 |
 | setup / hold of A (ns) | -17 / -16 | -16 / -16 |
 | setup / hold of A_N (ns) | -17 / -16 | -16 / -16 |
 | setup / hold of B (ns) | -16 / -16 | -16 / -16 |
 | setup / hold of B_N (ns) | -16 / -16 | -16 / -16 |
-| leakage (pW) | 112.0 | 1884.7 |
+| leakage (pW) | 75.9 | 847.0 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 9d510c4 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
 | corner | energy per cycle (fJ) | NED | NSD |
 |---|---|---|---|
-| tt | 3.946 | 0.198 | 0.0600 |
-| ss_hot | 3.585 | 0.214 | 0.0693 |
-| ss_cold | 5.335 | 0.147 | 0.0410 |
-| ff_cold | 4.107 | 0.193 | 0.0562 |
-| ff_hot | 3.617 | 0.240 | 0.0722 |
+| tt | 4.807 | 0.163 | 0.0480 |
+| ss_hot | 4.246 | 0.181 | 0.0574 |
+| ss_cold | 6.089 | 0.126 | 0.0361 |
+| ff_cold | 5.226 | 0.152 | 0.0426 |
+| ff_hot | 3.813 | 0.228 | 0.0670 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 9d510c4, the others from signoff/corners.toml, the working tree on 9d510c4. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
 | corner | NED worst / mean | NSD worst / mean |
 |---|---|---|
-| tt | 0.263 / 0.205 | 0.081 / 0.063 |
-| ss_hot | 0.289 / 0.229 | 0.091 / 0.073 |
+| tt | 0.228 / 0.168 | 0.071 / 0.051 |
+| ss_hot | 0.255 / 0.193 | 0.079 / 0.060 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 9d510c4.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.

@@ -14,7 +14,7 @@ The static-to-EQUAL cell: an EQUAL buffer of the static input D, whose complemen
 
 ![layout of asqual__s2e_1](asqual__s2e_1.png)
 
-The picture shows mag/asqual__s2e_1.mag with sha256 dcc519577a46562a4eb8b34b5f3e80aff1975d6c272311e7708e4b2ba8d2bc73. Area from signoff/asqual.toml, the working tree on 9d510c4.
+The picture shows mag/asqual__s2e_1.mag with sha256 dcc519577a46562a4eb8b34b5f3e80aff1975d6c272311e7708e4b2ba8d2bc73. Area from signoff/asqual.toml, the working tree on 8890ae6.
 
 ## Pins
 
@@ -40,7 +40,7 @@ The picture shows mag/asqual__s2e_1.mag with sha256 dcc519577a46562a4eb8b34b5f3e
 | setup to PC's rise / hold from PC's fall of D (ns) | -32 / -1 | -30 / -5 |
 | leakage (pW) | 62.1 | 1378.1 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 9d510c4 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
 
 ## Energy
 
@@ -52,4 +52,4 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | -0.922 | 3.092 |
 | ff_hot | -0.524 | 4.129 |
 
-On the four-phase bench after extraction, with a static source on D; tt and ss_hot from signoff/asqual.toml, the working tree on 9d510c4, the others from signoff/corners.toml, the working tree on 9d510c4. The cell's own power-clock energy is negative: the load gates hand back more charge than the cell loses, so NED and NSD have no meaning and the specification's energy, NED and NSD rows stand in signoff/pending (specification, "Interface cells").
+On the four-phase bench after extraction, with a static source on D; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The cell's own power-clock energy is negative: the load gates hand back more charge than the cell loses, so NED and NSD have no meaning and the specification's energy, NED and NSD rows stand in signoff/pending (specification, "Interface cells").

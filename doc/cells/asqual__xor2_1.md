@@ -16,17 +16,17 @@ An EQUAL gate of drive 1: Y = PC & (A ^ B) and Y_N its complement while PC is hi
 
 ![layout of asqual__xor2_1](asqual__xor2_1.png)
 
-The picture shows mag/asqual__xor2_1.mag with sha256 f8293f1e6772188251fcbabf19d6d131c79bd8fcebe6936f97abb3c06610abff. Area from signoff/asqual.toml, the working tree on 9d510c4.
+The picture shows mag/asqual__xor2_1.mag with sha256 957f81518c2a6d8cf95ba3c59fdec6c896fe535747760f3bfbac504c6ff4ac96. Area from signoff/asqual.toml, the working tree on 8890ae6.
 
 ## Pins
 
 | pin | direction | use | capacitance tt / ss_hot (fF) |
 |---|---|---|---|
-| A | input | signal | 3.383 / 3.349 |
-| A_N | input | signal | 2.979 / 2.947 |
-| B | input | signal | 3.714 / 3.680 |
-| B_N | input | signal | 3.754 / 3.722 |
-| PC | input | clock | 10.415 / 10.827 |
+| A | input | signal | 3.746 / 3.717 |
+| A_N | input | signal | 3.334 / 3.306 |
+| B | input | signal | 4.085 / 4.056 |
+| B_N | input | signal | 4.124 / 4.096 |
+| PC | input | clock | 10.786 / 11.209 |
 | VGND | inout | ground |  |
 | VNB | inout | ground |  |
 | VPB | inout | power |  |
@@ -38,35 +38,35 @@ The picture shows mag/asqual__xor2_1.mag with sha256 f8293f1e6772188251fcbabf19d
 
 | figure | tt | ss_hot |
 |---|---|---|
-| PC to Y rise / fall at 3 fF (ps) | 460 / 500 | 475 / 498 |
-| PC to Y rise / fall at 10 fF (ps) | 722 / 778 | 751 / 773 |
-| PC to Y_N rise / fall at 3 fF (ps) | 425 / 460 | 438 / 456 |
-| PC to Y_N rise / fall at 10 fF (ps) | 688 / 744 | 715 / 737 |
-| setup / hold of A (ns) | -16 / -15 | -16 / -15 |
-| setup / hold of A_N (ns) | -16 / -15 | -16 / -15 |
+| PC to Y rise / fall at 3 fF (ps) | 607 / 689 | 554 / 582 |
+| PC to Y rise / fall at 10 fF (ps) | 933 / 1030 | 858 / 893 |
+| PC to Y_N rise / fall at 3 fF (ps) | 557 / 636 | 508 / 532 |
+| PC to Y_N rise / fall at 10 fF (ps) | 886 / 988 | 814 / 850 |
+| setup / hold of A (ns) | -16 / -14 | -16 / -15 |
+| setup / hold of A_N (ns) | -16 / -14 | -16 / -15 |
 | setup / hold of B (ns) | -16 / -14 | -16 / -15 |
 | setup / hold of B_N (ns) | -16 / -14 | -16 / -15 |
-| leakage (pW) | 76.2 | 1026.5 |
+| leakage (pW) | 57.8 | 503.5 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 9d510c4 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
 | corner | energy per cycle (fJ) | NED | NSD |
 |---|---|---|---|
-| tt | 4.496 | 0.203 | 0.0702 |
-| ss_hot | 4.362 | 0.211 | 0.0732 |
-| ss_cold | 5.203 | 0.216 | 0.0690 |
-| ff_cold | 4.512 | 0.199 | 0.0689 |
-| ff_hot | 4.379 | 0.224 | 0.0708 |
+| tt | 5.155 | 0.184 | 0.0616 |
+| ss_hot | 4.907 | 0.196 | 0.0660 |
+| ss_cold | 5.783 | 0.194 | 0.0610 |
+| ff_cold | 5.337 | 0.174 | 0.0585 |
+| ff_hot | 4.690 | 0.213 | 0.0666 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 9d510c4, the others from signoff/corners.toml, the working tree on 9d510c4. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
 | corner | NED worst / mean | NSD worst / mean |
 |---|---|---|
-| tt | 0.294 / 0.214 | 0.108 / 0.075 |
-| ss_hot | 0.300 / 0.220 | 0.110 / 0.078 |
+| tt | 0.246 / 0.185 | 0.085 / 0.063 |
+| ss_hot | 0.256 / 0.196 | 0.088 / 0.067 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 9d510c4.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.

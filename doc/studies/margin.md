@@ -150,16 +150,20 @@ control of an inner node's capacitance yet.
 
 ## Choice
 
-| cell | change | energy tt / ss_hot |
-|---|---|---|
-| asqual__or2_1 | L 0.15 to 0.18 um, trim -4 to -2 | +20.0 % / +16.6 % |
-| asqual__or2_2 | L 0.15 to 0.18 um with its X1 cell | +21.8 % / +18.4 % |
-| asqual__oa3_1 | L 0.15 to 0.18 um | +17.1 % / +14.5 % |
-| asqual__xor2_1 | L 0.15 to 0.18 um | +14.7 % / +12.5 % |
-| asqual__buf_2 | none | |
+| cell | change |
+|---|---|
+| asqual__or2_1 | L 0.15 to 0.18 um, trim -4 to -2 |
+| asqual__or2_2 | L 0.15 to 0.18 um with its X1 cell, trim kept at 8 |
+| asqual__oa3_1 | L 0.15 to 0.18 um |
+| asqual__xor2_1 | L 0.15 to 0.18 um |
+| asqual__buf_2 | none |
+
+The specification ("Five corners and mismatch") gives what each change costs in energy, 12.5 to
+21.8 % a cycle, and the score after it: every sample of the four changed cells holds at tt and
+ss_hot, and so does a second draw of 30 at ss_hot.
 
 buf_2 holds every sample from 0.20 um on, at 49.4 % (tt) and 43.4 % (ss_hot) more energy, past
-the quarter more that the specification allows for the margin, and its family would have to
-follow: buf_1, the bench's driver and load for every cell, would move every other cell's figures.
+the 25 % more energy a cycle that we set as the most a margin may cost, and its family would have
+to follow: buf_1, the bench's driver and load for every cell, would move every other cell's figures.
 So buf_2 keeps 0.15 um and its row stays in signoff/pending with both choices. The other cells
 keep their layouts byte for byte.
