@@ -37,7 +37,7 @@ RESULTS := $(foreach cell,$(EQUAL) $(INTERFACE) $(STATIC),$(foreach corner,$(COR
 BLOCK := block/counter.v block/counter.sdc block/counter.spice
 SPICE := spice/asqual.spice
 
-.PHONY: all views drawn layouts models install netlists extracted characterised test unit digests corners stress signoff counter-signoff clean \
+.PHONY: all views drawn layouts placements models install netlists extracted characterised test unit digests corners stress signoff counter-signoff clean \
 	block block-views block-install block-picture block-sim block-gatesim block-spice block-timing block-bridge
 .SECONDARY:
 
@@ -72,8 +72,15 @@ characterised: $(RESULTS)
 $(VIEWS)/xschem/%.sch $(VIEWS)/xschem/%.sym: $(GENERATOR)
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) schematic $*
 
-$(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef: $(GENERATOR)
+$(VIEWS)/mag/%.mag $(VIEWS)/lef/%.lef: $(GENERATOR) placements.tcl
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) layout $*
+
+# The placement search, run by a designer when a cell's devices, pins or variant change: each
+# cell named is searched, drawn under build/views and its choice recorded in placements.tcl, from
+# which `make drawn` draws every cell without a search. Then `make layouts` installs the views.
+PLACED ?= $(CELLS)
+placements:
+	tclsh asqual/generate.tcl $(PDK) $(VIEWS) place $(PLACED)
 
 $(VIEWS)/lef/$(SITE).lef: asqual/template.tcl asqual/generate.tcl
 	tclsh asqual/generate.tcl $(PDK) $(VIEWS) site

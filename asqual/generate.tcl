@@ -1,6 +1,7 @@
 # tclsh asqual/generate.tcl KIT OUT VIEW [NAME...]: VIEW is schematic, layout, verilog, liberty
-# (NAME a corner), site, spice (NAME the folder of the xschem netlists), names (NAME equal, static,
-# s2e, e2s, tap or fill for those kinds alone), sources (NAME equal, static, interface or liberty: the
+# (NAME a corner), place (the placement search of the cells named, recorded in placements.tcl),
+# site, spice (NAME the folder of the xschem netlists), names (NAME equal, static, s2e, e2s, tap or
+# fill for those kinds alone), sources (NAME equal, static, interface or liberty: the
 # characteriser's files) or window (the cells that an s2e cell's window session reads beside it).
 
 lappend auto_path [file dirname [file normalize [info script]]]
@@ -17,8 +18,27 @@ proc schematic {row} {
     ::asqual::cells::draw_schematic $row $::out
 }
 
+# Each cell is drawn from its recorded placement; none is searched here.
 proc layout {row} {
-    ::asqual::cells::draw $row $::out
+    ::asqual::cells::draw $row $::out [::asqual::cells::read_records $::records] record
+}
+
+# The placement search of each cell named, drawn under OUT and recorded in placements.tcl.
+proc place {names} {
+    set records [::asqual::cells::read_records $::records]
+    foreach name $names {
+        set row [::asqual::table::find $::rows $name]
+        if {[dict get $row kind] ni {equal wcs s2e static e2s}} {
+            continue
+        }
+        if {[dict get $row kind] in {equal wcs s2e} && [dict get $row drive] > 1} {
+            puts "$name: not searched, since the search takes X1 networks only; its record stays"
+            continue
+        }
+        set geometry [::asqual::cells::draw $row $::out {} fresh]
+        dict set records $name [list [::asqual::cells::search_digest $row] [dict get $geometry record]]
+    }
+    write_file $::records [::asqual::cells::records_text $records $::rows]
 }
 
 proc liberty {corner} {
@@ -94,6 +114,7 @@ proc site {} {
 
 lassign $argv kit out view
 set names [lrange $argv 3 end]
+set records [file join [file dirname [file dirname [file normalize [info script]]]] placements.tcl]
 if {[catch {
     ::asqual::table::check_kit $kit $::env(PDK_ROOT)
     set ::rows [::asqual::table::read cells.tcl]
@@ -112,6 +133,8 @@ if {[catch {
         set char [file join [file dirname [file dirname [file normalize [info script]]]] char]
         source [file join $char interface.tcl]
         puts [lmap key {buffer gate} {dict get $::asqual::char::window $key}]
+    } elseif {$view eq "place"} {
+        place $names
     } elseif {$view eq "names"} {
         set found {}
         foreach row $rows {
@@ -123,7 +146,7 @@ if {[catch {
         puts $found
     } else {
         if {$view ni {schematic layout verilog}} {
-            error "unknown view '$view' (schematic, layout, verilog, liberty, site, spice, names, sources or window)"
+            error "unknown view '$view' (schematic, layout, verilog, liberty, place, site, spice, names, sources or window)"
         }
         foreach name $names {
             $view [::asqual::table::find $rows $name]

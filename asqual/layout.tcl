@@ -473,7 +473,7 @@ proc ::asqual::layout::break_columns {} {
 
 # extra: met1 nodes to add to each net, as {net count ...}; skip: routed placements to pass over,
 # taking the next one.
-proc ::asqual::layout::equal_cell {devices {extra {}} {skip 0}} {
+proc ::asqual::layout::equal_cell {devices {extra {}} {skip 0} {recorded {}}} {
     set nets {}
     set supplies VGND
     set hidden {}
@@ -494,9 +494,19 @@ proc ::asqual::layout::equal_cell {devices {extra {}} {skip 0}} {
     }
     set nets [concat $supplies [lsort $nets]]
     set sizes [sizes $devices]
+    if {[llength $recorded]} {
+        set raw [dict get $recorded placement]
+        check_recorded $raw $devices
+        set placement [dict merge $raw $sizes [dict create hidden $hidden]]
+        set pins [route_placement $placement $nets]
+        if {[lindex $pins 0] eq "fail"} {
+            error "the recorded placement no longer routes in the cell: it fails at [lindex $pins 1]"
+        }
+        return [equal_drawn $placement $pins $extra $recorded]
+    }
     set reasons {}
-    foreach placement [placements $devices] {
-        set placement [dict merge $placement $sizes [dict create hidden $hidden]]
+    foreach raw [placements $devices] {
+        set placement [dict merge $raw $sizes [dict create hidden $hidden]]
         set pins [route_placement $placement $nets]
         if {[lindex $pins 0] eq "fail"} {
             dict incr reasons [lindex $pins 1]
@@ -505,17 +515,142 @@ proc ::asqual::layout::equal_cell {devices {extra {}} {skip 0}} {
         if {[incr skip -1] >= 0} {
             continue
         }
-        set grown {}
-        dict for {net count} $extra {
-            dict set grown $net [grow $net $count]
-        }
-        if {![close_nets]} {
-            error "the grown nets crowd one another"
-        }
-        return [dict merge [equal_shapes $placement $pins] [dict create grown $grown]]
+        return [equal_drawn $placement $pins $extra [dict create placement $raw]]
     }
     set counts [lmap {reason count} $reasons {format "%s (%d)" $reason $count}]
     error "no placement of the devices could be routed; tries failed at [join $counts {, }]"
+}
+
+# The shapes of a routed EQUAL placement, its outputs' trim grown, with the record that draws it
+# again.
+proc ::asqual::layout::equal_drawn {placement pins extra record} {
+    set grown {}
+    dict for {net count} $extra {
+        dict set grown $net [grow $net $count]
+    }
+    if {![close_nets]} {
+        error "the grown nets crowd one another"
+    }
+    return [dict merge [equal_shapes $placement $pins] [dict create grown $grown record $record]]
+}
+
+# Devices that a recorded placement names: each {NAME GATE DRAIN SOURCE} of an EQUAL placement's
+# rows and pfets, where an s2e cell's inverter stands too, or each {NAME DRAIN SOURCE} of a static
+# placement's columns.
+proc ::asqual::layout::recorded_names {placement} {
+    set found {}
+    if {[dict exists $placement devices]} {
+        dict for {column pair} [dict get $placement devices] {
+            foreach device $pair {
+                if {[llength $device]} {
+                    lappend found [lindex $device 0]
+                }
+            }
+        }
+        return $found
+    }
+    foreach row {lower upper} {
+        dict for {column device} [dict get $placement $row gates] {
+            lappend found [lindex $device 0]
+        }
+    }
+    foreach slot [dict get $placement pfets] {
+        lappend found [lindex $slot 1 0]
+    }
+    return $found
+}
+
+# Each device of a recorded placement has the gate and the two diffusion nets of the cell's device
+# of its name, and a contact beside a gate holds one of that device's diffusion nets.
+proc ::asqual::layout::check_recorded_nets {placement devices} {
+    set nets {}
+    foreach device $devices {
+        dict set nets [dict get $device name] [list [dict get $device gate] \
+            [lsort [list [dict get $device drain] [dict get $device source]]]]
+    }
+    set rows {}
+    if {[dict exists $placement devices]} {
+        dict for {column pair} [dict get $placement devices] {
+            foreach device $pair row {n p} {
+                if {[llength $device]} {
+                    lassign $device name drain source
+                    lappend rows $row $column $name [dict get $placement gates $column] [list $drain $source]
+                }
+            }
+        }
+        set contacts [dict create n [dict get $placement rows n contacts] p [dict get $placement rows p contacts]]
+    } else {
+        foreach row {lower upper} {
+            dict for {column device} [dict get $placement $row gates] {
+                lassign $device name gate drain source
+                lappend rows $row $column $name $gate [list $drain $source]
+            }
+        }
+        set contacts [dict create lower [dict get $placement lower contacts] upper [dict get $placement upper contacts]]
+    }
+    foreach {row column name gate diffusion} $rows {
+        lassign [dict get $nets $name] wanted_gate wanted_diffusion
+        if {$gate ne $wanted_gate || [lsort $diffusion] ne $wanted_diffusion} {
+            error "the recorded placement gives device $name other nets than the cell's"
+        }
+        foreach side [list [expr {$column - 1}] [expr {$column + 1}]] {
+            if {[dict exists $contacts $row $side] && [dict get $contacts $row $side] ni $diffusion} {
+                error "the recorded placement puts [dict get $contacts $row $side] in column $side beside device $name, which joins [join $diffusion { and }]"
+            }
+        }
+    }
+}
+
+# Columns that a recorded placement uses: its rows' gates and contacts, its pfets, or a static
+# placement's columns.
+proc ::asqual::layout::recorded_columns {placement} {
+    set found {}
+    if {[dict exists $placement devices]} {
+        lappend found {*}[dict keys [dict get $placement devices]] {*}[dict keys [dict get $placement gates]]
+        foreach row {n p} {
+            lappend found {*}[dict keys [dict get $placement rows $row contacts]]
+        }
+        return $found
+    }
+    foreach row {lower upper} {
+        foreach key {gates contacts} {
+            lappend found {*}[dict keys [dict get $placement $row $key]]
+        }
+    }
+    foreach slot [dict get $placement pfets] {
+        lappend found [lindex $slot 0]
+    }
+    return $found
+}
+
+# A recorded placement must fit its width, the cell's last column being two before twice it, and
+# name every device of the cell once and no other.
+proc ::asqual::layout::check_recorded {placement devices} {
+    if {[catch {recorded_names $placement} names] || [catch {recorded_columns $placement} columns]
+            || ![dict exists $placement width] || ![string is integer -strict [dict get $placement width]]} {
+        error "the recorded placement can't be read"
+    }
+    set last [expr {2 * [dict get $placement width] - 2}]
+    foreach column $columns {
+        if {![string is integer -strict $column] || $column > $last} {
+            error "the recorded placement uses column $column, past the last of its width of [dict get $placement width] sites"
+        }
+    }
+    set wanted [lmap device $devices {dict get $device name}]
+    foreach name $names {
+        if {$name ni $wanted} {
+            error "the recorded placement names device $name, which the cell lacks"
+        }
+    }
+    check_recorded_nets $placement $devices
+    foreach name $wanted {
+        if {$name ni $names} {
+            error "the recorded placement leaves out device $name"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "the recorded placement names a device twice"
+    }
 }
 
 # Static cells
@@ -601,9 +736,25 @@ proc ::asqual::layout::static_terminals_nets {placement} {
 }
 
 # signals: the cell's input and output pins, each placed as a short pin once the nets are routed.
-proc ::asqual::layout::static_cell {devices signals} {
+proc ::asqual::layout::static_cell {devices signals {recorded {}}} {
     set sizes [sizes $devices]
+    if {[llength $recorded]} {
+        return [replay_static $recorded $devices $sizes $signals]
+    }
     return [first_routed [static_placements $devices] $sizes $signals]
+}
+
+# A static or e2s placement drawn from its record, routed with the modes it was first routed with.
+proc ::asqual::layout::replay_static {recorded devices sizes signals} {
+    set placement [dict get $recorded placement]
+    check_recorded $placement $devices
+    dict set placement width [expr {max([dict get $placement width], [llength $signals] + 2)}]
+    set placement [dict merge $placement $sizes]
+    set pins [route_static $placement $signals [dict get $recorded modes]]
+    if {[lindex $pins 0] eq "fail"} {
+        error "the recorded placement no longer routes in the cell: it fails at [lindex $pins 1]"
+    }
+    return [dict merge [static_shapes $placement $pins] [dict create record $recorded]]
 }
 
 # The EQUAL-to-static converter: gates of three lengths, the longest many sites wide, in more
@@ -613,8 +764,11 @@ proc ::asqual::layout::static_cell {devices signals} {
 # driver's energy stays the same from cycle to cycle only when both rails take the same kick, so of
 # the routed placements of the narrowest width the one whose rails face the outputs most evenly is
 # drawn (first_routed).
-proc ::asqual::layout::converter_cell {devices signals} {
+proc ::asqual::layout::converter_cell {devices signals {recorded {}}} {
     set sizes [sizes $devices each]
+    if {[llength $recorded]} {
+        return [replay_static $recorded $devices $sizes $signals]
+    }
     set latch [latch_nets $devices $signals]
     set rails [input_rails $devices $signals]
     set outputs [lmap net $signals {expr {$net in $rails ? [continue] : $net}}]
@@ -653,6 +807,7 @@ proc ::asqual::layout::first_routed {placements sizes signals {quiet {}} {even {
     set reasons {}
     set chosen {}
     foreach placement $placements {
+        set raw $placement
         set span [expr {[dict exists $placement span] ? [dict get $placement span] : 0}]
         set rank [expr {[llength $even] ? [dict get $placement width] : [list [dict get $placement width] $span]}]
         if {[llength $chosen] && (![llength $quiet] || $rank ne [dict get $chosen rank])} {
@@ -673,11 +828,12 @@ proc ::asqual::layout::first_routed {placements sizes signals {quiet {}} {even {
             set order [list [unevenness {*}$even] $span {*}$order]
         }
         if {![llength $chosen] || [fewer $order [dict get $chosen order]]} {
-            set chosen [dict create rank $rank order $order shapes [static_shapes $placement $pins]]
+            set chosen [dict create rank $rank order $order shapes [static_shapes $placement $pins] \
+                record [dict create placement $raw modes $modes]]
         }
     }
     if {[llength $chosen]} {
-        return [dict get $chosen shapes]
+        return [dict merge [dict get $chosen shapes] [dict create record [dict get $chosen record]]]
     }
     set counts [lmap {reason count} $reasons {format "%s (%d)" $reason $count}]
     error "no placement of the devices could be routed; tries failed at [join $counts {, }]"

@@ -153,6 +153,7 @@ proc ::asqual::layout::placements {devices} {
 
     set mixed [mixtures [chains [dict get $by_network E3]] [chains [dict get $by_network E4]]]
     set found {}
+    set listed 0
     foreach left {N2 N1} right {N1 N2} {
         set arrangements {}
         foreach middle {{E3 E4} {E4 E3}} {
@@ -163,6 +164,7 @@ proc ::asqual::layout::placements {devices} {
                         # for where the upper row needs two nets in that column.
                         foreach middle_segments [list [join_segments [concat $first_chain $second_chain]] \
                                 [concat [join_segments $first_chain] [list break] [join_segments $second_chain]]] {
+                            count_listed listed
                             lappend arrangements $flips $middle_segments
                         }
                     }
@@ -171,6 +173,7 @@ proc ::asqual::layout::placements {devices} {
         }
         foreach flips {{0 0} {0 1} {1 0} {1 1}} {
             foreach middle_segments $mixed {
+                count_listed listed
                 lappend arrangements $flips $middle_segments
             }
         }
@@ -220,6 +223,21 @@ proc ::asqual::layout::placements {devices} {
         set result [lsort -integer -index $index $result]
     }
     return [lmap entry $result {lindex $entry 3}]
+}
+
+# The search lists at most this many arrangements of a cell's lower row. The largest X1 network,
+# xor2's and wcsand2's, lists 43648; and2_2 lists 153600 and took 26 s, and a wider cell would take
+# hours, so a cell past the count is tiled or drawn from its record instead.
+namespace eval ::asqual::layout {
+    variable search_limit 50000
+}
+
+proc ::asqual::layout::count_listed {name} {
+    variable search_limit
+    upvar 1 $name listed
+    if {[incr listed] > $search_limit} {
+        error "the placement search would list more than $search_limit arrangements of the devices"
+    }
 }
 
 # An s2e cell's inverter stands at the left end, its nfet in the lower row and its pfet above it

@@ -16,13 +16,16 @@ foreach word [lrange $argv 1 end] {
         lappend trims $word
     }
 }
+# A trim leaves the placement as it is, so the table's variant draws from its record; another
+# variant is searched.
+set records [::asqual::cells::read_records [file join $root placements.tcl]]
 puts "| variant | trim | ned tt | nsd tt | energy tt (fJ) | ned ss_hot | nsd ss_hot | energy ss_hot (fJ) |"
 puts "|---|---|---|---|---|---|---|---|"
 foreach trim $trims {
     set folder [file join $root build study balance $cell v${variant}trim$trim]
     file delete -force $folder
     # A trim whose met1 finds too few free nodes is not drawn; the table says so and goes on.
-    if {[catch {::asqual::cells::draw [dict replace $row trim $trim variant $variant] $folder} problem]} {
+    if {[catch {::asqual::cells::draw [dict replace $row trim $trim variant $variant] $folder $records} problem]} {
         puts "| $variant | $trim | not drawn: [regsub {^asqual__[a-z0-9_]+: } $problem {}] | | | | | |"
         continue
     }

@@ -251,7 +251,9 @@ proc ::asqual::margin::candidate {folder edits} {
         lappend views build/views/xschem/$cell.sch build/views/xschem/$cell.sym build/views/mag/$cell.mag
         lappend drawn xschem/$cell.sch xschem/$cell.sym mag/$cell.mag lef/$cell.lef
     }
-    exec make -C $tree {*}$views >& $log
+    # A changed row needs its placement searched and recorded before the views draw from it.
+    exec make -C $tree placements PLACED=$cells >& $log
+    exec make -C $tree {*}$views >>& $log
     exec make -C $tree install FILES=$drawn >>& $log
     exec make -C $tree {*}[lmap cell $cells {format build/extracted/%s.spice $cell}] >>& $log
     set figures {}

@@ -163,7 +163,7 @@ test converter-routed-choice "of placements of one width and span the one routed
     set less [lindex $converter_placements 10]
     set drawn {}
     foreach placements [list [list $more $less] [list $less $more] [list $less] [list $more]] {
-        lappend drawn [::asqual::layout::first_routed $placements $sizes $converter_signals $converter_latch]
+        lappend drawn [dict remove [::asqual::layout::first_routed $placements $sizes $converter_signals $converter_latch] record]
     }
     lassign $drawn either other alone rival
     list [expr {$either eq $alone}] [expr {$other eq $alone}] [expr {$rival ne $alone}]
@@ -194,8 +194,8 @@ test converter-even-choice "of routed placements of one width the one whose rail
     set outputs {X X_N}
     set drawn {}
     foreach placements [list [list $even $uneven] [list $uneven $even] [list $even] [list $uneven]] {
-        lappend drawn [::asqual::layout::first_routed $placements $sizes $converter_signals $converter_latch \
-            [list {A A_N} $outputs]]
+        lappend drawn [dict remove [::asqual::layout::first_routed $placements $sizes $converter_signals $converter_latch \
+            [list {A A_N} $outputs]] record]
     }
     lassign $drawn either other alone rival
     list [dict get $even width] [dict get $uneven width] \

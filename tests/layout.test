@@ -18,10 +18,11 @@ proc pin_geometry {label {via {}}} {
     return [dict create width 3840 shapes [list $via] labels [list $label]]
 }
 
-test layout-pins-drawn "every signal pin of every EQUAL cell keeps the pin rules" -body {
+test layout-pins-drawn "every signal pin of every EQUAL cell, drawn from its record, keeps the pin rules" -body {
     set broken {}
+    set records [::asqual::cells::read_records [file join $::root placements.tcl]]
     foreach row [::asqual::table::read [file join $::root cells.tcl]] {
-        if {[dict get $row kind] eq "equal" && [catch {::asqual::cells::geometry $row} problem]} {
+        if {[dict get $row kind] eq "equal" && [catch {::asqual::cells::geometry $row $records record} problem]} {
             lappend broken $problem
         }
     }

@@ -1,0 +1,99 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root asqual]
+package require asqual
+
+set rows [::asqual::table::read [file join $root cells.tcl]]
+set records [::asqual::cells::read_records [file join $root placements.tcl]]
+
+proc buffer {} {
+    ::asqual::table::find $::rows asqual__buf_1
+}
+
+# The buffer's record with its placement changed by a script of dict commands on p.
+proc edited_record {script} {
+    lassign [dict get $::records asqual__buf_1] digest record
+    set p [dict get $record placement]
+    eval $script
+    dict set record placement $p
+    return [dict create asqual__buf_1 [list $digest $record]]
+}
+
+test records-replay "the buffer drawn from its record is the buffer that its search draws" -body {
+    set searched [::asqual::cells::geometry [buffer] {} fresh]
+    set replayed [::asqual::cells::geometry [buffer] $records record]
+    list [expr {[dict remove $searched record] eq [dict remove $replayed record]}] \
+        [expr {[dict get $searched record] eq [lindex [dict get $records asqual__buf_1] 1]}]
+} -result {1 1}
+
+test records-current "every searched cell's record was searched for its row as the table has it" -body {
+    set stale {}
+    foreach row $rows {
+        if {[dict get $row kind] ni {equal wcs s2e static e2s}} {
+            continue
+        }
+        set name [dict get $row name]
+        if {![dict exists $records $name] || [lindex [dict get $records $name] 0] ne [::asqual::cells::search_digest $row]} {
+            lappend stale $name
+        }
+    }
+    set stale
+} -result {}
+
+test records-foreign-device "a record that names a device the cell lacks fails with the cell's name" -body {
+    ::asqual::cells::geometry [buffer] [edited_record {dict set p lower gates 3 {N9 Y VGND Y_N}}] record
+} -returnCodes error -result "asqual__buf_1: the recorded placement names device N9, which the cell lacks"
+
+test records-no-fit "a record whose devices no longer fit its width fails with the cell's name" -body {
+    ::asqual::cells::geometry [buffer] [edited_record {dict set p width 7}] record
+} -returnCodes error -result "asqual__buf_1: the recorded placement uses column 13, past the last of its width of 7 sites"
+
+test records-contact "a record whose contact holds another net than its devices join fails with the cell's name" -body {
+    ::asqual::cells::geometry [buffer] [edited_record {dict set p lower contacts 4 Y}] record
+} -returnCodes error -result "asqual__buf_1: the recorded placement puts Y in column 4 beside device N2, which joins VGND and Y_N"
+
+test records-device-nets "a record whose device has another gate than the cell's fails with the cell's name" -body {
+    ::asqual::cells::geometry [buffer] [edited_record {dict set p lower gates 7 {E3_1 A_N Y_N VGND}}] record
+} -returnCodes error -result "asqual__buf_1: the recorded placement gives device E3_1 other nets than the cell's"
+
+test records-stale "a record searched for other devices fails with the cell's name" -body {
+    set row [dict replace [buffer] length 0.18]
+    ::asqual::cells::geometry $row $records record
+} -returnCodes error -result "asqual__buf_1: its recorded placement was searched for other devices, pins or variant; run `make placements PLACED=asqual__buf_1`"
+
+test records-missing "a cell without a record fails with its name where the search is not allowed" -body {
+    ::asqual::cells::geometry [buffer] {} record
+} -returnCodes error -result "asqual__buf_1: it has no recorded placement; run `make placements PLACED=asqual__buf_1`"
+
+test records-x2 "the search refuses an X2 network" -body {
+    ::asqual::cells::geometry [::asqual::table::find $rows asqual__buf_2] {} fresh
+} -returnCodes error -result "asqual__buf_2: the placement search takes X1 networks only; an X2 cell is drawn from its record"
+
+test records-limit "the search just past its count fails with the cell's name, and at the count it draws" -setup {
+    set saved $::asqual::layout::search_limit
+} -body {
+    # The buffer's search lists 128 arrangements.
+    set ::asqual::layout::search_limit 127
+    set past [catch {::asqual::cells::geometry [buffer] {} fresh} problem]
+    set ::asqual::layout::search_limit 128
+    list $past $problem [dict exists [::asqual::cells::geometry [buffer] {} fresh] record]
+} -cleanup {
+    set ::asqual::layout::search_limit $saved
+} -result {1 {asqual__buf_1: the placement search would list more than 127 arrangements of the devices} 1}
+
+test records-garbled "a records file with a line that is no record fails with its place" -setup {
+    makeFile "# case\nrecord asqual__buf_1 digest\n" records_garbled.tcl
+} -body {
+    ::asqual::cells::read_records [file join [temporaryDirectory] records_garbled.tcl]
+} -cleanup {
+    removeFile records_garbled.tcl
+} -returnCodes error -result "records_garbled.tcl:2: expected 'record CELL DIGEST RECORD'"
+
+test records-file "the records file's text puts the cells in the table's order" -body {
+    set text [::asqual::cells::records_text [dict create asqual__and2_1 {d2 r2} asqual__buf_1 {d1 r1}] $rows]
+    lrange [split $text \n] 1 end
+} -result {{record asqual__buf_1 d1 r1} {record asqual__and2_1 d2 r2} {}}
+
+cleanupTests

@@ -22,6 +22,7 @@ datasheet of every cell, with an index in doc/cells/README.md.
 | command | what it does |
 |---|---|
 | `make` | builds every view under build/views (schematics, layouts, LEF, the extraction that signoff writes, the characterisation, Liberty and Verilog) and copies the ones that changed into xschem/, mag/, lef/, lib/ and verilog/ |
+| `make placements [PLACED="CELL..."]` | the placement search of every X1 cell, or those named, each choice recorded in placements.tcl, from which `make drawn` draws every cell without a search; for a designer who changes a cell's devices, pins or variant (specification, "Cells") |
 | `make stress` | routes five stress blocks that together put every ordered pair of logic cells side by side, each pin on its own net, with OpenROAD, and fails on any router violation (study "Pin access") |
 | `make block` | places and routes the counter (doc "The counter") with block/flow.tcl in OpenROAD, writes its GDS with Magic and checks the routed netlist against the written one; `STAGES=FILE` takes another stage table through the same flow, `UTILIZATION=N` sets the core's fill in percent (doc "The counter", section "Your own block") |
 | `make block-sim` | the block in Icarus Verilog with the cells' models and in ngspice on the extracted cells at tt and ss_hot (`BLOCK_CORNERS=...` for others), each on the written and the routed netlist, driven and read by the vectors that its stage table names; fails on a wrong output |

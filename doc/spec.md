@@ -127,6 +127,24 @@ of the commit that added it), against seconds for the others. The table's varian
 that many routed placements before the one drawn, and is chosen with the trim (study "Output
 balance and trim").
 
+The search runs only when a designer runs `make placements` (every X1 cell, or those that PLACED
+names), and records each cell's choice in placements.tcl beside the table: the placement as the
+search listed it and, for a static or e2s cell, the routing modes it was first routed with, under
+a sha256 of what the search read, the cell's devices, pins and variant. `make drawn` draws every
+cell from its record with one routing pass and no search, and the records of today's cells give
+every layout and LEF byte for byte. A cell whose record was searched for other devices, pins or
+variant, or has none, fails with its name and the command that searches it; so does a record that
+names a device the cell lacks or leaves one out, gives a device other nets than the cell's, puts
+a net beside a device that the device doesn't join, or uses a column past its width
+(tests/records.test). The trim is grown after the routing and changes no record. The search takes
+X1 networks only and lists at most 50000 arrangements of a cell's lower row: xor2 and wcsand2, the
+largest X1 networks, list 43648, and and2_2 listed 153600 in 26 s. The X2 cells keep the records
+of their searches before the bound, until they are tiled from their X1 cells (not built yet).
+
+`make drawn` on clean clones, schematics and layouts of every cell on 8 jobs with nothing else
+running: with the search (commit 52ef956) 278.3 s of wall time and 444.2 s of processor time, the
+record timing below.
+
 | cell | variant | placement | crossings | inner span (columns) | routed by |
 |---|---|---|---|---|---|
 | asqual__buf_1 | 1 | E3 beside E4 | 3 | 0 | input pins first, the second order of the nets |
