@@ -141,9 +141,9 @@ X1 networks only and lists at most 50000 arrangements of a cell's lower row: xor
 largest X1 networks, list 43648, and and2_2 listed 153600 in 26 s. The X2 cells keep the records
 of their searches before the bound, until they are tiled from their X1 cells (not built yet).
 
-`make drawn` on clean clones, schematics and layouts of every cell on 8 jobs with nothing else
-running: with the search (commit 52ef956) 278.3 s of wall time and 444.2 s of processor time, the
-record timing below.
+`make drawn` on clean clones, the schematics and layouts of every cell on 8 jobs with nothing else
+running, took 278.3 s of wall time and 444.2 s of processor time with the search (commit 52ef956)
+and 13.2 s and 42.1 s from the records (commit dd4b799).
 
 | cell | variant | placement | crossings | inner span (columns) | routed by |
 |---|---|---|---|---|---|
