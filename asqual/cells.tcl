@@ -158,15 +158,21 @@ proc ::asqual::cells::geometry {row {records {}} {mode search}} {
         if {[dict get $row kind] in {equal wcs s2e static e2s} && $mode ne "fresh"} {
             if {[dict exists $records $name] && [lindex [dict get $records $name] 0] eq [search_digest $row]} {
                 set recorded [lindex [dict get $records $name] 1]
-            } elseif {$mode eq "record"} {
+            } elseif {$mode eq "record" && !([dict get $row drive] > 1 && [dict get $row kind] in {equal wcs})} {
                 if {[dict exists $records $name]} {
                     error "its recorded placement was searched for other devices, pins or variant; run `make placements PLACED=$name`"
                 }
                 error "it has no recorded placement; run `make placements PLACED=$name`"
             }
         }
+        # A wider cell without a record of its own is its X1 cell's record tiled, never searched.
         if {![llength $recorded] && [dict get $row kind] in {equal wcs s2e} && [dict get $row drive] > 1} {
-            error "the placement search takes X1 networks only; an X[dict get $row drive] cell is drawn from its record"
+            set single [regsub {_[0-9]+$} $name _1]
+            if {![dict exists $records $single]} {
+                error "the placement search takes X1 networks only, and $single has no record to tile"
+            }
+            set recorded [dict create placement [::asqual::layout::tiled \
+                [dict get [lindex [dict get $records $single] 1] placement] [dict get $row drive]]]
         }
         switch -- [dict get $row kind] {
             equal - wcs - s2e {

@@ -225,6 +225,73 @@ proc ::asqual::layout::placements {devices} {
     return [lmap entry $result {lindex $entry 3}]
 }
 
+# A wider cell's placement tiled from its X1 cell's: copies of the X1 placement side by side, the
+# devices of copy k named NAMEfk with their own stack nodes, as ::asqual::network::fingers names
+# them. Where the end contacts of two neighbouring copies hold one net they are one contact;
+# otherwise the next copy starts one contact further on.
+proc ::asqual::layout::tiled {placement copies} {
+    if {[dict exists $placement inverter]} {
+        error "a placement with an inverter is not tiled"
+    }
+    set lower [dict get $placement lower]
+    set last [dict get $lower last]
+    set first_net [dict get $lower contacts 2]
+    set last_net [dict get $lower contacts $last]
+    set step [expr {$first_net eq $last_net ? $last - 2 : $last}]
+    set result [dict create lower {gates {} contacts {} strips {} last 0} upper {gates {} contacts {} strips {}} pfets {}]
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        set offset [expr {($copy - 1) * $step}]
+        foreach row {lower upper} {
+            set source [dict get $placement $row]
+            dict for {column device} [dict get $source gates] {
+                dict set result $row gates [expr {$column + $offset}] [tiled_device $device $copy]
+            }
+            dict for {column net} [dict get $source contacts] {
+                dict set result $row contacts [expr {$column + $offset}] [tiled_net $net $copy]
+            }
+            set strips [dict get $result $row strips]
+            foreach strip [dict get $source strips] {
+                lappend strips [lmap column $strip {expr {$column + $offset}}]
+            }
+            dict set result $row strips $strips
+        }
+        foreach slot [dict get $placement pfets] {
+            lassign $slot column device
+            dict set result pfets [concat [dict get $result pfets] [list [list [expr {$column + $offset}] [tiled_device $device $copy]]]]
+        }
+    }
+    foreach row {lower upper} {
+        dict set result $row strips [joined_strips [dict get $result $row strips]]
+    }
+    set total [expr {$last + ($copies - 1) * $step}]
+    dict set result lower last $total
+    dict set result width [expr {($total + 2) / 2}]
+    return $result
+}
+
+proc ::asqual::layout::tiled_device {device copy} {
+    lassign $device name gate drain source
+    return [list ${name}f$copy $gate [tiled_net $drain $copy] [tiled_net $source $copy]]
+}
+
+# A stack's inner node belongs to its copy; every other net is the cell's.
+proc ::asqual::layout::tiled_net {net copy} {
+    return [expr {[regexp {^e[1-4]_[0-9]+$} $net] ? "${net}f$copy" : $net}]
+}
+
+# Diffusion strips of neighbouring copies that meet at a shared contact become one.
+proc ::asqual::layout::joined_strips {strips} {
+    set joined {}
+    foreach strip [lsort -integer -index 0 $strips] {
+        if {[llength $joined] && [lindex $joined end 1] >= [lindex $strip 0]} {
+            lset joined end 1 [expr {max([lindex $joined end 1], [lindex $strip 1])}]
+        } else {
+            lappend joined $strip
+        }
+    }
+    return $joined
+}
+
 # The search lists at most this many arrangements of a cell's lower row. The largest X1 network,
 # xor2's and wcsand2's, lists 43648; and2_2 lists 153600 and took 26 s, and a wider cell would take
 # hours, so a cell past the count is tiled or drawn from its record instead.

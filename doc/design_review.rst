@@ -220,9 +220,9 @@ second reading of the plan.
        only and stops past a fixed count; xor3's tree is placed by a rule.
      - the issue "Layouts rebuilt without a search": tests of a stale record, a device the cell
        lacks and a search past the count, and `make drawn` timed.
-     - partly built: the records and the bound, with their tests (tests/records.test) and
-       `make drawn` timed in the specification ("Cells"); the tiling and xor3's rule not built
-       yet; listed in signoff/pending
+     - partly built: the records, the bound and the tiling, with their tests
+       (tests/records.test) and `make drawn` timed in the specification ("Cells"); a tiled X4
+       does not route yet and xor3 has no rule; listed in signoff/pending
    * - 19
      - s2e on PC1 driving a buffer and an and2 on PC2: D changing 13 to 15 ns after PC1's peak
        reached the buffer and not the and2, and up to 18 ns after it a high rail reached only

@@ -67,9 +67,9 @@ test records-missing "a cell without a record fails with its name where the sear
     ::asqual::cells::geometry [buffer] {} record
 } -returnCodes error -result "asqual__buf_1: it has no recorded placement; run `make placements PLACED=asqual__buf_1`"
 
-test records-x2 "the search refuses an X2 network" -body {
+test records-x2 "the search refuses an X2 network, which it can only tile from its X1 cell's record" -body {
     ::asqual::cells::geometry [::asqual::table::find $rows asqual__buf_2] {} fresh
-} -returnCodes error -result "asqual__buf_2: the placement search takes X1 networks only; an X2 cell is drawn from its record"
+} -returnCodes error -result "asqual__buf_2: the placement search takes X1 networks only, and asqual__buf_1 has no record to tile"
 
 test records-limit "the search just past its count fails with the cell's name, and at the count it draws" -setup {
     set saved $::asqual::layout::search_limit
@@ -82,6 +82,53 @@ test records-limit "the search just past its count fails with the cell's name, a
 } -cleanup {
     set ::asqual::layout::search_limit $saved
 } -result {1 {asqual__buf_1: the placement search would list more than 127 arrangements of the devices} 1}
+
+# Tiling
+
+# A buffer of the given drive from buf_1's row, its devices split into that many fingers.
+proc wide_buffer {drive} {
+    dict replace [buffer] name asqual__buf_$drive drive $drive nfet_w [expr {0.42 * $drive}] \
+        pfet_w [expr {0.42 * $drive}] trim 0 variant 0
+}
+
+# The labels of a geometry's input pins, {PIN {X1 X2} ...}, in nm.
+proc input_pins {geometry} {
+    set found {}
+    foreach label [dict get $geometry labels] {
+        lassign $label net layer x1 y1 x2 y2
+        if {$net in {A A_N}} {
+            dict set found $net [list $x1 $x2]
+        }
+    }
+    return $found
+}
+
+test records-tiled-copies "a tiled placement names each device of every copy once, the copies sharing their VGND end contact" -body {
+    set placement [::asqual::layout::tiled [dict get [lindex [dict get $records asqual__buf_1] 1] placement] 4]
+    list [llength [::asqual::layout::recorded_names $placement]] [dict get $placement width] \
+        [dict get $placement lower contacts 14] [dict get $placement lower strips]
+} -result {32 26 VGND {{2 50}}}
+
+test records-tiled-routes "a buffer X2 without a record is buf_1's record tiled twice, routed at 14 sites with its 16 devices" -body {
+    set geometry [::asqual::cells::geometry [wide_buffer 2] [dict remove $records asqual__buf_2] record]
+    list [dict get $geometry record placement width] \
+        [llength [::asqual::layout::recorded_names [dict get $geometry record placement]]]
+} -result {14 16}
+
+# Misses, listed in signoff/pending: the tiled X2 puts A_N's pin on its second copy, and the
+# router finds no route for A_N across four copies.
+testConstraint miss 0
+
+test records-tiled-x2 "a buffer X2 without a record is buf_1's record tiled twice, 14 sites wide, its inputs where buf_1 has them" -constraints miss -body {
+    set geometry [::asqual::cells::geometry [wide_buffer 2] [dict remove $records asqual__buf_2] record]
+    list [dict get $geometry record placement width] [input_pins $geometry] \
+        [input_pins [::asqual::cells::geometry [buffer] $records record]]
+} -result {14 {A {1550 1810} A_N {2030 2290}} {A {1550 1810} A_N {2030 2290}}}
+
+test records-tiled-x4 "a buffer X4 is buf_1's record tiled four times, with 32 devices and its inputs where buf_1 has them" -constraints miss -body {
+    set geometry [::asqual::cells::geometry [wide_buffer 4] $records record]
+    list [llength [::asqual::layout::recorded_names [dict get $geometry record placement]]] [input_pins $geometry]
+} -result {32 {A {1550 1810} A_N {2030 2290}}}
 
 test records-garbled "a records file with a line that is no record fails with its place" -setup {
     makeFile "# case\nrecord asqual__buf_1 digest\n" records_garbled.tcl

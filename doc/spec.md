@@ -138,8 +138,12 @@ names a device the cell lacks or leaves one out, gives a device other nets than 
 a net beside a device that the device doesn't join, or uses a column past its width
 (tests/records.test). The trim is grown after the routing and changes no record. The search takes
 X1 networks only and lists at most 50000 arrangements of a cell's lower row: xor2 and wcsand2, the
-largest X1 networks, list 43648, and and2_2 listed 153600 in 26 s. The X2 cells keep the records
-of their searches before the bound, until they are tiled from their X1 cells (not built yet).
+largest X1 networks, list 43648, and and2_2 listed 153600 in 26 s. A wider cell without a record
+of its own is drawn from its X1 cell's record tiled, never searched: copies side by side, each
+device of copy k named NAMEfk, neighbouring copies sharing an end contact of one net. Tiled twice,
+buf_1's placement routes at 14 sites, where buf_2's search found 12, and and2 and or2 would take
+19 sites against 16, so buf_2, and2_2 and or2_2 keep the records of their searches before the
+bound. Tiled four times, buf_1's placement does not route yet (signoff/pending).
 
 `make drawn` on clean clones, the schematics and layouts of every cell on 8 jobs with nothing else
 running, took 278.3 s of wall time and 444.2 s of processor time with the search (commit 52ef956)
@@ -849,6 +853,8 @@ The whole .ci/run, on clean clones with an empty HOME on the same 8 cores, from 
 | 9026c60 (`make` before `make test`, the counter's own sign-off at three corners; a build of the library beside it) | 9 EQUAL, 3 static, tap and fills | 27 min 48 s | 96.9 min |
 | 7640a96 (the s2e cell, in the counter and the stress blocks; nothing beside it) | 9 EQUAL, 1 s2e, 3 static, tap and fills | 31 min 43 s | 115.0 min |
 | 5b2a523 (the e2s cell, in the counter and a fifth stress block; nothing beside it) | 9 EQUAL, 1 s2e, 1 e2s, 3 static, tap and fills | 13 min 20 s | 46.0 min |
+| 52ef956 (the block flow for any stage table with its second block; or2, oa3 and xor2 at L = 0.18 um; nothing beside it) | 9 EQUAL, 1 s2e, 1 e2s, 3 static, tap and fills | 13 min 40 s | 52.5 min |
+| 6e09ac1 (every layout drawn from its recorded placement; a tiling trial on one core beside it for its last 3 minutes) | 9 EQUAL, 1 s2e, 1 e2s, 3 static, tap and fills | 9 min 22 s | 47.8 min |
 
 The bisection saved about what the three X2 cells cost. The WCS-QuAL reference brought the test
 command to the edge of the 80 processor-minutes: rebuilding its layout alone takes 9 min 50 s of
@@ -880,3 +886,7 @@ single step, took 4 min 8 s of processor time on the code of 367986f and 4 min 3
 5b2a523, one after the other beside a CI run, against the 9 min 50 s measured when it was first
 timed. The spread between quiet runs of this virtual machine is now a factor of 2.5, and a single
 run no longer tells whether the budget is met.
+
+With every layout drawn from its recorded placement, `make` took 3 min 39 s of the run's wall time
+against 7 min 28 s in the run of 52ef956 before it, and the layout search, 444 processor-seconds of
+`make drawn` before, is no longer part of CI (section "Cells").
