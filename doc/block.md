@@ -297,6 +297,11 @@ specification's stretch goal of 0.05. The router routes the two rails of a pair 
 earlier tree), and matching them would need the pair routed together or padded, which the flow
 does not do yet, so the row stays open in signoff/pending.
 
+With or2, oa3 and xor2 drawn at L = 0.18 um for their margin under mismatch (study "Margin under
+mismatch and load"), the same configuration in the CI run of commit 79c4450 gave every source
+119.8, 119.2 and 119.1 fJ a counting period at tt, ss_hot and ff_cold, VPWR 75.8, 80.6 and 72.4 fJ,
+pc_ned 0.104, 0.115 and 0.091, pair_mismatch 0.371 (n1 4.958 fF, n1_N 7.884 fF) and no errors.
+
 ## Beside the kit's counter
 
 `make kit-counter CORNER=...` (block/kit_counter.tcl) synthesises the same next-state equations
