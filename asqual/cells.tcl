@@ -65,6 +65,17 @@ proc ::asqual::cells::outputs {row} {
     return $found
 }
 
+# Pins of the power-clock and the signals, in the order of ports.
+proc ::asqual::cells::signals {row} {
+    set found {}
+    foreach {port direction use} [ports $row] {
+        if {$use in {clock signal}} {
+            lappend found $port
+        }
+    }
+    return $found
+}
+
 # A row may carry order (rule or copied) for the series-order study; the table never sets it.
 proc ::asqual::cells::devices {row} {
     set order [expr {[dict exists $row order] ? [dict get $row order] : "rule"}]
@@ -94,14 +105,8 @@ proc ::asqual::cells::devices {row} {
 # record searched for another digest is stale.
 proc ::asqual::cells::search_digest {row} {
     package require sha256
-    set signals {}
-    foreach {port direction use} [ports $row] {
-        if {$use in {clock signal}} {
-            lappend signals $port
-        }
-    }
     set variant [expr {[dict exists $row variant] ? [dict get $row variant] : "-"}]
-    return [::sha2::sha256 -hex [list [devices $row] $signals $variant]]
+    return [::sha2::sha256 -hex [list [devices $row] [signals $row] $variant]]
 }
 
 # The recorded placements, {CELL {DIGEST RECORD} ...}, from a file of "record CELL DIGEST RECORD"
@@ -146,27 +151,26 @@ proc ::asqual::cells::records_text {records rows} {
 # and searches where there is none, and fresh always searches. The geometry carries the record
 # that draws it again. Errors name the cell.
 proc ::asqual::cells::geometry {row {records {}} {mode search}} {
-    set signals {}
-    foreach {port direction use} [ports $row] {
-        if {$use in {clock signal}} {
-            lappend signals $port
-        }
-    }
+    set signals [signals $row]
     set name [dict get $row name]
     try {
         set recorded {}
+        set wide [expr {[dict get $row kind] in {equal wcs s2e} && [dict get $row drive] > 1}]
         if {[dict get $row kind] in {equal wcs s2e static e2s} && $mode ne "fresh"} {
-            if {[dict exists $records $name] && [lindex [dict get $records $name] 0] eq [search_digest $row]} {
-                set recorded [lindex [dict get $records $name] 1]
-            } elseif {$mode eq "record" && !([dict get $row drive] > 1 && [dict get $row kind] in {equal wcs})} {
-                if {[dict exists $records $name]} {
+            if {[dict exists $records $name]} {
+                if {[lindex [dict get $records $name] 0] eq [search_digest $row]} {
+                    set recorded [lindex [dict get $records $name] 1]
+                } elseif {$wide} {
+                    error "its recorded placement was made for other devices, pins or variant; take its record out of placements.tcl to tile it from its X1 cell"
+                } elseif {$mode eq "record"} {
                     error "its recorded placement was searched for other devices, pins or variant; run `make placements PLACED=$name`"
                 }
+            } elseif {$mode eq "record" && !$wide} {
                 error "it has no recorded placement; run `make placements PLACED=$name`"
             }
         }
         # A wider cell without a record of its own is its X1 cell's record tiled, never searched.
-        if {![llength $recorded] && [dict get $row kind] in {equal wcs s2e} && [dict get $row drive] > 1} {
+        if {![llength $recorded] && $wide} {
             set single [regsub {_[0-9]+$} $name _1]
             if {![dict exists $records $single]} {
                 error "the placement search takes X1 networks only, and $single has no record to tile"
@@ -202,13 +206,10 @@ proc ::asqual::cells::geometry {row {records {}} {mode search}} {
 proc ::asqual::cells::draw {row out {records {}} {mode search}} {
     set name [dict get $row name]
     set ports {}
-    set signals {}
     foreach {port direction use} [ports $row] {
         lappend ports $port $use [dict get {input input output output inout bidirectional} $direction]
-        if {$use in {clock signal}} {
-            lappend signals $port
-        }
     }
+    set signals [signals $row]
     set folder [file normalize [file join $out work $name]]
     set mag [file normalize [file join $out mag]]
     set lef [file normalize [file join $out lef]]

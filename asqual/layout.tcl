@@ -534,16 +534,17 @@ proc ::asqual::layout::equal_drawn {placement pins extra record} {
     return [dict merge [equal_shapes $placement $pins] [dict create grown $grown record $record]]
 }
 
-# Devices that a recorded placement names: each {NAME GATE DRAIN SOURCE} of an EQUAL placement's
-# rows and pfets, where an s2e cell's inverter stands too, or each {NAME DRAIN SOURCE} of a static
-# placement's columns.
-proc ::asqual::layout::recorded_names {placement} {
+# The devices of a recorded placement as {ROW COLUMN NAME GATE {DRAIN SOURCE} ...}: an EQUAL
+# placement's lower and upper rows and its pfets, where an s2e cell's inverter stands too, or a
+# static placement's n and p rows.
+proc ::asqual::layout::recorded_devices {placement} {
     set found {}
     if {[dict exists $placement devices]} {
         dict for {column pair} [dict get $placement devices] {
-            foreach device $pair {
+            foreach device $pair row {n p} {
                 if {[llength $device]} {
-                    lappend found [lindex $device 0]
+                    lassign $device name drain source
+                    lappend found $row $column $name [dict get $placement gates $column] [list $drain $source]
                 }
             }
         }
@@ -551,44 +552,58 @@ proc ::asqual::layout::recorded_names {placement} {
     }
     foreach row {lower upper} {
         dict for {column device} [dict get $placement $row gates] {
-            lappend found [lindex $device 0]
+            lassign $device name gate drain source
+            lappend found $row $column $name $gate [list $drain $source]
         }
     }
     foreach slot [dict get $placement pfets] {
-        lappend found [lindex $slot 1 0]
+        lassign $slot column device
+        lassign $device name gate drain source
+        lappend found pfets $column $name $gate [list $drain $source]
     }
     return $found
 }
 
-# Each device of a recorded placement has the gate and the two diffusion nets of the cell's device
-# of its name, and a contact beside a gate holds one of that device's diffusion nets.
-proc ::asqual::layout::check_recorded_nets {placement devices} {
+# The contacts of a recorded placement's rows, {ROW {COLUMN NET ...} ...}.
+proc ::asqual::layout::recorded_contacts {placement} {
+    if {[dict exists $placement devices]} {
+        return [dict create n [dict get $placement rows n contacts] p [dict get $placement rows p contacts]]
+    }
+    return [dict create lower [dict get $placement lower contacts] upper [dict get $placement upper contacts]]
+}
+
+# A recorded placement must fit its width, the cell's last column being two before twice it, and
+# name every device of the cell once and no other, each with the gate and the two diffusion nets
+# of the cell's device of its name and no contact beside it holding another net.
+proc ::asqual::layout::check_recorded {placement devices} {
+    if {[catch {recorded_devices $placement} placed] || [catch {recorded_contacts $placement} contacts]
+            || ![dict exists $placement width] || ![string is integer -strict [dict get $placement width]]} {
+        error "the recorded placement can't be read"
+    }
+    set last [expr {2 * [dict get $placement width] - 2}]
+    set columns [lmap {row column name gate diffusion} $placed {set column}]
+    dict for {row row_contacts} $contacts {
+        lappend columns {*}[dict keys $row_contacts]
+    }
+    foreach column $columns {
+        if {![string is integer -strict $column] || $column > $last} {
+            error "the recorded placement uses column $column, past the last of its width of [dict get $placement width] sites"
+        }
+    }
     set nets {}
     foreach device $devices {
         dict set nets [dict get $device name] [list [dict get $device gate] \
             [lsort [list [dict get $device drain] [dict get $device source]]]]
     }
-    set rows {}
-    if {[dict exists $placement devices]} {
-        dict for {column pair} [dict get $placement devices] {
-            foreach device $pair row {n p} {
-                if {[llength $device]} {
-                    lassign $device name drain source
-                    lappend rows $row $column $name [dict get $placement gates $column] [list $drain $source]
-                }
-            }
+    set names {}
+    foreach {row column name gate diffusion} $placed {
+        if {![dict exists $nets $name]} {
+            error "the recorded placement names device $name, which the cell lacks"
         }
-        set contacts [dict create n [dict get $placement rows n contacts] p [dict get $placement rows p contacts]]
-    } else {
-        foreach row {lower upper} {
-            dict for {column device} [dict get $placement $row gates] {
-                lassign $device name gate drain source
-                lappend rows $row $column $name $gate [list $drain $source]
-            }
+        if {$name in $names} {
+            error "the recorded placement names device $name twice"
         }
-        set contacts [dict create lower [dict get $placement lower contacts] upper [dict get $placement upper contacts]]
-    }
-    foreach {row column name gate diffusion} $rows {
+        lappend names $name
         lassign [dict get $nets $name] wanted_gate wanted_diffusion
         if {$gate ne $wanted_gate || [lsort $diffusion] ne $wanted_diffusion} {
             error "the recorded placement gives device $name other nets than the cell's"
@@ -599,57 +614,10 @@ proc ::asqual::layout::check_recorded_nets {placement devices} {
             }
         }
     }
-}
-
-# Columns that a recorded placement uses: its rows' gates and contacts, its pfets, or a static
-# placement's columns.
-proc ::asqual::layout::recorded_columns {placement} {
-    set found {}
-    if {[dict exists $placement devices]} {
-        lappend found {*}[dict keys [dict get $placement devices]] {*}[dict keys [dict get $placement gates]]
-        foreach row {n p} {
-            lappend found {*}[dict keys [dict get $placement rows $row contacts]]
-        }
-        return $found
-    }
-    foreach row {lower upper} {
-        foreach key {gates contacts} {
-            lappend found {*}[dict keys [dict get $placement $row $key]]
-        }
-    }
-    foreach slot [dict get $placement pfets] {
-        lappend found [lindex $slot 0]
-    }
-    return $found
-}
-
-# A recorded placement must fit its width, the cell's last column being two before twice it, and
-# name every device of the cell once and no other.
-proc ::asqual::layout::check_recorded {placement devices} {
-    if {[catch {recorded_names $placement} names] || [catch {recorded_columns $placement} columns]
-            || ![dict exists $placement width] || ![string is integer -strict [dict get $placement width]]} {
-        error "the recorded placement can't be read"
-    }
-    set last [expr {2 * [dict get $placement width] - 2}]
-    foreach column $columns {
-        if {![string is integer -strict $column] || $column > $last} {
-            error "the recorded placement uses column $column, past the last of its width of [dict get $placement width] sites"
-        }
-    }
-    set wanted [lmap device $devices {dict get $device name}]
-    foreach name $names {
-        if {$name ni $wanted} {
-            error "the recorded placement names device $name, which the cell lacks"
-        }
-    }
-    check_recorded_nets $placement $devices
-    foreach name $wanted {
+    dict for {name -} $nets {
         if {$name ni $names} {
             error "the recorded placement leaves out device $name"
         }
-    }
-    if {[llength [lsort -unique $names]] != [llength $names]} {
-        error "the recorded placement names a device twice"
     }
 }
 

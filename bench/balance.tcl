@@ -25,7 +25,11 @@ foreach trim $trims {
     set folder [file join $root build study balance $cell v${variant}trim$trim]
     file delete -force $folder
     # A trim whose met1 finds too few free nodes is not drawn; the table says so and goes on.
-    if {[catch {::asqual::cells::draw [dict replace $row trim $trim variant $variant] $folder $records} problem]} {
+    # Any other failure stops the study.
+    if {[catch {::asqual::cells::draw [dict replace $row trim $trim variant $variant] $folder $records} problem options]} {
+        if {![string match "*took only * of its trim of *" $problem]} {
+            error $problem [dict get $options -errorinfo]
+        }
         puts "| $variant | $trim | not drawn: [regsub {^asqual__[a-z0-9_]+: } $problem {}] | | | | | |"
         continue
     }

@@ -14,33 +14,13 @@ lappend auto_path [file join $root asqual]
 package require asqual
 source [file join $root char corners.tcl]
 source [file join $root char char.tcl]
-source [file join $root bench bench.tcl]
+source [file join $root bench compare.tcl]
 
 namespace eval ::asqual::margin {
     variable corners {tt ss_hot}
     variable nominal_corners {ss_cold ff_cold ff_hot}
     variable loads {1 2 4}
     variable samples 30
-}
-
-proc ::asqual::margin::read_values {path} {
-    if {![file isfile $path]} {
-        error "no values file $path"
-    }
-    set handle [open $path r]
-    set values {}
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2} {
-            close $handle
-            error "$path: a line that is no key and value: $line"
-        }
-        dict set values {*}$line
-    }
-    close $handle
-    return $values
 }
 
 # Each measured cycle's own-PC energy and the rail that its cell drove high, as {ENERGY RAIL ...},
@@ -85,7 +65,7 @@ proc ::asqual::margin::rail_means {cycles} {
 
 # A run's figures: the bench's own, the spread of the own-PC energy in fJ and each rail's mean.
 proc ::asqual::margin::run_figures {row folder vdd} {
-    set values [read_values [file join $folder values.tcl]]
+    set values [::asqual::compare::read_values [file join $folder values.tcl]]
     set figures [::asqual::bench::figures $values $vdd]
     foreach name {clocks_fj clocks_ned clocks_nsd} {
         if {![dict exists $figures $name]} {
@@ -209,7 +189,7 @@ proc ::asqual::margin::sim_figures {text bench corner} {
 
 # PC to Y rise and fall delay (s) at a PC transition of 21.8 ns and 3 fF, from a results file.
 proc ::asqual::margin::delays {path} {
-    set results [read_values $path]
+    set results [::asqual::compare::read_values $path]
     set grid [dict get $results grid]
     set transition [lsearch -exact -real [dict get $grid pc_transitions] 21.8]
     set load [lsearch -exact -real [dict get $grid loads] 0.003]
@@ -284,7 +264,7 @@ proc ::asqual::margin::candidate {folder edits} {
     puts $handle [list edits $edits]
     dict for {cell corners_figures} $figures {
         dict for {corner values} $corners_figures {
-            puts $handle [list $cell $corner $values]
+            puts $handle [list [list $cell $corner] $values]
         }
     }
     close $handle
@@ -297,10 +277,8 @@ proc ::asqual::margin::candidates_table {folders} {
         "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach folder $folders {
         set path [file join $folder figures.tcl]
-        set entries [read_values_list $path]
         set name [file tail $folder]
-        foreach entry $entries {
-            lassign $entry cell corner values
+        foreach {cell corner values} [read_figures $path] {
             if {![dict exists $values ned_worst]} {
                 lappend lines [format "| %s | %s | %s | %.3f | %.3f | %.4f | | | | | |" $name $cell $corner \
                     [dict get $values energy_fj] [dict get $values ned] [dict get $values nsd]]
@@ -316,25 +294,19 @@ proc ::asqual::margin::candidates_table {folders} {
     return [join $lines \n]
 }
 
-# The {CELL CORNER FIGURES} lines of a figures file.
-proc ::asqual::margin::read_values_list {path} {
-    if {![file isfile $path]} {
-        error "no figures file $path"
-    }
-    set handle [open $path r]
-    set entries {}
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#" || [lindex $line 0] eq "edits"} {
+# A figures file's {CELL CORNER FIGURES ...}: each key but the edits is a cell and a corner.
+proc ::asqual::margin::read_figures {path} {
+    set found {}
+    dict for {key values} [::asqual::compare::read_values $path] {
+        if {$key eq "edits"} {
             continue
         }
-        if {[catch {llength $line} count] || $count != 3} {
-            close $handle
-            error "$path: a line that is no cell, corner and figures: $line"
+        if {[llength $key] != 2} {
+            error "$path: '$key' is no cell and corner"
         }
-        lappend entries $line
+        lappend found {*}$key $values
     }
-    close $handle
-    return $entries
+    return $found
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -185,9 +185,7 @@ proc ::asqual::gatesim::check {text vectors} {
 }
 
 proc ::asqual::gatesim::run {stages netlist folder} {
-    set table [::asqual::stages::load $stages]
-    set harness [::asqual::stages::harness $table]
-    set vectors [::asqual::sequence::read_vectors [dict get $table vectors] $harness]
+    lassign [::asqual::sequence::plan $stages] table harness vectors
     file mkdir $folder
     set bench [file join $folder testbench.v]
     set handle [open $bench w]

@@ -102,6 +102,14 @@ proc ::asqual::sequence::read_vectors {path harness} {
     return [dict create inputs $inputs outputs $outputs rows $rows]
 }
 
+# A stage table's checked table, what its runs drive and read, and its vectors, as {TABLE HARNESS
+# VECTORS}.
+proc ::asqual::sequence::plan {stages} {
+    set table [::asqual::stages::load $stages]
+    set harness [::asqual::stages::harness $table]
+    return [list $table $harness [read_vectors [dict get $table vectors] $harness]]
+}
+
 # An input's values, one a period.
 proc ::asqual::sequence::input_values {vectors port} {
     return [lmap row [dict get $vectors rows] {dict get $row inputs $port}]

@@ -932,16 +932,8 @@ proc ::asqual::spice::simulate {folder name bench} {
     return $values
 }
 
-# The harness and vectors of a stage table.
-proc ::asqual::spice::plan {stages} {
-    set table [::asqual::stages::load $stages]
-    set harness [::asqual::stages::harness $table]
-    set vectors [::asqual::sequence::read_vectors [dict get $table vectors] $harness]
-    return [list $table $harness $vectors]
-}
-
 proc ::asqual::spice::main {stages netlist corner folder {cells ""}} {
-    lassign [plan $stages] table harness vectors
+    lassign [::asqual::sequence::plan $stages] table harness vectors
     set vdd [dict get [::asqual::char::corner $corner] vdd]
     set design [read_verilog $netlist]
     set module [dict get $design module]
@@ -977,7 +969,7 @@ proc ::asqual::spice::signoff_bench {} {
     set netlist $::env(SIGNOFF_NETLIST)
     set folder $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
-    lassign [plan [file join $::root block stages.tcl]] table harness vectors
+    lassign [::asqual::sequence::plan [file join $::root block stages.tcl]] table harness vectors
     set block [dict get $table module]
 
     set title "$block extracted from its routed layout at $::env(SIGNOFF_CORNER)"

@@ -745,9 +745,7 @@ proc ::asqual::stages::harness {table} {
 
 # The checked table at a path.
 proc ::asqual::stages::load {path} {
-    set rows [::asqual::table::read [file join $::root cells.tcl]]
-    set table [check [read_stages $path] $rows]
-    return $table
+    return [check [read_stages $path] [::asqual::table::read [file join $::root cells.tcl]]]
 }
 
 proc ::asqual::stages::generate {stages_path verilog_path {sdc_path ""} {spice_path ""}} {

@@ -7,8 +7,7 @@ source [file join $root block gatesim.tcl]
 set cases [file join $root tests cases]
 
 proc bridge {} {
-    set table [::asqual::stages::load [file join $::cases bridge_stages.tcl]]
-    ::asqual::sequence::read_vectors [dict get $table vectors] [::asqual::stages::harness $table]
+    lindex [::asqual::sequence::plan [file join $::cases bridge_stages.tcl]] 2
 }
 
 # Simulator output for the bridge's vectors, with the readings given, a {Q V y V} a period, and

@@ -19,7 +19,7 @@ proc buffer_row {} {
 # The load study's readings
 
 test margin-cycles "each measured cycle of the buffer's bench gives its energy and the rail it drove high" -body {
-    set cycles [::asqual::margin::cycles [buffer_row] [::asqual::margin::read_values [file join $::cases margin_buf_1_values.tcl]]]
+    set cycles [::asqual::margin::cycles [buffer_row] [::asqual::compare::read_values [file join $::cases margin_buf_1_values.tcl]]]
     list [expr {[llength $cycles] / 2}] [lsort -unique [lmap {energy rail} $cycles {set rail}]]
 } -result {4 {y yn}}
 
@@ -41,20 +41,36 @@ test margin-rail-missing "a run in which no cycle drives one rail high fails" -b
     ::asqual::margin::rail_means {1.0 y 2.0 y}
 } -returnCodes error -result "no cycle drives yn high"
 
-test margin-values-garbled "a values file with a line that is no key and value fails" -setup {
-    makeFile "# case\n{energy 2} 1e-15 extra\n" margin_garbled.tcl
+test margin-figures "a figures file gives each cell and corner's figures and leaves out the edits" -setup {
+    makeFile "# case\nedits {asqual__or2_1:length=0.18}\n{asqual__or2_1 tt} {ned 0.18}\n{asqual__or2_1 ss_hot} {ned 0.20}\n" margin_figures.tcl
 } -body {
-    ::asqual::margin::read_values [file join [temporaryDirectory] margin_garbled.tcl]
+    ::asqual::margin::read_figures [file join [temporaryDirectory] margin_figures.tcl]
 } -cleanup {
-    removeFile margin_garbled.tcl
-} -returnCodes error -match glob -result "*a line that is no key and value: {energy 2} 1e-15 extra"
+    removeFile margin_figures.tcl
+} -result {asqual__or2_1 tt {ned 0.18} asqual__or2_1 ss_hot {ned 0.20}}
 
-test margin-values-missing "a missing values file fails" -body {
-    ::asqual::margin::read_values [file join $::cases no_such_values.tcl]
-} -returnCodes error -match glob -result "no values file *no_such_values.tcl"
+test margin-figures-key "a figures line whose key is no cell and corner fails" -setup {
+    makeFile "{asqual__or2_1 tt extra} {ned 0.18}\n" margin_figures.tcl
+} -body {
+    ::asqual::margin::read_figures [file join [temporaryDirectory] margin_figures.tcl]
+} -cleanup {
+    removeFile margin_figures.tcl
+} -returnCodes error -match glob -result "*margin_figures.tcl: 'asqual__or2_1 tt extra' is no cell and corner"
+
+test margin-figures-garbled "a figures line of the old form, cell, corner and figures, fails" -setup {
+    makeFile "asqual__or2_1 tt {ned 0.18}\n" margin_figures.tcl
+} -body {
+    ::asqual::margin::read_figures [file join [temporaryDirectory] margin_figures.tcl]
+} -cleanup {
+    removeFile margin_figures.tcl
+} -returnCodes error -match glob -result "cannot read 'asqual__or2_1 tt {ned 0.18}' in *margin_figures.tcl"
+
+test margin-figures-missing "a missing figures file fails" -body {
+    ::asqual::margin::read_figures [file join $::cases no_such_figures.tcl]
+} -returnCodes error -match glob -result "no bench values in *no_such_figures.tcl"
 
 test margin-cycle-missing "a run without a cycle's energy fails" -body {
-    set values [::asqual::margin::read_values [file join $::cases margin_buf_1_values.tcl]]
+    set values [::asqual::compare::read_values [file join $::cases margin_buf_1_values.tcl]]
     dict unset values {energy 3}
     ::asqual::margin::cycles [buffer_row] $values
 } -returnCodes error -result "cycle 3 has no energy"

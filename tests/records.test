@@ -58,6 +58,18 @@ test records-device-nets "a record whose device has another gate than the cell's
     ::asqual::cells::geometry [buffer] [edited_record {dict set p lower gates 7 {E3_1 A_N Y_N VGND}}] record
 } -returnCodes error -result "asqual__buf_1: the recorded placement gives device E3_1 other nets than the cell's"
 
+test records-twice "a record that names a device twice fails with the cell's name" -body {
+    ::asqual::cells::geometry [buffer] [edited_record {dict set p lower gates 13 {N2 Y VGND Y_N}}] record
+} -returnCodes error -result "asqual__buf_1: the recorded placement names device N2 twice"
+
+test records-pfet-nets "a record whose pfet has other nets than the cell's fails with the cell's name" -body {
+    ::asqual::cells::geometry [buffer] [edited_record {dict set p pfets {{2 {P2 Y_N Y PC}} {12 {P1 Y_N PC Y}}}}] record
+} -returnCodes error -result "asqual__buf_1: the recorded placement gives device P2 other nets than the cell's"
+
+test records-stale-x2 "an X2 record made for other devices fails with the cell's name, not tiled in its place" -body {
+    ::asqual::cells::geometry [dict replace [::asqual::table::find $rows asqual__buf_2] length 0.18] $records record
+} -returnCodes error -result "asqual__buf_2: its recorded placement was made for other devices, pins or variant; take its record out of placements.tcl to tile it from its X1 cell"
+
 test records-stale "a record searched for other devices fails with the cell's name" -body {
     set row [dict replace [buffer] length 0.18]
     ::asqual::cells::geometry $row $records record
@@ -105,14 +117,14 @@ proc input_pins {geometry} {
 
 test records-tiled-copies "a tiled placement names each device of every copy once, the copies sharing their VGND end contact" -body {
     set placement [::asqual::layout::tiled [dict get [lindex [dict get $records asqual__buf_1] 1] placement] 4]
-    list [llength [::asqual::layout::recorded_names $placement]] [dict get $placement width] \
+    list [expr {[llength [::asqual::layout::recorded_devices $placement]] / 5}] [dict get $placement width] \
         [dict get $placement lower contacts 14] [dict get $placement lower strips]
 } -result {32 26 VGND {{2 50}}}
 
 test records-tiled-routes "a buffer X2 without a record is buf_1's record tiled twice, routed at 14 sites with its 16 devices" -body {
     set geometry [::asqual::cells::geometry [wide_buffer 2] [dict remove $records asqual__buf_2] record]
     list [dict get $geometry record placement width] \
-        [llength [::asqual::layout::recorded_names [dict get $geometry record placement]]]
+        [expr {[llength [::asqual::layout::recorded_devices [dict get $geometry record placement]]] / 5}]
 } -result {14 16}
 
 # Misses, listed in signoff/pending: the tiled X2 puts A_N's pin on its second copy, and the
@@ -127,7 +139,7 @@ test records-tiled-x2 "a buffer X2 without a record is buf_1's record tiled twic
 
 test records-tiled-x4 "a buffer X4 is buf_1's record tiled four times, with 32 devices and its inputs where buf_1 has them" -constraints miss -body {
     set geometry [::asqual::cells::geometry [wide_buffer 4] $records record]
-    list [llength [::asqual::layout::recorded_names [dict get $geometry record placement]]] [input_pins $geometry]
+    list [expr {[llength [::asqual::layout::recorded_devices [dict get $geometry record placement]]] / 5}] [input_pins $geometry]
 } -result {32 {A {1550 1810} A_N {2030 2290}}}
 
 test records-garbled "a records file with a line that is no record fails with its place" -setup {

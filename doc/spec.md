@@ -139,7 +139,8 @@ a net beside a device that the device doesn't join, or uses a column past its wi
 (tests/records.test). The trim is grown after the routing and changes no record. The search takes
 X1 networks only and lists at most 50000 arrangements of a cell's lower row: xor2 and wcsand2, the
 largest X1 networks, list 43648, and and2_2 listed 153600 in 26 s. A wider cell without a record
-of its own is drawn from its X1 cell's record tiled, never searched: copies side by side, each
+of its own is drawn from its X1 cell's record tiled, never searched (one whose record was made for
+other devices, pins or variant fails until the record is taken out): copies side by side, each
 device of copy k named NAMEfk, neighbouring copies sharing an end contact of one net. Tiled twice,
 buf_1's placement routes at 14 sites, where buf_2's search found 12, and and2 and or2 would take
 19 sites against 16, so buf_2, and2_2 and or2_2 keep the records of their searches before the
