@@ -619,6 +619,20 @@ proc ::asqual::layout::check_recorded {placement devices} {
             error "the recorded placement leaves out device $name"
         }
     }
+    # Neighbouring pfets share a contact, which they must hold on one net; a pfet's column is its
+    # left contact.
+    set pfet_contacts {}
+    foreach {row column name gate diffusion} $placed {
+        if {$row ne "pfets"} {
+            continue
+        }
+        foreach side [list $column [expr {$column + 2}]] net $diffusion {
+            if {[dict exists $pfet_contacts $side] && [dict get $pfet_contacts $side] ne $net} {
+                error "the recorded placement puts [dict get $pfet_contacts $side] and $net on the pfet contact in column $side"
+            }
+            dict set pfet_contacts $side $net
+        }
+    }
 }
 
 # Static cells

@@ -225,52 +225,202 @@ proc ::asqual::layout::placements {devices} {
     return [lmap entry $result {lindex $entry 3}]
 }
 
-# A wider cell's placement tiled from its X1 cell's: copies of the X1 placement side by side, the
-# devices of copy k named NAMEfk with their own stack nodes, as ::asqual::network::fingers names
-# them. Where the end contacts of two neighbouring copies hold one net they are one contact;
-# otherwise the next copy starts one contact further on.
+# A wider cell's placement tiled from its X1 cell's. A unit is a run of the X1 placement's gate
+# columns that its stack nodes join; each unit is laid copies times side by side in the X1 order,
+# the device of copy k named NAMEfk with its own stack nodes, as ::asqual::network::fingers names
+# them. Each copy is laid as in the X1 placement or mirrored, chosen for the narrowest cell:
+# neighbouring copies share an end contact where every row shows the same there, are bridged where
+# only the lower row's nets agree, and are parted by a break otherwise. A mirrored device's drain
+# and source trade places.
 proc ::asqual::layout::tiled {placement copies} {
     if {[dict exists $placement inverter]} {
         error "a placement with an inverter is not tiled"
     }
-    set lower [dict get $placement lower]
-    set last [dict get $lower last]
-    set first_net [dict get $lower contacts 2]
-    set last_net [dict get $lower contacts $last]
-    set step [expr {$first_net eq $last_net ? $last - 2 : $last}]
-    set result [dict create lower {gates {} contacts {} strips {} last 0} upper {gates {} contacts {} strips {}} pfets {}]
-    for {set copy 1} {$copy <= $copies} {incr copy} {
-        set offset [expr {($copy - 1) * $step}]
-        foreach row {lower upper} {
-            set source [dict get $placement $row]
-            dict for {column device} [dict get $source gates] {
-                dict set result $row gates [expr {$column + $offset}] [tiled_device $device $copy]
-            }
-            dict for {column net} [dict get $source contacts] {
-                dict set result $row contacts [expr {$column + $offset}] [tiled_net $net $copy]
-            }
-            set strips [dict get $result $row strips]
-            foreach strip [dict get $source strips] {
-                lappend strips [lmap column $strip {expr {$column + $offset}}]
-            }
-            dict set result $row strips $strips
-        }
-        foreach slot [dict get $placement pfets] {
-            lassign $slot column device
-            dict set result pfets [concat [dict get $result pfets] [list [list [expr {$column + $offset}] [tiled_device $device $copy]]]]
+    set rows [tiled_rows $placement]
+    set laid {}
+    foreach unit [tiled_units $rows] {
+        for {set copy 1} {$copy <= $copies} {incr copy} {
+            lappend laid [list $unit $copy]
         }
     }
-    foreach row {lower upper} {
-        dict set result $row strips [joined_strips [dict get $result $row strips]]
+    set turns [tiled_turns $rows $laid]
+    set result [dict create lower {gates {} contacts {} strips {}} upper {gates {} contacts {} strips {}} \
+        pfets {gates {} contacts {} strips {}}]
+    set position 2
+    for {set index 0} {$index < [llength $laid]} {incr index} {
+        lassign [lindex $laid $index] unit copy
+        set mirrored [lindex $turns $index]
+        lassign $unit first final
+        set a [expr {$first - 1}]
+        set b [expr {$final + 1}]
+        foreach row {lower upper pfets} {
+            dict for {column device} [dict get $rows $row gates] {
+                if {$column < $first || $column > $final} {
+                    continue
+                }
+                set at [expr {$mirrored ? $position + $b - $column : $position - $a + $column}]
+                dict set result $row gates $at [tiled_device $device $copy $mirrored]
+                dict set result $row strips [linsert [dict get $result $row strips] end \
+                    [list [expr {$at - 1}] [expr {$at + 1}]]]
+                set laid_device [dict get $result $row gates $at]
+                foreach side [list [expr {$at - 1}] [expr {$at + 1}]] net [lrange $laid_device 2 3] {
+                    if {[dict exists $result $row contacts $side] && [dict get $result $row contacts $side] ne $net} {
+                        error "copies meet on [dict get $result $row contacts $side] and $net in column $side of the $row row"
+                    }
+                    dict set result $row contacts $side $net
+                }
+            }
+        }
+        incr position [expr {$b - $a}]
+        if {$index == [llength $laid] - 1} {
+            break
+        }
+        set gap [tiled_gap $rows [list $unit $copy $mirrored] \
+            [concat [lindex $laid [expr {$index + 1}]] [lindex $turns [expr {$index + 1}]]]]
+        if {$gap == 2} {
+            dict set result lower strips [linsert [dict get $result lower strips] end \
+                [list $position [expr {$position + 2}]]]
+        }
+        incr position $gap
     }
-    set total [expr {$last + ($copies - 1) * $step}]
-    dict set result lower last $total
-    dict set result width [expr {($total + 2) / 2}]
-    return $result
+    set placed [dict create lower [dict create last $position] upper {} pfets {} width [expr {($position + 2) / 2}]]
+    foreach row {lower upper pfets} {
+        set strips [joined_strips [dict get $result $row strips]]
+        foreach left [lrange $strips 0 end-1] right [lrange $strips 1 end] {
+            if {[lindex $right 0] - [lindex $left 1] < 4} {
+                error "copies leave two diffusion strips of the $row row closer than a break"
+            }
+        }
+        set gates [lsort -integer -stride 2 -index 0 [dict get $result $row gates]]
+        if {$row eq "pfets"} {
+            foreach {column device} $gates {
+                dict lappend placed pfets [list [expr {$column - 1}] $device]
+            }
+        } else {
+            set contacts [lsort -integer -stride 2 -index 0 [dict get $result $row contacts]]
+            dict set placed $row [dict merge [dict get $placed $row] \
+                [dict create gates $gates contacts $contacts strips $strips]]
+        }
+    }
+    return $placed
 }
 
-proc ::asqual::layout::tiled_device {device copy} {
+# An X1 placement's rows as {ROW {gates {COLUMN DEVICE ...}} ...}, a pfet at its gate's column.
+proc ::asqual::layout::tiled_rows {placement} {
+    set rows [dict create]
+    foreach row {lower upper} {
+        dict set rows $row gates [dict get $placement $row gates]
+    }
+    dict set rows pfets gates {}
+    foreach slot [dict get $placement pfets] {
+        lassign $slot column device
+        dict set rows pfets gates [expr {$column + 1}] $device
+    }
+    return $rows
+}
+
+# Units {FIRST FINAL}: runs of gate columns two apart whose contact between holds a stack node.
+proc ::asqual::layout::tiled_units {rows} {
+    set columns [lsort -integer [dict keys [dict get $rows lower gates]]]
+    set units {}
+    foreach column $columns {
+        if {[llength $units] && [lindex $units end 1] == $column - 2
+                && [internal [lindex [tiled_end $rows $column left] 0]]} {
+            lset units end 1 $column
+        } else {
+            lappend units [list $column $column]
+        }
+    }
+    return $units
+}
+
+# The nets a gate column's devices put on one side, one a row ("-" for none), lower row first.
+proc ::asqual::layout::tiled_end {rows column side {mirrored 0}} {
+    set index [expr {($side eq "left") != $mirrored ? 2 : 3}]
+    set nets {}
+    foreach row {lower upper pfets} {
+        if {[dict exists $rows $row gates $column]} {
+            lappend nets [lindex [dict get $rows $row gates $column] $index]
+        } else {
+            lappend nets -
+        }
+    }
+    return $nets
+}
+
+# Columns between two laid copies {UNIT COPY MIRRORED}: 0 where they share a contact, 2 for a
+# bridge of the lower row, 4 for a break. A row's diffusion reaches the contact between the copies
+# where its device stands at the copy's end; two rows that reach it must hold the same net, no
+# stack node, and a row must reach it from both sides or from neither.
+proc ::asqual::layout::tiled_gap {rows left right} {
+    lassign $left unit copy mirrored
+    set left_nets [tiled_end $rows [lindex $unit [expr {$mirrored ? 0 : 1}]] right $mirrored]
+    set left_copy $copy
+    lassign $right unit copy mirrored
+    set right_nets [tiled_end $rows [lindex $unit [expr {$mirrored ? 1 : 0}]] left $mirrored]
+    set right_copy $copy
+    set shared 1
+    foreach one $left_nets other $right_nets {
+        if {$one eq "-" && $other eq "-"} {
+            continue
+        }
+        if {$one eq "-" || $other eq "-" || [internal $one] || $one ne $other} {
+            set shared 0
+        }
+    }
+    if {$shared} {
+        return 0
+    }
+    lassign $left_nets one
+    lassign $right_nets other
+    if {$one eq $other && ![internal $one]} {
+        set bridged 1
+        foreach one [lrange $left_nets 1 end] other [lrange $right_nets 1 end] {
+            if {$one ne "-" && $other ne "-"} {
+                set bridged 0
+            }
+        }
+        if {$bridged} {
+            return 2
+        }
+    }
+    return 4
+}
+
+# Each laid copy's mirroring, 0 or 1, for the fewest columns between copies; the first copy
+# unmirrored where both ways cost the same.
+proc ::asqual::layout::tiled_turns {rows laid} {
+    set costs [list 0 0]
+    set paths [list 0 1]
+    for {set index 1} {$index < [llength $laid]} {incr index} {
+        lassign [lindex $laid [expr {$index - 1}]] previous previous_copy
+        lassign [lindex $laid $index] unit copy
+        set next_costs {}
+        set next_paths {}
+        foreach turn {0 1} {
+            set best {}
+            foreach before {0 1} {
+                set cost [expr {[lindex $costs $before] + [tiled_gap $rows \
+                    [list $previous $previous_copy $before] [list $unit $copy $turn]]}]
+                if {$best eq "" || $cost < $best} {
+                    set best $cost
+                    set path [concat [lindex $paths $before] $turn]
+                }
+            }
+            lappend next_costs $best
+            lappend next_paths $path
+        }
+        set costs $next_costs
+        set paths $next_paths
+    }
+    return [lindex $paths [expr {[lindex $costs 1] < [lindex $costs 0] ? 1 : 0}]]
+}
+
+proc ::asqual::layout::tiled_device {device copy mirrored} {
     lassign $device name gate drain source
+    if {$mirrored} {
+        lassign [list $source $drain] drain source
+    }
     return [list ${name}f$copy $gate [tiled_net $drain $copy] [tiled_net $source $copy]]
 }
 

@@ -73,9 +73,13 @@ proc ::asqual::block::sequence {cells copies} {
     return $order
 }
 
-# Cut the sequence into runs that fit between two taps with room for one of every fill cell. Each
-# run starts with the cell that ended the run before, so the pair across a tap still abuts.
-proc ::asqual::block::runs {order widths room} {
+# Cut the sequence into runs that fit between two taps with room for one of every fill cell, or
+# without it where two cells would not fit beside each other otherwise (two X4 cells). Each run
+# starts with the cell that ended the run before, so the pair across a tap still abuts.
+proc ::asqual::block::runs {order widths room {bare ""}} {
+    if {$bare eq ""} {
+        set bare $room
+    }
     set runs {}
     set run {}
     set used 0
@@ -83,7 +87,7 @@ proc ::asqual::block::runs {order widths room} {
     while {$index < [llength $order]} {
         set cell [lindex $order $index]
         set width [dict get $widths $cell]
-        if {$used + $width <= $room} {
+        if {$used + $width <= $room || ([llength $run] == 1 && $used + $width <= $bare)} {
             lappend run $cell
             incr used $width
             incr index
@@ -102,12 +106,18 @@ proc ::asqual::block::runs {order widths room} {
     return $runs
 }
 
-# One of every fill cell, then the widest that fit
+# One of every fill cell where the room takes them all, then the widest that fit
 proc ::asqual::block::fills {fill_cells widths sites} {
     set found {}
+    set total 0
     foreach cell $fill_cells {
-        lappend found $cell
-        incr sites -[dict get $widths $cell]
+        incr total [dict get $widths $cell]
+    }
+    if {$sites >= $total} {
+        foreach cell $fill_cells {
+            lappend found $cell
+            incr sites -[dict get $widths $cell]
+        }
     }
     set widest [lsort -command [list ::asqual::block::wider $widths] $fill_cells]
     while {$sites > 0} {
@@ -125,7 +135,7 @@ proc ::asqual::block::fills {fill_cells widths sites} {
         }
     }
     if {$sites < 0} {
-        error "the room is too small for one of every fill cell"
+        error "the run is wider than the room between two taps"
     }
     return $found
 }
@@ -402,11 +412,12 @@ proc ::asqual::block::stress {folder options} {
     set widths [widths [concat $cells $tap $fill_cells] $lef]
 
     # Rows and nets
-    set room [expr {[::asqual::template::get tap_pitch_sites] - [dict get $widths $tap]}]
+    set bare [expr {[::asqual::template::get tap_pitch_sites] - [dict get $widths $tap]}]
+    set room $bare
     foreach cell $fill_cells {
         incr room -[dict get $widths $cell]
     }
-    set runs [runs [sequence $cells [dict get $settings copies]] $widths $room]
+    set runs [runs [sequence $cells [dict get $settings copies]] $widths $room $bare]
     set rows [place $runs $tap $fill_cells $widths [dict get $settings segments]]
     set gates {}
     foreach row $rows {

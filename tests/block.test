@@ -333,6 +333,17 @@ test block-pair-drivers "both rails of an input pair come from one driver or bot
     set problems
 } -result {}
 
+test block-runs-wide "two cells too wide for the room with fills stand beside each other without them, and one site more does not fit" -body {
+    set widths {a 28 b 28 c 29}
+    list [::asqual::block::runs {a b a} $widths 54 57] \
+        [catch {::asqual::block::runs {c c} $widths 54 57} problem] $problem
+} -result {{{a b} {b a}} 1 {c does not fit beside another cell between two taps}}
+
+test block-fills-short "a room too short for every fill cell takes the widest that fit" -body {
+    list [::asqual::block::fills {f1 f2} {f1 1 f2 2} 4] [::asqual::block::fills {f1 f2} {f1 1 f2 2} 1] \
+        [::asqual::block::fills {f1 f2} {f1 1 f2 2} 0]
+} -result {{f1 f2 f1} f1 {}}
+
 test block-not-equal "a cell that is no logic cell is refused" -body {
     ::asqual::block::stress [file join [temporaryDirectory] refused] {cells asqual__tap_1}
 } -returnCodes error -result "asqual__tap_1 is no logic cell of the table"

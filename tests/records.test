@@ -28,13 +28,17 @@ test records-replay "the buffer drawn from its record is the buffer that its sea
         [expr {[dict get $searched record] eq [lindex [dict get $records asqual__buf_1] 1]}]
 } -result {1 1}
 
-test records-current "every searched cell's record was searched for its row as the table has it" -body {
+test records-current "every searched cell's record was searched for its row as the table has it, the tiled cells aside" -body {
     set stale {}
     foreach row $rows {
         if {[dict get $row kind] ni {equal wcs s2e static e2s}} {
             continue
         }
         set name [dict get $row name]
+        # A wider cell without a record is tiled from its X1 cell's.
+        if {[dict get $row drive] > 1 && [dict get $row kind] eq "equal" && ![dict exists $records $name]} {
+            continue
+        }
         if {![dict exists $records $name] || [lindex [dict get $records $name] 0] ne [::asqual::cells::search_digest $row]} {
             lappend stale $name
         }
@@ -115,20 +119,81 @@ proc input_pins {geometry} {
     return $found
 }
 
-test records-tiled-copies "a tiled placement names each device of every copy once, the copies sharing their VGND end contact" -body {
+test records-tiled-copies "a tiled buffer X4 names each device of every copy once, each unit's copies side by side on shared contacts, the units bridged on VGND" -body {
     set placement [::asqual::layout::tiled [dict get [lindex [dict get $records asqual__buf_1] 1] placement] 4]
     list [expr {[llength [::asqual::layout::recorded_devices $placement]] / 5}] [dict get $placement width] \
-        [dict get $placement lower contacts 14] [dict get $placement lower strips]
-} -result {32 26 VGND {{2 50}}}
+        [dict get $placement lower contacts 10] [dict get $placement lower contacts 12] [dict get $placement lower strips] \
+        [dict get $placement lower gates 15]
+} -result {32 20 VGND VGND {{2 38}} {E3_1f2 A Y_N VGND}}
 
-test records-tiled-routes "a buffer X2 without a record is buf_1's record tiled twice, routed at 14 sites with its 16 devices" -body {
+test records-tiled-stack "a tiled and2 X2 keeps each stack copy's own inner node, the second copy mirrored, as and2_2's search placed them" -body {
+    set placement [::asqual::layout::tiled [dict get [lindex [dict get $records asqual__and2_1] 1] placement] 2]
+    list [dict get $placement lower gates 9] [dict get $placement lower gates 11] [dict get $placement lower gates 13] \
+        [dict get $placement lower gates 15]
+} -result {{E3_1f1 A VGND e3_1f1} {E3_2f1 B e3_1f1 Y_N} {E3_2f2 B Y_N e3_1f2} {E3_1f2 A e3_1f2 VGND}}
+
+test records-tiled-searched "tiled twice, buf_1 and and2_1 give the placements that the searches of buf_2 and and2_2 recorded" -body {
+    lmap cell {buf and2} {
+        set tiled [::asqual::layout::tiled [dict get [lindex [dict get $records asqual__${cell}_1] 1] placement] 2]
+        set searched [dict get [lindex [dict get $records asqual__${cell}_2] 1] placement]
+        expr {[dict get $tiled width] == [dict get $searched width] && [dict get $tiled pfets] eq [dict get $searched pfets]
+            && [lsort -stride 2 [dict get $tiled lower]] eq [lsort -stride 2 [dict get $searched lower]]
+            && [lsort -stride 2 [dict get $tiled upper]] eq [lsort -stride 2 [dict get $searched upper]]}
+    }
+} -result {1 1}
+
+test records-tiled-routes "a buffer X2 without a record is buf_1's record tiled twice, routed at 12 sites with its 16 devices" -body {
     set geometry [::asqual::cells::geometry [wide_buffer 2] [dict remove $records asqual__buf_2] record]
     list [dict get $geometry record placement width] \
         [expr {[llength [::asqual::layout::recorded_devices [dict get $geometry record placement]]] / 5}]
-} -result {14 16}
+} -result {12 16}
 
-# Misses, listed in signoff/pending: the tiled X2 puts A_N's pin on its second copy, and the
-# router finds no route for A_N across four copies.
+test records-tiled-x4-cells "a buffer, and2 and or2 X4 without records are their X1 records tiled, routed at 20, 28 and 28 sites" -body {
+    lmap cell {buf and2 or2} {
+        set row [::asqual::table::find $rows asqual__${cell}_1]
+        set row [dict replace $row name asqual__${cell}_4 drive 4 nfet_w 1.68 pfet_w 1.68 trim 0 variant 0]
+        dict get [::asqual::cells::geometry $row $records record] record placement width
+    }
+} -result {20 28 28}
+
+# Two copies side by side, {UNIT COPY MIRRORED}, on the rows of a hand-made placement.
+proc gap_rows {} {
+    dict create lower {gates {3 {N2 Y VGND Y_N} 7 {E3 A Y_N VGND} 9 {E4 A_N VGND Y} 11 {N3 B Y e1_1} 13 {N4 B e1_1 Y}
+        17 {N5 C VGND e1_2}}} \
+        upper {gates {7 {E1 A Y PC} 9 {E2 A_N PC Y_N}}} pfets {gates {3 {P2 Y Y_N PC}}}
+}
+
+test records-tiled-gap-share "copies that meet on the same net in every row share their contact, in both orders" -body {
+    list [::asqual::layout::tiled_gap [gap_rows] {{7 7} 1 0} {{9 9} 1 0}] \
+        [::asqual::layout::tiled_gap [gap_rows] {{9 9} 1 1} {{7 7} 1 1}]
+} -result {0 0}
+
+test records-tiled-gap-bridge "copies whose lower rows meet on one net, the upper row on one side only, are bridged, in both orders" -body {
+    list [::asqual::layout::tiled_gap [gap_rows] {{3 3} 1 1} {{9 9} 1 0}] \
+        [::asqual::layout::tiled_gap [gap_rows] {{9 9} 1 1} {{3 3} 1 0}]
+} -result {2 2}
+
+test records-tiled-gap-break "copies that meet on two nets, or on both rows' other nets, or on a stack node, are parted by a break" -body {
+    list [::asqual::layout::tiled_gap [gap_rows] {{3 3} 1 0} {{9 9} 1 0}] \
+        [::asqual::layout::tiled_gap [gap_rows] {{7 7} 1 1} {{9 9} 1 1}] \
+        [::asqual::layout::tiled_gap [gap_rows] {{17 17} 1 0} {{17 17} 2 1}]
+} -result {4 4 4}
+
+test records-tiled-unit "gate columns joined by a stack node are one unit" -body {
+    ::asqual::layout::tiled_units [gap_rows]
+} -result {{3 3} {7 7} {9 9} {11 13} {17 17}}
+
+test records-tiled-clash "an X1 placement whose neighbouring devices disagree on their contact is not tiled" -body {
+    ::asqual::layout::tiled {lower {gates {3 {N2 Y VGND e1_1} 5 {E3 A e1_2 Y}} contacts {} strips {{2 6}} last 6}
+        upper {gates {} contacts {} strips {}} pfets {} width 4} 2
+} -returnCodes error -result "copies meet on e1_1f1 and e1_2f1 in column 4 of the lower row"
+
+test records-pfet-clash "a record whose neighbouring pfets disagree on their shared contact fails with the cell's name" -body {
+    ::asqual::cells::geometry [buffer] [edited_record {dict set p pfets {{2 {P2 Y Y_N PC}} {4 {P1 Y_N Y PC}}}}] record
+} -returnCodes error -result "asqual__buf_1: the recorded placement puts PC and Y on the pfet contact in column 4"
+
+# Misses, listed in signoff/pending: a tiled cell's inputs stand on its folded fingers, not
+# where its X1 cell has them.
 testConstraint miss 0
 
 test records-tiled-x2 "a buffer X2 without a record is buf_1's record tiled twice, 14 sites wide, its inputs where buf_1 has them" -constraints miss -body {

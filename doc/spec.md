@@ -140,11 +140,21 @@ a net beside a device that the device doesn't join, or uses a column past its wi
 X1 networks only and lists at most 50000 arrangements of a cell's lower row: xor2 and wcsand2, the
 largest X1 networks, list 43648, and and2_2 listed 153600 in 26 s. A wider cell without a record
 of its own is drawn from its X1 cell's record tiled, never searched (one whose record was made for
-other devices, pins or variant fails until the record is taken out): copies side by side, each
-device of copy k named NAMEfk, neighbouring copies sharing an end contact of one net. Tiled twice,
-buf_1's placement routes at 14 sites, where buf_2's search found 12, and and2 and or2 would take
-19 sites against 16, so buf_2, and2_2 and or2_2 keep the records of their searches before the
-bound. Tiled four times, buf_1's placement does not route yet (signoff/pending).
+other devices, pins or variant fails until the record is taken out). The tiling keeps the X1
+order. A unit is a run of the X1 placement's gate columns that stack nodes join (one device, or a
+stack such as and2's A · B); each unit is laid once a finger, side by side, the device of copy k
+named NAMEfk with its own stack nodes, and each copy is laid as in the X1 placement or mirrored,
+whichever makes the cell narrowest: neighbouring copies share an end contact where every row shows
+the same nets there, are bridged through an empty gate column where only the lower row's nets
+agree, and are parted by a break of four columns otherwise (a stack node is never shared between
+copies). So each input's fingers stand side by side on one poly bar. Tiled twice, buf_1 and
+and2_1 give the very placements that the searches of buf_2 and and2_2 recorded, and or2_1 another
+placement of or2_2's width, 16 sites; the X2 cells keep their records. Tiled four times, buf_1,
+and2_1 and or2_1 route at 20, 28 and 28 sites (tests/records.test); the X4 cells are not in the
+table yet. A tiling in which two copies would meet on different nets, or leave two strips closer
+than a break, fails, and so does a record whose neighbouring pfets disagree on their shared
+contact. An earlier tiling laid whole copies of the X1 placement side by side; its buffer X4 did
+not route, and its unmirrored copies put Y and Y_N on one pfet contact.
 
 `make drawn` on clean clones, the schematics and layouts of every cell on 8 jobs with nothing else
 running, took 278.3 s of wall time and 444.2 s of processor time with the search (commit 52ef956)
