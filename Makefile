@@ -232,8 +232,10 @@ corners: netlists block
 	$(MAKE) install FILES="$(CORNER_MODELS)"
 	signoff run signoff/corners.toml
 
-# The model tests read the extracted buffer, inverter and s2e cell and the committed Liberty file.
-unit: build/extracted/asqual__buf_1.spice build/extracted/asqual__sinv_1.spice build/extracted/asqual__e2s_1.spice $(foreach cell,$(INTERFACE),build/extracted/$(cell).spice) netlists
+# The model tests read the extracted buffer, inverter, s2e cell and the gates of its window, and the
+# committed Liberty files.
+unit: build/extracted/asqual__buf_1.spice build/extracted/asqual__sinv_1.spice build/extracted/asqual__e2s_1.spice \
+		$(foreach cell,$(INTERFACE) $(WINDOW_CELLS),build/extracted/$(cell).spice) netlists
 	tclsh tests/all.tcl
 
 # Pin access: stress blocks through OpenROAD's detailed router, each one copy of every ordered

@@ -135,4 +135,88 @@ test interface-vpwr-hand "the s2e bench's VPWR energy lies within 0.7 to 1.45 of
     file delete -force $folder
 } -match glob -result {1 *}
 
+# The shipped hold of D. The window session's arrangement, written here apart from the session:
+# D from an ideal source with a linear edge that crosses the library's input threshold at the
+# shipped hold_falling constraint of its direction, as OpenSTA places it.
+proc corner_liberty {corner} {
+    ::asqual::verilog::read_liberty [file join $::root lib asqual__[dict get [::asqual::char::corner $corner] library].lib]
+}
+
+# D's hold of one direction (ns) and the fraction of the swing at which the library times it.
+proc shipped_hold {liberty direction} {
+    set group [::asqual::verilog::timing [::asqual::verilog::child $liberty cell asqual__s2e_1] D PC hold_falling]
+    set hold [::asqual::verilog::table_value $group ${direction}_constraint 0 0]
+    return [list $hold [expr {[dict get [lindex $liberty 2] input_threshold_pct_$direction] / 100.0}]]
+}
+
+# What the buffer and the and2 on PC2 show at its peak, for D of one direction changing at the
+# shipped hold with each edge (ns, 0 to 100 %): {EDGE {BUFFER GATE} ...}.
+proc held {corner direction edges folder} {
+    set vdd [dict get [::asqual::char::corner $corner] vdd]
+    lassign [shipped_hold [corner_liberty $corner] $direction] hold threshold
+    set period [::asqual::bench::period_ns]
+    set fall [expr {1.75 * $period}]
+    set extracted [file join $::root build extracted]
+    set netlists [lmap cell {asqual__s2e_1 asqual__buf_1 asqual__and2_1} {file join $extracted $cell.spice}]
+    set lines [concat [list "* the shipped hold of D"] [::asqual::char::models $corner] \
+        [lmap netlist $netlists {format ".include %s" $netlist}] \
+        [list "Vvpwr vpwr 0 {vdd}" "Vhi hi 0 {vdd}" [::asqual::bench::clock_source 1] [::asqual::bench::clock_source 2]]]
+    set supplies {VGND 0 VNB 0 VPWR vpwr VPB vpwr}
+    set old [expr {$direction eq "rise" ? 0 : $vdd}]
+    set new [expr {$vdd - $old}]
+    set crossing [expr {$direction eq "rise" ? $threshold : 1 - $threshold}]
+    set measures {}
+    set index 0
+    foreach edge $edges {
+        set slot [incr index]
+        set start [expr {$fall + $hold - $crossing * $edge}]
+        lappend lines "Vd$slot d$slot 0 PWL(0 $new [format %.6gn [expr {$period - 1}]] $new [format %.6gn $period] $old\
+                [format %.6gn $start] $old [format %.6gn [expr {$start + $edge}]] $new)" \
+            [::asqual::char::instance s$slot asqual__s2e_1 [::asqual::char::ports_in $netlists asqual__s2e_1] \
+                [dict merge $supplies [list D d$slot PC pc1 Y s$slot Y_N sn$slot]]] \
+            [::asqual::char::instance b$slot asqual__buf_1 [::asqual::char::ports_in $netlists asqual__buf_1] \
+                [dict merge $supplies [list A s$slot A_N sn$slot PC pc2 Y b$slot Y_N bn$slot]]] \
+            [::asqual::char::instance a$slot asqual__and2_1 [::asqual::char::ports_in $netlists asqual__and2_1] \
+                [dict merge $supplies [list A s$slot A_N sn$slot B hi B_N 0 PC pc2 Y a$slot Y_N an$slot]]]
+        foreach node [list b$slot bn$slot a$slot an$slot] {
+            lappend measures [list $edge $node] "meas tran @ FIND v($node) AT=[format %.6gn $fall]"
+        }
+    }
+    set values [::asqual::char::run $folder held [::asqual::char::assemble $lines [list [list {} [expr {$fall + 1}] $measures]] 0.2]]
+    set seen {}
+    set index 0
+    foreach edge $edges {
+        incr index
+        lappend seen $edge [list \
+            [::asqual::char::window_value $direction [dict get $values [list $edge b$index]] [dict get $values [list $edge bn$index]] $vdd] \
+            [::asqual::char::window_value $direction [dict get $values [list $edge a$index]] [dict get $values [list $edge an$index]] $vdd]]
+    }
+    return $seen
+}
+
+foreach corner {ss_hot ff_cold} {
+    foreach direction {rise fall} {
+        test interface-shipped-hold-$corner-$direction "at $corner, D ${direction}ing at the shipped hold with a 1 ns or a 0.1 ns edge leaves both next-phase gates with the old value" -body {
+            held $corner $direction {1 0.1} [file join [temporaryDirectory] held_${corner}_$direction]
+        } -cleanup {
+            file delete -force [file join [temporaryDirectory] held_${corner}_$direction]
+        } -result {1 {old old} 0.1 {old old}}
+    }
+}
+
+test interface-shipped-edges "every shipped Liberty file constrains D rising and falling in its setup and in its hold" -body {
+    set missing {}
+    foreach corner [dict keys $::asqual::char::corners] {
+        set cell [::asqual::verilog::child [corner_liberty $corner] cell asqual__s2e_1]
+        foreach type {setup_rising hold_falling} {
+            foreach constraint {rise_constraint fall_constraint} {
+                if {[catch {::asqual::verilog::child [::asqual::verilog::timing $cell D PC $type] $constraint}]} {
+                    lappend missing "$corner $type $constraint"
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
 cleanupTests
