@@ -271,7 +271,13 @@ same nine periods:
 | ff_cold | extracted | 16.89 | 15.21 | 7.91 | 0.51 | 72.38 | 112.9 | 0 |
 
 counter_energy (every source, at most 150 fJ) and counter_vpwr (at most 120 fJ) are met at all
-three corners; with the four sbufs they were 448.6 and 409.0 fJ at tt. The wires add 17 to 18 fJ a period, 9 to 10 fJ on the power-clocks and 8 to 9 fJ on VPWR.
+three corners with no load on Q0, Q0_N, Q1 and Q1_N, as the bench runs them; with the four sbufs
+they were 448.6 and 409.0 fJ at tt. The wires add 17 to 18 fJ a period, 9 to 10 fJ on the
+power-clocks and 8 to 9 fJ on VPWR. A load on the outputs adds to VPWR: every output edge that
+rises takes its load's C V^2 from VPWR (9.7 fJ for 3 fF, 97.2 fJ for 30 fF at 1.8 V), and each
+change of Q0 or Q1 raises one rail of its pair. With 30 fF on each output, the max_capacitance
+that the Liberty files give the e2s cell's outputs, both rows are missed at tt and at ss_hot while
+the count stays right; with the 3 fF that block/counter.sdc sets, both are met.
 
 NED over the counting periods, each power-clock alone and their sum (pc_ned):
 
