@@ -165,14 +165,23 @@ proc ::asqual::datasheet::liberty_figures {liberty row corner} {
         foreach output $outputs {
             lappend arcs PC $output [::asqual::verilog::timing $group $output PC]
         }
-        # An s2e cell's hold runs from PC's fall.
-        set hold [expr {$kind eq "s2e" ? "hold_falling" : "hold_rising"}]
         foreach {port direction use} [::asqual::cells::ports $row] {
-            if {$direction eq "input" && $use eq "signal"} {
+            if {$direction ne "input" || $use ne "signal"} {
+                continue
+            }
+            if {$kind eq "s2e"} {
+                # A static D is constrained on both edges, its hold from PC's fall.
+                foreach edge {rise fall} {
+                    dict set found [list $cell setup_${port}_$edge $corner] [::asqual::verilog::table_value \
+                        [::asqual::verilog::timing $group $port PC setup_rising] ${edge}_constraint 0 0]
+                    dict set found [list $cell hold_${port}_$edge $corner] [::asqual::verilog::table_value \
+                        [::asqual::verilog::timing $group $port PC hold_falling] ${edge}_constraint 0 0]
+                }
+            } else {
                 dict set found [list $cell setup_$port $corner] [::asqual::verilog::table_value \
                     [::asqual::verilog::timing $group $port PC setup_rising] rise_constraint 0 0]
                 dict set found [list $cell hold_$port $corner] [::asqual::verilog::table_value \
-                    [::asqual::verilog::timing $group $port PC $hold] fall_constraint 0 0]
+                    [::asqual::verilog::timing $group $port PC hold_rising] fall_constraint 0 0]
             }
         }
     }
@@ -401,12 +410,16 @@ proc ::asqual::datasheet::page {row table layout} {
             lappend lines "| $from to $port rise / fall at $load fF (ps) | [join $cells { | }] |"
         }
     }
-    if {$kind ni {static e2s}} {
-        set constraint [expr {$kind eq "s2e" ? "setup to PC's rise / hold from PC's fall" : "setup / hold"}]
-        foreach {port direction use} $ports {
-            if {$direction eq "input" && $use eq "signal"} {
-                lappend lines "| $constraint of $port (ns) | [join [lmap corner $ci_corners {format "%s / %s" [number [figure $table $cell setup_$port $corner] 0] [number [figure $table $cell hold_$port $corner] 0]}] { | }] |"
+    foreach {port direction use} $ports {
+        if {$direction ne "input" || $use ne "signal" || $kind in {static e2s}} {
+            continue
+        }
+        if {$kind eq "s2e"} {
+            foreach {name figure} {"setup to PC's rise" setup "hold from PC's fall" hold} {
+                lappend lines "| $name of $port rising / falling (ns) | [join [lmap corner $ci_corners {format "%s / %s" [number [figure $table $cell ${figure}_${port}_rise $corner] 1] [number [figure $table $cell ${figure}_${port}_fall $corner] 1]}] { | }] |"
             }
+        } else {
+            lappend lines "| setup / hold of $port (ns) | [join [lmap corner $ci_corners {format "%s / %s" [number [figure $table $cell setup_$port $corner] 0] [number [figure $table $cell hold_$port $corner] 0]}] { | }] |"
         }
     }
     lappend lines "| leakage (pW) | [join [lmap corner $ci_corners {number [figure $table $cell leakage_pw $corner] 1}] { | }] |" ""

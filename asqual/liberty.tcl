@@ -87,9 +87,25 @@ proc ::asqual::liberty::plain_cell {name area} {
         "  dont_use : true;"] [indent [pg_pins]] [list "}"]]
 }
 
+# A constraint's scalar tables by the constrained pin's edge ({rise S fall S}, seconds, either
+# or both).
+proc ::asqual::liberty::constraint_tables {values} {
+    set lines {}
+    dict for {edge value} $values {
+        if {$edge ni {rise fall}} {
+            error "a constraint of edge '$edge', not rise or fall"
+        }
+        lappend lines "    ${edge}_constraint (\"scalar\") { values (\"[number [expr {$value * 1e9}]]\"); }"
+    }
+    if {![llength $lines]} {
+        error "a constraint with no edge"
+    }
+    return $lines
+}
+
 # An EQUAL cell from its characterised results (seconds, farads, joules, watts). An s2e cell has
 # its input's complement inside, so it has the input alone as a pin, arcs from it to both outputs,
-# and a setup against PC's rise with a hold against its fall.
+# and a setup against PC's rise with a hold against its fall, each for D rising and falling.
 proc ::asqual::liberty::equal_cell {name area function style results} {
     set grid [dict get $results grid]
     set pc_index [check_index pc_transitions [dict get $grid pc_transitions] [dict get $::asqual::liberty::nominal transition]]
@@ -122,8 +138,14 @@ proc ::asqual::liberty::equal_cell {name area function style results} {
         foreach pin [expr {$interface ? [list $input] : [list $input ${input}_N]}] {
             set rise [dict get $capacitance $pin rise]
             set fall [dict get $capacitance $pin fall]
-            set setup [dict get $constraints setup $input]
-            set hold [dict get $constraints hold $input]
+            # An EQUAL rail rises to arrive and falls to leave; a static D changes either way.
+            if {$interface} {
+                set setup [dict get $constraints setup $input]
+                set hold [dict get $constraints hold $input]
+            } else {
+                set setup [dict create rise [dict get $constraints setup $input]]
+                set hold [dict create fall [dict get $constraints hold $input]]
+            }
             lappend body {*}[concat [list "pin (\"$pin\") {" \
                 "  direction : \"input\";" \
                 "  related_power_pin : \"VPWR\";" \
@@ -134,14 +156,14 @@ proc ::asqual::liberty::equal_cell {name area function style results} {
                 "  max_transition : [number [lindex $data_index end]];" \
                 "  timing () {" \
                 "    related_pin : \"PC\";" \
-                "    timing_type : \"setup_rising\";" \
-                "    rise_constraint (\"scalar\") { values (\"[number [expr {$setup * 1e9}]]\"); }" \
-                "  }" \
+                "    timing_type : \"setup_rising\";"] \
+                [constraint_tables $setup] \
+                [list "  }" \
                 "  timing () {" \
                 "    related_pin : \"PC\";" \
-                "    timing_type : \"[expr {$interface ? "hold_falling" : "hold_rising"}]\";" \
-                "    fall_constraint (\"scalar\") { values (\"[number [expr {$hold * 1e9}]]\"); }" \
-                "  }" \
+                "    timing_type : \"[expr {$interface ? "hold_falling" : "hold_rising"}]\";"] \
+                [constraint_tables $hold] \
+                [list "  }" \
                 "}"]]
         }
     }

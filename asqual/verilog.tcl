@@ -189,7 +189,7 @@ proc ::asqual::verilog::powered {} {
 }
 
 # An s2e cell's complement comes from its own inverter, so its input is its only data pin, with a
-# setup against PC's rise and a hold against its fall.
+# setup against PC's rise and a hold against its fall for each of its edges.
 proc ::asqual::verilog::module {name function style liberty} {
     set cell [child $liberty cell $name]
     set nominal $::asqual::liberty::nominal
@@ -258,11 +258,17 @@ proc ::asqual::verilog::module {name function style liberty} {
         }
     }
     foreach pin $pins {
-        set setup [table_value [timing $cell $pin PC setup_rising] rise_constraint $transition $transition]
         if {$interface} {
-            set hold [table_value [timing $cell $pin PC hold_falling] fall_constraint $transition $transition]
-            lappend lines "    \$setup($pin, posedge PC, $setup);" "    \$hold(negedge PC, $pin, $hold);"
+            foreach {edge event} {rise posedge fall negedge} {
+                set setup [table_value [timing $cell $pin PC setup_rising] ${edge}_constraint $transition $transition]
+                lappend lines "    \$setup($event $pin, posedge PC, $setup);"
+            }
+            foreach {edge event} {rise posedge fall negedge} {
+                set hold [table_value [timing $cell $pin PC hold_falling] ${edge}_constraint $transition $transition]
+                lappend lines "    \$hold(negedge PC, $event $pin, $hold);"
+            }
         } else {
+            set setup [table_value [timing $cell $pin PC setup_rising] rise_constraint $transition $transition]
             set hold [table_value [timing $cell $pin PC hold_rising] fall_constraint $transition $transition]
             lappend lines "    \$setuphold(posedge PC, $pin, $setup, $hold);"
         }

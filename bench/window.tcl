@@ -1,5 +1,5 @@
 # tclsh bench/window.tcl CELL CORNER...: the input window of an s2e cell from its characterisation
-# sessions (build/char/CELL/CORNER/window), as a table of its edges and margin at each corner.
+# sessions (build/char/CELL/CORNER/window), as a table of its edges and constraints at each corner.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root asqual]
@@ -29,32 +29,32 @@ proc read_values {path} {
     return $values
 }
 
-# The offsets of one direction at which the gates disagree or fall short of full swing.
-proc inside {readings} {
-    set found {}
-    foreach offset [lsort -real [dict keys $readings]] {
-        set buffer [dict get $readings $offset buffer]
-        set gate [dict get $readings $offset gate]
-        if {$buffer ne $gate || $buffer eq "partial"} {
-            lappend found "$offset ([string index $buffer 0][string index $gate 0])"
-        }
-    }
-    return [expr {[llength $found] ? [join $found {, }] : "none"}]
-}
-
 if {[catch {
     lassign $argv cell
-    set lines [list "| corner | setup edge (ns) | hold edge (ns) | margin (ns) | setup (ns) | hold (ns) | rise: offsets inside | fall: offsets inside |" \
-        "|---|---|---|---|---|---|---|---|"]
+    set transitions [dict get $::asqual::char::window transitions_ns]
+    set at [join $transitions " / "]
+    set lines [list "| corner | D | last offset taking the new value at $at ns (ns) | first offset keeping the old value at $at ns (ns) | setup (ns) | hold (ns) |" \
+        "|---|---|---|---|---|---|"]
     foreach corner [lrange $argv 1 end] {
         set vdd [dict get [::asqual::char::corner $corner] vdd]
         set values [read_values [file join $root build char $cell $corner window values.tcl]]
         set readings [::asqual::char::window_readings $values $vdd]
-        set limits [::asqual::char::window_limits $readings]
         set constraints [::asqual::char::window_constraints $values $vdd]
-        lappend lines [format "| %s | %g | %g | %g | %.2f | %.2f | %s | %s |" $corner [dict get $limits setup] \
-            [dict get $limits hold] [expr {-[dict get $limits hold]}] [expr {[dict get $constraints setup] * 1e9}] \
-            [expr {[dict get $constraints hold] * 1e9}] [inside [dict get $readings rise]] [inside [dict get $readings fall]]]
+        foreach direction {rise fall} {
+            set setups {}
+            set holds {}
+            foreach transition $transitions {
+                if {![dict exists $readings $direction $transition]} {
+                    error "$corner has no $direction sweep at $transition ns"
+                }
+                set edges [::asqual::char::window_edges [dict get $readings $direction $transition]]
+                lappend setups [dict get $edges setup]
+                lappend holds [dict get $edges hold]
+            }
+            lappend lines [format "| %s | %s | %s | %s | %.3f | %.3f |" $corner ${direction}s [join $setups " / "] \
+                [join $holds " / "] [expr {[dict get $constraints setup $direction] * 1e9}] \
+                [expr {[dict get $constraints hold $direction] * 1e9}]]
+        }
     }
     puts [join $lines \n]
 } problem]} {

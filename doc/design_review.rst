@@ -274,6 +274,13 @@ second reading of the plan.
      - the CI time table of the specification
      - measured in each issue that adds a cell; the layout search leaves CI with the issue
        "Layouts rebuilt without a search"
+   * - 23
+     - D's ramp began at the offset that Liberty takes as its 50 % point, and only a falling D's
+       hold was given.
+     - high
+     - The threshold at the offset, four ramps, both edges constrained.
+     - tests/interface.test, tests/timing.test
+     - run in CI
 
 Also worked through and found sound: the 73.75 ns period, the 18.44 ns phase step and the 21.8 ns
 power-clock transition; the device counts 8, 12, 12, 20, 16 and 20 (now checked by

@@ -58,6 +58,21 @@ test liberty-results-missing "missing characterisation results are refused" -bod
     ::asqual::liberty::read_results [file join $::root build char nocell tt results.tcl]
 } -returnCodes error -match glob -result "no characterisation results *"
 
+# Constraint tables by the constrained pin's edge
+
+test liberty-constraint-edges "a constraint gives a table for each edge it has, in the file's units" -body {
+    list [::asqual::liberty::constraint_tables {rise -1.5e-9 fall -2.5e-9}] [::asqual::liberty::constraint_tables {fall 1e-9}]
+} -result [list [list {    rise_constraint ("scalar") { values ("-1.5"); }} {    fall_constraint ("scalar") { values ("-2.5"); }}] \
+    [list {    fall_constraint ("scalar") { values ("1"); }}]]
+
+test liberty-constraint-unknown "a constraint of another edge is refused" -body {
+    ::asqual::liberty::constraint_tables {rising 1e-9}
+} -returnCodes error -result "a constraint of edge 'rising', not rise or fall"
+
+test liberty-constraint-empty "a constraint with no edge is refused" -body {
+    ::asqual::liberty::constraint_tables {}
+} -returnCodes error -result "a constraint with no edge"
+
 # Reading our own Liberty files back for the Verilog model
 
 test liberty-read-committed "the tt Liberty file gives buf_1's PC to Y delay at the nominal point" -body {
@@ -75,6 +90,30 @@ test liberty-read-no-arc "an arc the file lacks is refused" -body {
     ::asqual::verilog::timing [::asqual::verilog::child $liberty cell asqual__buf_1] Y B
 } -returnCodes error -result "no timing of Y from B in cell asqual__buf_1"
 
+
+# The s2e cell's file with its four constraints of D set apart, so that a swap shows. In the
+# file they stand in the order setup rise, setup fall, hold rise, hold fall.
+test liberty-s2e-checks "the s2e model checks D rising and falling against the file's constraint of each edge" -body {
+    set handle [open [file join $::root lib asqual__tt_027C_1v80.lib] r]
+    set text [read $handle]
+    close $handle
+    set start [string first {cell ("asqual__s2e_1")} $text]
+    set end [string first {pin ("PC")} $text $start]
+    set pin [string range $text $start $end]
+    set pattern {(rise|fall)_constraint \("scalar"\) \{ values \("([^"]*)"\); \}}
+    set edges [lmap {whole edge value} [regexp -all -inline $pattern $pin] {set edge}]
+    set places [regexp -all -inline -indices $pattern $pin]
+    # Last first, so that the earlier places stand.
+    foreach {value edge whole} [lreverse $places] number {-4.5 -3.75 2.5 1.25} {
+        set pin [string replace $pin {*}$value $number]
+    }
+    set path [makeFile [string replace $text $start $end $pin] liberty_s2e.lib]
+    set module [::asqual::verilog::module asqual__s2e_1 D s2e [::asqual::verilog::read_liberty $path]]
+    list $edges [regexp -all -line -inline {^    \$(?:setup|hold)\(.*$} $module]
+} -cleanup {
+    removeFile liberty_s2e.lib
+} -result [list {rise fall rise fall} [list {    $setup(posedge D, posedge PC, 1.25);} {    $setup(negedge D, posedge PC, 2.5);} \
+    {    $hold(negedge PC, posedge D, -3.75);} {    $hold(negedge PC, negedge D, -4.5);}]]
 
 # Inputs digest
 source [file join $root char digest.tcl]

@@ -88,4 +88,29 @@ test timing-unread-constraint "a port delay the script can't read fails" -setup 
     removeDirectory timing_run
 } -result {1 1}
 
+# OpenSTA's setup and hold checks of a lone s2e cell's D, one for each edge of D, on a corner's file.
+proc checks_of_d {corner} {
+    set library [dict get {tt tt_027C_1v80 ff_cold ff_n40C_1v80} $corner]
+    set script [makeFile [join [list \
+        "read_liberty [file join $::root lib asqual__$library.lib]" \
+        "read_verilog [file join $::cases s2e_alone.v]" \
+        "link_design s2e_alone" \
+        "create_clock -name PC1 -period 73.75 -waveform {18.4375 55.3125} \[get_ports PC1\]" \
+        "set_input_delay 0 -clock PC1 \[get_ports D\]" \
+        "set_input_transition 0.1 \[get_ports D\]" \
+        "foreach delay {max min} { foreach edge {rise fall} { puts \"== \$delay \$edge\"; report_checks -path_delay \$delay -\${edge}_to \[get_pins g_in/D\] } }"] \n] checks_of_d.tcl]
+    set text [exec sta -no_init -exit $script 2>@1]
+    removeFile checks_of_d.tcl
+    set found {}
+    foreach part [lrange [split [string map [list "== " \x01] $text] \x01] 1 end] {
+        lassign $part delay edge
+        lappend found $delay $edge [expr {[regexp {No paths found} $part] ? "none" : [regexp -inline {library (setup|hold) time} $part]}]
+    }
+    return $found
+}
+
+test timing-d-edges "OpenSTA checks the setup and the hold of the s2e cell's D for either edge" -body {
+    list [checks_of_d tt] [checks_of_d ff_cold]
+} -result [lrepeat 2 {max rise {{library setup time} setup} max fall {{library setup time} setup} min rise {{library hold time} hold} min fall {{library hold time} hold}}]
+
 cleanupTests

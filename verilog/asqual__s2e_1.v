@@ -40,8 +40,10 @@ module asqual__s2e_1 (D, PC,
     (PC => Y_N) = (0.200708, 0.225388);
     (D => Y) = (3.66468, 1.78449);
     (D => Y_N) = (1.93251, 3.39042);
-    $setup(D, posedge PC, -31.8732);
-    $hold(negedge PC, D, -1);
+    $setup(posedge D, posedge PC, -31.8732);
+    $setup(negedge D, posedge PC, -31.8732);
+    $hold(negedge PC, posedge D, -0.5);
+    $hold(negedge PC, negedge D, -0.5);
   endspecify
 endmodule
 `endcelldefine

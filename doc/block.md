@@ -143,36 +143,37 @@ EQUAL gate are disabled, with the reason beside them: such a gate holds while it
 to the spacer, so the arc never fires, and left in place it gives OpenSTA a false hold path from
 the PC two phases back and a combinational loop round the state. The phase-4 s2e cells keep
 theirs, since static EN and CLR do pass through them while PC4 is high, and their Liberty gives D
-a setup against PC4's rise and a hold against its fall, so that OpenSTA checks EN and CLR against
-the window: set 3 ns before PC4 falls through half its swing, EN gives a hold slack of -2 ns and
-the check fails (tests/timing.test).
+a setup against PC4's rise and a hold against its fall for either edge of D, so that OpenSTA
+checks EN and CLR against the window: set 3 ns before PC4 falls through half its swing, EN gives a
+hold slack of -2.11 ns as it rises through its sbuf, and the check fails (tests/timing.test).
 
 `make block-timing` runs block/timing.tcl in OpenSTA on the committed netlist and Liberty files.
 It fails on a negative slack, on an unconstrained endpoint, on a path between phases that the
 pipeline never has (phase k to any but k + 1), and on a loop that no disabled arc cuts; OpenSTA's
 loop check still lists five loops round the state, each through arcs that the constraints
-disable. From the run on the working tree of the commit that added the EQUAL-to-static cell
-(slacks in ns):
+disable. From the run on the working tree of the commit that gave the s2e cell's D a setup and a
+hold for each edge (slacks in ns):
 
 | paths | tt setup | tt hold | ss_hot setup | ss_hot hold |
 |---|---|---|---|---|
-| PC1 to PC2 | 34.11 | 32.71 | 34.08 | 33.66 |
-| PC2 to PC3 | 34.27 | 33.64 | 34.03 | 34.66 |
-| PC3 to PC4 | 34.20 | 34.66 | 34.18 | 34.67 |
-| PC4 to PC1 | 33.99 | 32.73 | 32.95 | 33.76 |
-| PC4 to PC4 (outputs) | 16.28 | 56.24 | 15.87 | 56.38 |
-| EN and CLR to PC4 (s2e cells) | 49.92 | 19.73 | 48.38 | 23.77 |
-| EN and CLR to PC1 | 51.88 | 51.56 | 50.76 | 52.68 |
+| PC1 to PC2 | 34.10 | 32.65 | 34.02 | 33.67 |
+| PC2 to PC3 | 34.27 | 33.64 | 33.98 | 34.66 |
+| PC3 to PC4 | 34.13 | 34.66 | 34.14 | 34.68 |
+| PC4 to PC1 | 33.87 | 32.74 | 32.87 | 33.76 |
+| PC4 to PC4 (outputs) | 16.15 | 56.27 | 15.78 | 56.39 |
+| EN and CLR to PC4 (s2e cells) | 49.88 | 19.23 | 48.38 | 23.27 |
+| EN and CLR to PC1 | 51.88 | 51.56 | 50.75 | 52.69 |
 
 The hold of EN and CLR at PC4 is the s2e cell's window: 18.44 ns from PC4's falling 50 % point
-to its minimum, plus the 1 ns (tt) or 5 ns (ss_hot) by which the cell's hold is negative; EN
-passes the sbuf first, so the worst hold is CLR's. The outputs leave through the e2s cells, which
+to its minimum, plus the 0.5 ns (tt) or 4.5 ns (ss_hot) by which the cell's hold is negative and
+the delay of the static cell before it; EN passes an sbuf and CLR an sinv, the faster of the two,
+so the worst hold is CLR's. The outputs leave through the e2s cells, which
 the state gates set while PC4 rises and which hold through the spacer, so their hold slack is
 most of a period.
 
 Every phase has more than 32 ns of slack both ways, because a gate's inputs are valid a quarter
 period before its PC rises and the cells' setup and hold against PC are -15 to -17 ns. The
-outputs have the least setup slack, 15.9 ns, from PC4's rise through the state gate and the e2s
+outputs have the least setup slack, 15.8 ns, from PC4's rise through the state gate and the e2s
 cell to PC4's peak.
 
 ## Simulations

@@ -236,33 +236,49 @@ so D must be stable from PC's minimum until PC has fallen through half its swing
 session of the characterisation (char/interface.tcl) measures the edge: the cell on PC1 drives a
 buffer and an and2 (B at 1) on PC2, D carries the new value for one period and the old one in the
 next, and changes to the new one at an offset from PC1's falling 50 % point, where PC2 peaks and
-both gates are read. An offset at which both gates show the new value with the high rail at 0.9 of
-the supply or more and the low rail at 0.1 or less takes the new value, one at which both show the
-old one keeps it, and any other (the gates disagree, or a rail falls short) is inside the window.
-A coarse sweep in steps of 2 ns from -24 to 4 ns finds the edges and a fine one in steps of 0.5 ns
-fills them in, one transient each with every offset its own slot; both directions of D are swept
-and the worst edge of either is taken. `make s2e-window` prints the table from the sessions of
-the five corners, on the working tree of the commit that added the cell:
+both gates are read. The offset is where D's edge crosses half the supply, the input threshold of
+the Liberty files and the point at which OpenSTA places D's arrival. D's edge is a linear ramp
+whose transition from 10 to 90 % of the supply, the files' slew thresholds, is 0.05, 0.3, 1 or
+6 ns: sharper than any and slower than any that the library's static cells give in their Liberty
+tables (0.14 to 0.90 ns from asqual__sbuf_1 and 0.63 to 5.35 ns from asqual__sinv_1, whose tables
+start at an input transition of 8 ns). The sharpest edge needs the most hold and the slowest the
+most setup, so each direction of D takes the worst of the four. An offset at which both gates
+show the new value with the high rail at 0.9 of the supply or more and the low rail at 0.1 or
+less takes the new value, one at which both show the old one keeps it, and any other (the gates
+disagree, or a rail falls short) is inside the window. A coarse sweep in steps of 2 ns from -24
+to 4 ns finds the edges and a fine one in steps of 0.5 ns fills them in, one transient each with
+every offset its own slot, for each direction and transition. `make s2e-window` prints the table
+from the sessions of the five corners, on the working tree of the commit that gave D a setup and
+a hold for each edge (offsets in ns, at the four transitions in turn):
 
-| corner | last offset taking the new value (ns) | first offset keeping the old value (ns) | margin to PC's falling 50 % point (ns) |
-|---|---|---|---|
-| tt | -5 | -1 | 1 |
-| ss_hot | -6.5 | -5 | 5 |
-| ss_cold | -6 | -4 | 4 |
-| ff_cold | -4.5 | -1 | 1 |
-| ff_hot | -4.5 | -0.5 | 0.5 |
+| corner | D | last offset taking the new value | first offset keeping the old value | setup (ns) | hold (ns) |
+|---|---|---|---|---|---|
+| tt | rises | -4.5 / -4.5 / -5 / -5 | -0.5 / -0.5 / -1 / -2.5 | -31.87 | -0.5 |
+| tt | falls | -4 / -4 / -4 / -5 | -0.5 / -0.5 / -1 / -1.5 | -31.87 | -0.5 |
+| ss_hot | rises | -5.5 / -5.5 / -6 / -6.5 | -4.5 / -4.5 / -4.5 / -5.5 | -30.37 | -4.5 |
+| ss_hot | falls | -5 / -5 / -5 / -5.5 | -4.5 / -4.5 / -4.5 / -5 | -31.37 | -4.5 |
+| ss_cold | rises | -5.5 / -5.5 / -5.5 / -6.5 | -3.5 / -3.5 / -4 / -5 | -30.37 | -3.5 |
+| ss_cold | falls | -5 / -5 / -5.5 / -6.5 | -3.5 / -3.5 / -4 / -5 | -30.37 | -3.5 |
+| ff_cold | rises | -3.5 / -4 / -4 / -4.5 | 0 / 0 / -0.5 / -2 | -32.37 | 0 |
+| ff_cold | falls | -3.5 / -3.5 / -3.5 / -4 | 0 / 0 / -0.5 / -1 | -32.87 | 0 |
+| ff_hot | rises | -4 / -4 / -4 / -4.5 | 0 / 0 / -0.5 / -0.5 | -32.37 | 0 |
+| ff_hot | falls | -3.5 / -3.5 / -3.5 / -4.5 | 0 / 0 / 0 / -0.5 | -32.37 | 0 |
 
-The rule holds at every corner, with 0.5 ns to spare at ff_hot: a change of D up to 0.5 to 5 ns
-before PC falls through half its swing still leaves both gates with the old value. Earlier
-changes reach some gates and not others, as in the design review's trial (at tt the buffer took
-the new value at -4.5 ns and the and2 the old one), and the fast corners have the widest band of
-such offsets (3.5 ns). Liberty states the window as D's setup against PC's rising 50 % point,
+The rule holds at every corner, with nothing to spare at ff_cold and ff_hot: there a change of D
+at PC's falling 50 % point leaves both gates with the old value and one 0.5 ns before it does
+not, while at tt, ss_cold and ss_hot D may change 0.5, 3.5 and 4.5 ns before that point. Earlier
+changes reach some gates and not others, as in the design review's trial. Liberty states the
+window with D's input threshold as its reference: D's setup against PC's rising 50 % point is
 the last offset that takes the new value less half a period (-31.87 ns at tt: D may arrive that
-long after PC's rise and still be taken), and D's hold against PC's falling 50 % point, the
-first offset that keeps the old value (-1 ns at tt). The Verilog model gives both as $setup and
-$hold. In the counter, EN and CLR are set at PC4's minimum, 18.44 ns after the hold's edge, and
-the constraints (block/counter.sdc) check them against it: with EN set 3 ns before PC4 falls
-through half its swing, the hold slack is -2 ns and the timing check fails (tests/timing.test).
+long after PC's rise and still be taken), and D's hold against PC's falling 50 % point is the
+first offset that keeps the old value (-0.5 ns at tt), each given for a rising D
+(rise_constraint) and a falling one (fall_constraint), so that OpenSTA checks both edges of D;
+the Verilog model gives the four as $setup and $hold on posedge and negedge D. tests/interface.test
+places an ideal D, with ramps of 1 and 0.1 ns, at the hold of each direction in the ss_hot and
+ff_cold files, and both gates keep the old value. In the counter, EN and CLR are set at PC4's
+minimum, 18.44 ns after the hold's edge, and the constraints (block/counter.sdc) check them
+against it: with EN set 3 ns before PC4 falls through half its swing, the hold slack of its
+rising edge through its sbuf is -2.11 ns and the timing check fails (tests/timing.test).
 
 The s2e bench (bench s2e_1) is the four-phase bench with an ideal static source on D that
 changes at PC1's minima in place of the phase-4 buffers, and a VPWR source of the cell's own. At tt
