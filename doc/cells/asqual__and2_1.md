@@ -16,7 +16,7 @@ An EQUAL gate of drive 1: Y = PC & (A & B) and Y_N its complement while PC is hi
 
 ![layout of asqual__and2_1](asqual__and2_1.png)
 
-The picture shows mag/asqual__and2_1.mag with sha256 eab046b2a8b0047e14d1e528ff83268b58e06296b0277accadaa8c26653fe3f0. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__and2_1.mag with sha256 eab046b2a8b0047e14d1e528ff83268b58e06296b0277accadaa8c26653fe3f0. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The picture shows mag/asqual__and2_1.mag with sha256 eab046b2a8b0047e14d1e528ff8
 | setup / hold of B_N (ns) | -16 / -15 | -16 / -16 |
 | leakage (pW) | 56.0 | 964.9 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -60,7 +60,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 2.313 | 0.148 | 0.0425 |
 | ff_hot | 1.967 | 0.229 | 0.0675 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -69,4 +69,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.248 / 0.185 | 0.081 / 0.058 |
 | ss_hot | 0.275 / 0.210 | 0.090 / 0.067 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

@@ -16,7 +16,7 @@ An EQUAL gate of drive 2: Y = PC & (A & B) and Y_N its complement while PC is hi
 
 ![layout of asqual__and2_2](asqual__and2_2.png)
 
-The picture shows mag/asqual__and2_2.mag with sha256 e01442c521f1de96a6030d654310c8e663ab6de5cc4af96c7cba676c07f595d3. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__and2_2.mag with sha256 e01442c521f1de96a6030d654310c8e663ab6de5cc4af96c7cba676c07f595d3. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The picture shows mag/asqual__and2_2.mag with sha256 e01442c521f1de96a6030d65431
 | setup / hold of B_N (ns) | -16 / -15 | -16 / -16 |
 | leakage (pW) | 112.0 | 1884.7 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -60,7 +60,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 3.863 | 0.181 | 0.0537 |
 | ff_hot | 3.338 | 0.271 | 0.0775 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -69,4 +69,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.257 / 0.217 | 0.083 / 0.066 |
 | ss_hot | 0.293 / 0.252 | 0.095 / 0.077 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

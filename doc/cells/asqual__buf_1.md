@@ -14,7 +14,7 @@ An EQUAL gate of drive 1: Y = PC & (A) and Y_N its complement while PC is high, 
 
 ![layout of asqual__buf_1](asqual__buf_1.png)
 
-The picture shows mag/asqual__buf_1.mag with sha256 4f44cd1cebbe761776f9ef66c99a557b9d8a86115b05eadfc5582d2dfa460fbd. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__buf_1.mag with sha256 4f44cd1cebbe761776f9ef66c99a557b9d8a86115b05eadfc5582d2dfa460fbd. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -42,7 +42,7 @@ The picture shows mag/asqual__buf_1.mag with sha256 4f44cd1cebbe761776f9ef66c99a
 | setup / hold of A_N (ns) | -17 / -17 | -17 / -17 |
 | leakage (pW) | 45.8 | 935.7 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -54,7 +54,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 1.417 | 0.072 | 0.0300 |
 | ff_hot | 1.010 | 0.154 | 0.0662 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -63,4 +63,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.210 / 0.111 | 0.090 / 0.045 |
 | ss_hot | 0.233 / 0.124 | 0.100 / 0.051 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

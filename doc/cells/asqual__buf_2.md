@@ -14,7 +14,7 @@ An EQUAL gate of drive 2: Y = PC & (A) and Y_N its complement while PC is high, 
 
 ![layout of asqual__buf_2](asqual__buf_2.png)
 
-The picture shows mag/asqual__buf_2.mag with sha256 5f32f950b887e85407540f8ee7cd08b82ac507eae9f461bf0778ae1edb20fe60. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__buf_2.mag with sha256 5f32f950b887e85407540f8ee7cd08b82ac507eae9f461bf0778ae1edb20fe60. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -42,7 +42,7 @@ The picture shows mag/asqual__buf_2.mag with sha256 5f32f950b887e85407540f8ee7cd
 | setup / hold of A_N (ns) | -17 / -17 | -17 / -17 |
 | leakage (pW) | 91.5 | 1840.7 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -54,7 +54,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 2.462 | 0.128 | 0.0498 |
 | ff_hot | 1.853 | 0.200 | 0.0830 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -63,4 +63,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.252 / 0.157 | 0.117 / 0.068 |
 | ss_hot | 0.286 / 0.179 | 0.133 / 0.077 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

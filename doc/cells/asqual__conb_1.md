@@ -9,7 +9,7 @@ A static CMOS cell on VPWR and VGND: HI = 1, LO = 0. Its input comes from an EQU
 
 ![layout of asqual__conb_1](asqual__conb_1.png)
 
-The picture shows mag/asqual__conb_1.mag with sha256 9c991d3223218e23743d23c6252c3b6dd3a31789890ba4135c23e1014467c8e9. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__conb_1.mag with sha256 9c991d3223218e23743d23c6252c3b6dd3a31789890ba4135c23e1014467c8e9. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -28,5 +28,5 @@ The picture shows mag/asqual__conb_1.mag with sha256 9c991d3223218e23743d23c6252
 |---|---|---|
 | leakage (pW) | 0.0 | 0.0 |
 
-From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 

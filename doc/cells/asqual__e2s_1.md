@@ -9,7 +9,7 @@ The EQUAL-to-static cell: a latch on VPWR that the rising rail of its input pair
 
 ![layout of asqual__e2s_1](asqual__e2s_1.png)
 
-The picture shows mag/asqual__e2s_1.mag with sha256 1ad78102007567260c6fdd79239d459cb12fa26334b2d5dd3b634755ebc03fb3. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__e2s_1.mag with sha256 1ad78102007567260c6fdd79239d459cb12fa26334b2d5dd3b634755ebc03fb3. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -38,7 +38,7 @@ The picture shows mag/asqual__e2s_1.mag with sha256 1ad78102007567260c6fdd79239d
 | A to X_N fall at 10 fF (ps) | 539 | 987 |
 | leakage (pW) | 26.5 | 145.4 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy
 
@@ -50,4 +50,4 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 45.6 | 0.023 | 0.101 |
 | ff_hot | 55.9 | 0.068 | 0.082 |
 
-On the e2s bench after extraction, driven by an EQUAL buffer on PC4 through the de Bruijn sequence, 2 fF on each output; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are 60 fJ a flip and 2 fJ either way in a period without one.
+On the e2s bench after extraction, driven by an EQUAL buffer on PC4 through the de Bruijn sequence, 2 fF on each output; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are 60 fJ a flip and 2 fJ either way in a period without one.

@@ -9,7 +9,7 @@ A filler of 1 sites, with rails and wells only.
 
 ![layout of asqual__fill_1](asqual__fill_1.png)
 
-The picture shows mag/asqual__fill_1.mag with sha256 92d36d2540de5af050d6a0c49654ce6c9862b00567ddd716d617c4ec72b76f55. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__fill_1.mag with sha256 92d36d2540de5af050d6a0c49654ce6c9862b00567ddd716d617c4ec72b76f55. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 

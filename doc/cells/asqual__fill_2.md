@@ -9,7 +9,7 @@ A filler of 2 sites, with rails and wells only.
 
 ![layout of asqual__fill_2](asqual__fill_2.png)
 
-The picture shows mag/asqual__fill_2.mag with sha256 9cd4783a95835e899cb231e78461e53022889cc87dd8036d6b7570fa5fcaed00. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__fill_2.mag with sha256 9cd4783a95835e899cb231e78461e53022889cc87dd8036d6b7570fa5fcaed00. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 

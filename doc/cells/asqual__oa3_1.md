@@ -20,7 +20,7 @@ An EQUAL gate of drive 1: Y = PC & ((A1 | A2) & B1) and Y_N its complement while
 
 ![layout of asqual__oa3_1](asqual__oa3_1.png)
 
-The picture shows mag/asqual__oa3_1.mag with sha256 8c66efa4cb1856a67c2dc7bdd0a43b54ae314a3a8dca799c0cab17fee5e1ebec. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__oa3_1.mag with sha256 8c66efa4cb1856a67c2dc7bdd0a43b54ae314a3a8dca799c0cab17fee5e1ebec. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -56,7 +56,7 @@ The picture shows mag/asqual__oa3_1.mag with sha256 8c66efa4cb1856a67c2dc7bdd0a4
 | setup / hold of B1_N (ns) | -16 / -17 | -16 / -18 |
 | leakage (pW) | 47.6 | 488.5 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -68,7 +68,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 4.152 | 0.182 | 0.0520 |
 | ff_hot | 3.382 | 0.261 | 0.0751 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -77,4 +77,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.255 / 0.213 | 0.071 / 0.061 |
 | ss_hot | 0.277 / 0.240 | 0.079 / 0.070 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

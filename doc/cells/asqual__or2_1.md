@@ -16,7 +16,7 @@ An EQUAL gate of drive 1: Y = PC & (A | B) and Y_N its complement while PC is hi
 
 ![layout of asqual__or2_1](asqual__or2_1.png)
 
-The picture shows mag/asqual__or2_1.mag with sha256 1d12a1696d1068cce99e2a00cde5e7bb7b57f684aa1dd44a57f393a6f5dd71ed. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__or2_1.mag with sha256 1d12a1696d1068cce99e2a00cde5e7bb7b57f684aa1dd44a57f393a6f5dd71ed. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The picture shows mag/asqual__or2_1.mag with sha256 1d12a1696d1068cce99e2a00cde5
 | setup / hold of B_N (ns) | -16 / -17 | -16 / -17 |
 | leakage (pW) | 38.0 | 446.0 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -60,7 +60,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 2.943 | 0.165 | 0.0449 |
 | ff_hot | 2.131 | 0.243 | 0.0658 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -69,4 +69,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.259 / 0.180 | 0.075 / 0.055 |
 | ss_hot | 0.280 / 0.199 | 0.083 / 0.063 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

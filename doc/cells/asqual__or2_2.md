@@ -16,7 +16,7 @@ An EQUAL gate of drive 2: Y = PC & (A | B) and Y_N its complement while PC is hi
 
 ![layout of asqual__or2_2](asqual__or2_2.png)
 
-The picture shows mag/asqual__or2_2.mag with sha256 7581eb89146edb1ebc29a179755ad1225f5a819a625e23fdf6de570f854698d9. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__or2_2.mag with sha256 7581eb89146edb1ebc29a179755ad1225f5a819a625e23fdf6de570f854698d9. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The picture shows mag/asqual__or2_2.mag with sha256 7581eb89146edb1ebc29a179755a
 | setup / hold of B_N (ns) | -16 / -16 | -16 / -16 |
 | leakage (pW) | 75.9 | 847.0 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -60,7 +60,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 5.226 | 0.152 | 0.0426 |
 | ff_hot | 3.813 | 0.228 | 0.0670 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -69,4 +69,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.228 / 0.168 | 0.071 / 0.051 |
 | ss_hot | 0.255 / 0.193 | 0.079 / 0.060 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

@@ -14,7 +14,7 @@ The static-to-EQUAL cell: an EQUAL buffer of the static input D, whose complemen
 
 ![layout of asqual__s2e_1](asqual__s2e_1.png)
 
-The picture shows mag/asqual__s2e_1.mag with sha256 dcc519577a46562a4eb8b34b5f3e80aff1975d6c272311e7708e4b2ba8d2bc73. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__s2e_1.mag with sha256 dcc519577a46562a4eb8b34b5f3e80aff1975d6c272311e7708e4b2ba8d2bc73. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -37,10 +37,11 @@ The picture shows mag/asqual__s2e_1.mag with sha256 dcc519577a46562a4eb8b34b5f3e
 | PC to Y rise / fall at 10 fF (ps) | 389 / 450 | 446 / 483 |
 | PC to Y_N rise / fall at 3 fF (ps) | 201 / 225 | 232 / 247 |
 | PC to Y_N rise / fall at 10 fF (ps) | 384 / 449 | 442 / 482 |
-| setup to PC's rise / hold from PC's fall of D (ns) | -32 / -1 | -30 / -5 |
+| setup to PC's rise of D rising / falling (ns) | -31.9 / -31.9 | -30.4 / -31.4 |
+| hold from PC's fall of D rising / falling (ns) | -0.5 / -0.5 | -4.5 / -4.5 |
 | leakage (pW) | 62.1 | 1378.1 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy
 
@@ -52,4 +53,4 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | -0.922 | 3.092 |
 | ff_hot | -0.524 | 4.129 |
 
-On the four-phase bench after extraction, with a static source on D; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The cell's own power-clock energy is negative: the load gates hand back more charge than the cell loses, so NED and NSD have no meaning and the specification's energy, NED and NSD rows stand in signoff/pending (specification, "Interface cells").
+On the four-phase bench after extraction, with a static source on D; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The cell's own power-clock energy is negative: the load gates hand back more charge than the cell loses, so NED and NSD have no meaning and the specification's energy, NED and NSD rows stand in signoff/pending (specification, "Interface cells").

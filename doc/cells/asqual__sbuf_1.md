@@ -9,7 +9,7 @@ A static CMOS cell on VPWR and VGND: X = A. Its input comes from an EQUAL rail, 
 
 ![layout of asqual__sbuf_1](asqual__sbuf_1.png)
 
-The picture shows mag/asqual__sbuf_1.mag with sha256 e4c902271bd4a75b3603e9942e9f016f3826a32bc04b98b7086210bbf99c53d9. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__sbuf_1.mag with sha256 e4c902271bd4a75b3603e9942e9f016f3826a32bc04b98b7086210bbf99c53d9. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -30,5 +30,5 @@ The picture shows mag/asqual__sbuf_1.mag with sha256 e4c902271bd4a75b3603e9942e9
 | A to X rise / fall at 10 fF (ps) | -55 / 1719 | 578 / 1267 |
 | leakage (pW) | 49.0 | 1309.7 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 

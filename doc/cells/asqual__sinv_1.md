@@ -9,7 +9,7 @@ A static CMOS cell on VPWR and VGND: Y = !A. Its input comes from an EQUAL rail,
 
 ![layout of asqual__sinv_1](asqual__sinv_1.png)
 
-The picture shows mag/asqual__sinv_1.mag with sha256 b1bc0f19a2e2cc1ad6a62bf25a95a9f3795bf9d2651bbd791ca5ecbfb721e5b7. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__sinv_1.mag with sha256 b1bc0f19a2e2cc1ad6a62bf25a95a9f3795bf9d2651bbd791ca5ecbfb721e5b7. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -30,5 +30,5 @@ The picture shows mag/asqual__sinv_1.mag with sha256 b1bc0f19a2e2cc1ad6a62bf25a9
 | A to Y rise / fall at 10 fF (ps) | 2114 / 40 | 1615 / 718 |
 | leakage (pW) | 16.3 | 442.3 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 

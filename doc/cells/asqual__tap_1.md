@@ -9,7 +9,7 @@ A well tap: it ties VPB to VPWR and VNB to VGND.
 
 ![layout of asqual__tap_1](asqual__tap_1.png)
 
-The picture shows mag/asqual__tap_1.mag with sha256 0da6374075ad875d18074dfce2e31d8576b40533df3435470927b0a9f3e39be1. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__tap_1.mag with sha256 0da6374075ad875d18074dfce2e31d8576b40533df3435470927b0a9f3e39be1. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 

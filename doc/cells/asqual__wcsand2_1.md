@@ -16,7 +16,7 @@ The WCS-QuAL and2, the reference that the EQUAL cells are compared with (study "
 
 ![layout of asqual__wcsand2_1](asqual__wcsand2_1.png)
 
-The picture shows mag/asqual__wcsand2_1.mag with sha256 cbb3442c7d9d0d36b3db8cfc478947295caf7fb0d62a6c6d8e9a91d122d52304. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__wcsand2_1.mag with sha256 cbb3442c7d9d0d36b3db8cfc478947295caf7fb0d62a6c6d8e9a91d122d52304. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The picture shows mag/asqual__wcsand2_1.mag with sha256 cbb3442c7d9d0d36b3db8cfc
 | setup / hold of B_N (ns) | -16 / -16 | -15 / -16 |
 | leakage (pW) | 73.7 | 1018.6 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -60,7 +60,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 3.707 | 0.143 | 0.0652 |
 | ff_hot | 3.572 | 0.187 | 0.0805 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -69,4 +69,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.247 / 0.187 | 0.088 / 0.075 |
 | ss_hot | 0.264 / 0.208 | 0.098 / 0.087 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.

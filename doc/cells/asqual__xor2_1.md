@@ -16,7 +16,7 @@ An EQUAL gate of drive 1: Y = PC & (A ^ B) and Y_N its complement while PC is hi
 
 ![layout of asqual__xor2_1](asqual__xor2_1.png)
 
-The picture shows mag/asqual__xor2_1.mag with sha256 957f81518c2a6d8cf95ba3c59fdec6c896fe535747760f3bfbac504c6ff4ac96. Area from signoff/asqual.toml, the working tree on 8890ae6.
+The picture shows mag/asqual__xor2_1.mag with sha256 957f81518c2a6d8cf95ba3c59fdec6c896fe535747760f3bfbac504c6ff4ac96. Area from signoff/asqual.toml, 7b4ae06.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The picture shows mag/asqual__xor2_1.mag with sha256 957f81518c2a6d8cf95ba3c59fd
 | setup / hold of B_N (ns) | -16 / -14 | -16 / -15 |
 | leakage (pW) | 57.8 | 503.5 |
 
-Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the working tree on 8890ae6 (tt) and the ss_hot file beside it.
+Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, 7b4ae06 (tt) and the ss_hot file beside it.
 
 ## Energy, NED and NSD
 
@@ -60,7 +60,7 @@ Delays at an input transition of 21.8 ns. From asqual__tt_027C_1v80.lib, the wor
 | ff_cold | 5.337 | 0.174 | 0.0585 |
 | ff_hot | 4.690 | 0.213 | 0.0666 |
 
-On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, the working tree on 8890ae6, the others from signoff/corners.toml, the working tree on 8890ae6. The specification's limits are NED 0.30 and NSD 0.12.
+On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml, 7b4ae06, the others from signoff/corners.toml, 7b4ae06. The specification's limits are NED 0.30 and NSD 0.12.
 
 ## Mismatch score
 
@@ -69,4 +69,4 @@ On the four-phase bench after extraction; tt and ss_hot from signoff/asqual.toml
 | tt | 0.246 / 0.185 | 0.085 / 0.063 |
 | ss_hot | 0.256 / 0.196 | 0.088 / 0.067 |
 
-30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, the working tree on 8890ae6.
+30 mismatch samples with seeds 1 to 30, from signoff/corners.toml, 7b4ae06.
