@@ -8,26 +8,7 @@ source [file join $root char corners.tcl]
 source [file join $root char char.tcl]
 source [file join $root bench bench.tcl]
 source [file join $root char interface.tcl]
-
-proc read_values {path} {
-    if {![file isfile $path]} {
-        error "no window session $path (make characterised writes it)"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set values {}
-    foreach line [split $text \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 2} {
-            error "$path: a line is not a key and a value: [string range $line 0 80]"
-        }
-        dict set values {*}$line
-    }
-    return $values
-}
+source [file join $root bench compare.tcl]
 
 if {[catch {
     lassign $argv cell
@@ -37,7 +18,7 @@ if {[catch {
         "|---|---|---|---|---|---|"]
     foreach corner [lrange $argv 1 end] {
         set vdd [dict get [::asqual::char::corner $corner] vdd]
-        set values [read_values [file join $root build char $cell $corner window values.tcl]]
+        set values [::asqual::compare::read_values [file join $root build char $cell $corner window values.tcl]]
         set readings [::asqual::char::window_readings $values $vdd]
         set constraints [::asqual::char::window_constraints $values $vdd]
         foreach direction {rise fall} {

@@ -179,8 +179,9 @@ test interface-vpwr-hand "the s2e bench's VPWR energy lies within 0.7 to 1.45 of
 # The shipped window of D. The window session's arrangement, written here apart from the
 # session: D from an ideal source with a linear edge that crosses the library's input threshold
 # at the shipped constraint of its direction, as OpenSTA places it.
+source [file join $root asqual datasheet.tcl]
 proc corner_liberty {corner} {
-    ::asqual::verilog::read_liberty [file join $::root lib asqual__[dict get [::asqual::char::corner $corner] library].lib]
+    ::asqual::verilog::read_liberty [::asqual::datasheet::liberty_path [file join $::root lib] $corner]
 }
 
 # D's constraint of one check (setup or hold) and direction (ns), and the fraction of the swing
@@ -194,13 +195,13 @@ proc shipped {liberty check direction} {
 
 # What the buffer and the and2 on PC2 show at its peak, for D of one direction crossing the
 # threshold at the shipped setup (before PC1's rising 50 % point) or hold (after its falling one),
-# with each ramp (ns, end to end): {RAMP {BUFFER GATE} ...}.
-proc at_shipped {corner check direction ramps folder} {
+# with each ramp (ns, end to end) and the crossing moved by shift ns: {RAMP {BUFFER GATE} ...}.
+proc at_shipped {corner check direction ramps folder {shift 0}} {
     set vdd [dict get [::asqual::char::corner $corner] vdd]
     lassign [shipped [corner_liberty $corner] $check $direction] constraint threshold
     set period [::asqual::bench::period_ns]
     set fall [expr {1.75 * $period}]
-    set crossing [expr {$check eq "hold" ? $fall + $constraint : 1.25 * $period - $constraint}]
+    set crossing [expr {($check eq "hold" ? $fall + $constraint : 1.25 * $period - $constraint) + $shift}]
     set extracted [file join $::root build extracted]
     set netlists [lmap cell {asqual__s2e_1 asqual__buf_1 asqual__and2_1} {file join $extracted $cell.spice}]
     set lines [concat [list "* the shipped $check of D"] [::asqual::char::models $corner] \
@@ -254,6 +255,23 @@ foreach corner {ss_hot ff_cold} {
             file delete -force [file join [temporaryDirectory] setup_${corner}_$direction]
         } -result {1 {new new} 7.5 {new new}}
     }
+}
+
+# Half a fine step past each shipped edge at ff_cold, with the ramp that binds it there, at
+# least one gate goes the other way: the window is no wider than its step.
+foreach direction {rise fall} {
+    test interface-shipped-hold-early-$direction "at ff_cold, D ${direction}ing 0.5 ns before the shipped hold with a 0.0625 ns ramp reaches a next-phase gate" -body {
+        set seen [at_shipped ff_cold hold $direction {0.0625} [file join [temporaryDirectory] hold_early_$direction] -0.5]
+        expr {[dict get $seen 0.0625] ne {old old}}
+    } -cleanup {
+        file delete -force [file join [temporaryDirectory] hold_early_$direction]
+    } -result 1
+    test interface-shipped-setup-late-$direction "at ff_cold, D ${direction}ing 0.5 ns after the shipped setup with a 7.5 ns ramp fails to reach a next-phase gate" -body {
+        set seen [at_shipped ff_cold setup $direction {7.5} [file join [temporaryDirectory] setup_late_$direction] 0.5]
+        expr {[dict get $seen 7.5] ne {new new}}
+    } -cleanup {
+        file delete -force [file join [temporaryDirectory] setup_late_$direction]
+    } -result 1
 }
 
 test interface-shipped-edges "every shipped Liberty file constrains D rising and falling in its setup and in its hold" -body {

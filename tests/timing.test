@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
+source [file join $root asqual datasheet.tcl]
 
 # Run the timing script at tt; returns {status report-text message}.
 proc timing {sdc {netlist ""} {design counter}} {
@@ -88,11 +89,11 @@ test timing-unread-constraint "a port delay the script can't read fails" -setup 
     removeDirectory timing_run
 } -result {1 1}
 
-# OpenSTA's setup and hold checks of a lone s2e cell's D, one for each edge of D, on a corner's file.
+# OpenSTA's setup and hold checks of a lone s2e cell's D, one for each edge of D, on a corner's
+# file: {DELAY EDGE CHECK ...}, CHECK none where OpenSTA finds no path.
 proc checks_of_d {corner} {
-    set library [dict get {tt tt_027C_1v80 ff_cold ff_n40C_1v80} $corner]
     set script [makeFile [join [list \
-        "read_liberty [file join $::root lib asqual__$library.lib]" \
+        "read_liberty [::asqual::datasheet::liberty_path [file join $::root lib] $corner]" \
         "read_verilog [file join $::cases s2e_alone.v]" \
         "link_design s2e_alone" \
         "create_clock -name PC1 -period 73.75 -waveform {18.4375 55.3125} \[get_ports PC1\]" \
@@ -104,13 +105,13 @@ proc checks_of_d {corner} {
     set found {}
     foreach part [lrange [split [string map [list "== " \x01] $text] \x01] 1 end] {
         lassign $part delay edge
-        lappend found $delay $edge [expr {[regexp {No paths found} $part] ? "none" : [regexp -inline {library (setup|hold) time} $part]}]
+        lappend found $delay $edge [expr {[regexp {library (setup|hold) time} $part -> check] ? $check : "none"}]
     }
     return $found
 }
 
 test timing-d-edges "OpenSTA checks the setup and the hold of the s2e cell's D for either edge" -body {
     list [checks_of_d tt] [checks_of_d ff_cold]
-} -result [lrepeat 2 {max rise {{library setup time} setup} max fall {{library setup time} setup} min rise {{library hold time} hold} min fall {{library hold time} hold}}]
+} -result [lrepeat 2 {max rise setup max fall setup min rise hold min fall hold}]
 
 cleanupTests
